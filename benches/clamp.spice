@@ -1,0 +1,39 @@
+* clamp.spice             input clamp and quench under an avalanche
+* ============================================================================
+
+.include ../netlist/ctia_channel.spice
+.include detector.spice
+.include channel_bench.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.in) v(trig) i(v.xdet.vav) v(out) v(rst)
+
+* one-shot avalanche 5 us into a 450 fF frame, held saturated 2.5 ms
+alterparam iph=150p
+alterparam ttrig=7u
+reset
+tran 10n 2.5m 0 2u
+wrdata clamp_frame.txt v(xdut.in) v(trig) i(v.xdet.vav)
+
+* trigger at the start of a 3 us reset, after a 20 us frame
+alterparam tint=20u
+alterparam tnext=3u
+alterparam ttrig=22.05u
+reset
+tran 5n 40u 0 50n
+wrdata clamp_reset.txt v(xdut.in) v(trig) i(v.xdet.vav)
+
+* 200 pA saturating the 50 fF range, no avalanche
+alterparam iph=200p
+alterparam g1=0
+alterparam g2=0
+alterparam tint=1
+alterparam tnext=1
+alterparam ttrig=1
+reset
+tran 20n 500u 0 1u
+wrdata clamp_dark.txt v(xdut.in) v(trig) i(v.xdet.vav)
+.endc
+.end

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py              figures of the channel benches from their waveforms
+# ============================================================================
+"""Reads the tables that a bench wrote with wrdata and prints its figures.
+
+Run as the post script of a bench, `python3 benches/measure.py BENCH`, with
+SIGNOFF_DIR naming the run folder. Every figure is printed as `name = value`.
+A missing file, a missing column or a waveform that never crosses a level
+raises MeasureError, so the run fails rather than printing a wrong figure.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+UNITS = {1: 50e-15, 2: 150e-15, 3: 350e-15, 4: 450e-15}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- tables
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames; complex ones as NAME and NAME_imag."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = []
+    for name in (word.lower() for word in lines[0]):
+        # a complex vector takes two columns under one name
+        names.append(name + "_imag" if names and names[-1] == name else name)
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Real vectors of an ASCII ngspice rawfile, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path} is not an ASCII rawfile ({error})") from None
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path} holds {len(words)} words for {points} points of {count} vectors")
+    try:
+        data = np.array([float(word.split(",")[0]) for word in words]).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name.lower() not in table:
+        raise MeasureError(f"no column {name}; there are {', '.join(table)}")
+    return table[name.lower()]
+
+
+# ---------------------------------------------------------------- waveforms
+def crossing(time, value, level, after=-math.inf, falling=True):
+    """First time after `after` at which value crosses level in the given sense, interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        first, second = value[index - 1], value[index]
+        crossed = first > level >= second if falling else first < level <= second
+        if crossed:
+            return time[index - 1] + (level - first) * (time[index] - time[index - 1]) / (second - first)
+    raise MeasureError(f"the waveform never {'falls' if falling else 'rises'} through {level:.4g} after {after:.4g} s")
+
+
+def sample(time, value, at):
+    """Value at a time, interpolated; the time must lie inside the waveform."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.4g} s is outside the waveform")
+    return float(np.interp(at, time, value))
+
+
+def ramp_slope(time, value, start, top, bottom):
+    """Magnitude of the slope of a falling ramp between start - top and start - bottom (volts below start)."""
+    if not 0 <= top < bottom:
+        raise MeasureError("the window must lie below the start level, top above bottom")
+    first = crossing(time, value, start - top)
+    second = crossing(time, value, start - bottom, after=first)
+    return (bottom - top) / (second - first)
+
+
+def endpoint_inl(time, value, start, span, margin=0.0):
+    """Largest deviation from the endpoint line of a falling ramp over `span` volts, as % of span."""
+    first = crossing(time, value, start - margin)
+    last = crossing(time, value, start - margin - span, after=first)
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 20:
+        raise MeasureError("fewer than 20 points inside the INL window")
+    line = (start - margin) - span * (time[inside] - first) / (last - first)
+    return float(np.max(np.abs(value[inside] - line)) / span * 100)
+
+
+def settle_time(time, value, start, final, tolerance):
+    """Time from `start` until value stays within tolerance of final."""
+    outside = (time >= start) & (np.abs(value - final) > tolerance)
+    if not np.any(time >= start):
+        raise MeasureError("the waveform ends before the settling window")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(time) - 1:
+        raise MeasureError("the waveform never settles within the tolerance")
+    return float(time[last + 1] - start)
+
+
+def quench_time(time, current, onset, limit):
+    """Time from onset until |current| stays below limit; the current must first have exceeded it."""
+    after = time >= onset
+    above = after & (np.abs(current) >= limit)
+    if not np.any(above):
+        raise MeasureError("the detector current never reached the limit after onset, so no avalanche was seen")
+    last = np.nonzero(above)[0][-1]
+    if last == len(time) - 1:
+        raise MeasureError("the detector current is still above the limit at the end of the run")
+    return float(time[last + 1] - onset)
+
+
+def worst(values):
+    """The value of largest magnitude, whatever the order given."""
+    values = list(values)
+    if not values or any(not math.isfinite(value) for value in values):
+        raise MeasureError("no finite value to take the worst of")
+    return max(values, key=abs)
+
+
+# ---------------------------------------------------------------- loops
+def loop_gain(vx1, vy1, ix1, vx2, vy2, ix2):
+    """Loop gain from a two-run probe (Middlebrook's double injection, as Tian's method).
+
+    The probe is a voltage source from x (driving side) to y (driven side) and a
+    current source into y. Run 1 injects the voltage, run 2 the current; ix is
+    the probe current from x to y. T is positive at low frequency for negative
+    feedback.
+    """
+    voltage = -np.asarray(vx1) / np.asarray(vy1)
+    current = -np.asarray(ix2) / (1 + np.asarray(ix2))
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and the crossover frequency, at the first fall of |T| through 1."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    for index in range(1, len(frequency)):
+        if magnitude[index] < 1:
+            share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+            crossover = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+            phase = np.unwrap(np.angle(gain[: index + 1]))
+            angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return float(180 + math.degrees(angle)), float(crossover)
+    raise MeasureError("the loop gain never falls below 1")
+
+
+def margin_from_overshoot(overshoot):
+    """Phase margin of the second-order loop that gives this fractional step overshoot."""
+    if overshoot < 0:
+        raise MeasureError("negative overshoot")
+    if overshoot == 0:
+        zeta = 1.0
+    else:
+        logarithm = math.log(overshoot)
+        zeta = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def step_overshoot(time, value, start, rising=True):
+    """Fractional overshoot of a step applied at `start`, against the last value."""
+    before = value[time < start]
+    if len(before) == 0:
+        raise MeasureError("no sample before the step")
+    initial, final = before[-1], value[-1]
+    swing = final - initial
+    if (swing > 0) != rising or swing == 0:
+        raise MeasureError("the step went the wrong way or not at all")
+    after = value[time >= start]
+    peak = after.max() if rising else after.min()
+    return max(0.0, float((peak - final) / swing))
+
+
+def cds_noise(frequency, density, interval):
+    """RMS of the difference of two samples `interval` apart of a noise with this output density (V/rtHz)."""
+    if np.any(~np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("the noise density is negative or not a number")
+    shaped = density ** 2 * 4 * np.sin(np.pi * frequency * interval) ** 2
+    return float(math.sqrt(np.trapezoid(shaped, frequency)))
+
+
+# ---------------------------------------------------------------- benches
+def ramp_after_reset(table, node="v(out)"):
+    """(time, value, reset level) of a frame; the reset level is taken just before v(rst) falls."""
+    time, value, reset = column(table, "time"), column(table, node), column(table, "v(rst)")
+    released = crossing(time, reset, reset.max() / 2)
+    return time, value, sample(time, value, released - 20e-9)
+
+
+def bench_function(folder):
+    current = 1e-9
+    unit = float(column(read_table(folder / "function_r1.txt"), "v(cunit)")[0])
+    nominal, circuit, vint, slopes = [], [], [], {}
+    for rank in (1, 2, 3, 4):
+        table = read_table(folder / f"function_r{rank}.txt")
+        time, out, start = ramp_after_reset(table)
+        slopes[rank] = ramp_slope(time, out, start, 0.05, 0.75)
+        ideal = current / UNITS[rank]
+        corner = current / (unit * UNITS[rank] / UNITS[1])
+        nominal.append((slopes[rank] / ideal - 1) * 100)
+        circuit.append((slopes[rank] / corner - 1) * 100)
+        time, inner, start = ramp_after_reset(table, "v(xdut.vint)")
+        vint.append((ramp_slope(time, inner, start, 0.05, 0.75) / corner - 1) * 100)
+        print(f"range{rank}_error_pct = {nominal[-1]:.4f}")
+    table = read_table(folder / "function_low.txt")
+    time, out, start = ramp_after_reset(table)
+    low = (ramp_slope(time, out, start, 0.05, 0.75) / slopes[1] * 10 - 1) * 100
+    print(f"unit_ff = {unit * 1e15:.4f}")
+    print(f"vint_error_pct = {abs(worst(vint)):.4f}")
+    print(f"error_100pa_pct = {abs(low):.4f}")
+    print(f"gain_error_pct = {abs(worst(nominal)):.4f}")
+    print(f"circuit_error_pct = {abs(worst(circuit)):.4f}")
+
+
+def bench_ratio(folder):
+    slopes = {}
+    for rank in (1, 2, 3, 4):
+        time, out, start = ramp_after_reset(read_table(folder / f"ratio_r{rank}.txt"))
+        slopes[rank] = ramp_slope(time, out, start, 0.05, 0.65)
+    for rank in (2, 3, 4):
+        print(f"c{rank}_c1 = {slopes[1] / slopes[rank]:.5f}")
+
+
+def bench_inl(folder):
+    time, vint, start = ramp_after_reset(read_table(folder / "inl.txt"), "v(xdut.vint)")
+    print(f"inl_pct = {endpoint_inl(time, vint, start, 0.8, margin=0.01):.4f}")
+
+
+def bench_slope(folder):
+    slopes = {}
+    for name in ("1n", "3u", "6u"):
+        time, out, start = ramp_after_reset(read_table(folder / f"slope_{name}.txt"))
+        slopes[name] = ramp_slope(time, out, start, 0.15, 0.65)
+        print(f"reset_{name}_v = {start:.4f}")
+    print(f"error_3u_pct = {abs(slopes['3u'] / slopes['1n'] / 3000 - 1) * 100:.4f}")
+    print(f"error_6u_pct = {abs(slopes['6u'] / slopes['1n'] / 6000 - 1) * 100:.4f}")
+
+
+def bench_clamp(folder):
+    highest, times = [], []
+    for case in ("frame", "reset", "dark"):
+        table = read_table(folder / f"clamp_{case}.txt")
+        time = column(table, "time")
+        highest.append(float(column(table, "v(xdut.in)").max()))
+        print(f"vin_{case}_v = {highest[-1]:.4f}")
+        if case != "dark":
+            onset = crossing(time, column(table, "v(trig)"), 0.5, falling=False)
+            times.append(quench_time(time, column(table, "i(v.xdet.vav)"), onset, 10e-9) * 1e6)
+            print(f"quench_{case}_us = {times[-1]:.4f}")
+            print(f"idet_{case}_end_na = {abs(column(table, 'i(v.xdet.vav)')[-1]) * 1e9:.4f}")
+    print(f"vin_max = {worst(highest):.4f}")
+    print(f"quench_us = {worst(times):.4f}")
+
+
+def bench_settle(folder):
+    worst_time = []
+    for name in ("450f", "50f"):
+        table = read_table(folder / f"settle_{name}.txt")
+        time, out, reset = column(table, "time"), column(table, "v(out)"), column(table, "v(rst)")
+        rise = crossing(time, reset, reset.max() / 2, after=1e-6, falling=False)
+        final = out[-1]
+        worst_time.append(settle_time(time, out, rise, final, 2e-3) * 1e6)
+        print(f"settle_{name}_us = {worst_time[-1]:.4f}")
+    print(f"settle_us = {worst(worst_time):.4f}")
+
+
+def bench_stability(folder):
+    margins = {}
+    for case in ("integrate", "reset1", "reset2", "reset3", "reset4"):
+        one, two = read_table(folder / f"loop_{case}_v.txt"), read_table(folder / f"loop_{case}_i.txt")
+        parts = [column(one, "frequency")]
+        for table in (one, two):
+            for name in ("v(vinta)", "v(vint)", "i(vprb)"):
+                parts.append(column(table, name) + 1j * column(table, name + "_imag"))
+        gain = loop_gain(*parts[1:4], *parts[4:7])
+        margins[case], crossover = phase_margin(parts[0], gain)
+        print(f"fc_{case}_mhz = {crossover / 1e6:.4f}")
+    figures = []
+    for direction in ("rise", "fall"):
+        table = read_table(folder / f"buffer_{direction}.txt")
+        time, out = column(table, "time"), column(table, "v(bout)")
+        figures.append(margin_from_overshoot(step_overshoot(time, out, 1e-6, direction == "rise")))
+    print(f"pm_integrate_deg = {margins['integrate']:.3f}")
+    print(f"pm_reset_deg = {min(margins[case] for case in margins if case != 'integrate'):.3f}")
+    print(f"pm_buffer_deg = {min(figures):.3f}")
+
+
+def bench_power(folder):
+    table = read_table(folder / "power.txt")
+    time = column(table, "time")
+    window = (time >= 10e-6) & (time <= 30e-6)
+    if window.sum() < 10:
+        raise MeasureError("too few points in the power window")
+    supply = np.trapezoid(column(table, "pvdd")[window], time[window]) / 20e-6
+    high = np.trapezoid(column(table, "phv")[window], time[window]) / 20e-6
+    current = np.trapezoid(column(table, "i(vhvpin)")[window], time[window]) / 20e-6
+    print(f"vdd_uw = {supply * 1e6:.4f}")
+    print(f"ihv_na = {current * 1e9:.4f}")
+    print(f"power_uw = {(supply + high) * 1e6:.4f}")
+
+
+def bench_startup(folder):
+    table = read_table(folder / "startup_ramp.txt")
+    time, current = column(table, "time"), np.abs(column(table, "i(vibamp)"))
+    ramp = crossing(time, current, 0.9 * current[-1], after=10e-6 - 1e-12, falling=False) - 10e-6 \
+        if sample(time, current, 10e-6) < 0.9 * current[-1] else 0.0
+    table = read_table(folder / "startup_enable.txt")
+    time, current, enable = column(table, "time"), np.abs(column(table, "i(vibamp)")), column(table, "v(en)")
+    rise = crossing(time, enable, enable.max() / 2, after=11e-6, falling=False)
+    enable_time = crossing(time, current, 0.9 * current[-1], after=rise, falling=False) - rise
+    table = read_table(folder / "startup_hv.txt")
+    after = column(table, "time") > 12e-6
+    detector = np.abs(column(table, "i(v.xdet.vav)")[after]).max() + np.abs(column(table, "i(vdetm)")[after]).max()
+    print(f"vgl_off_v = {column(table, 'v(xlim.vgl)').max():.4f}")
+    print(f"idet_off_na = {detector * 1e9:.4f}")
+    print(f"startup_ramp_us = {ramp * 1e6:.4f}")
+    print(f"startup_enable_us = {enable_time * 1e6:.4f}")
+    print(f"startup_us = {max(ramp, enable_time) * 1e6:.4f}")
+
+
+def bench_noise(folder):
+    spectra = read_raw(folder / "noise1.raw")
+    frequency, total = column(spectra, "frequency"), column(spectra, "onoise_spectrum")
+    limiter = [name for name in spectra if name.startswith("onoise") and ".xlim." in name]
+    # a device's total; its parts carry one more suffix after . or _
+    limiter = [name for name in limiter
+               if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in limiter)]
+    if not limiter:
+        raise MeasureError("the noise analysis lists no device of the limiter")
+    own = sum(spectra[name] ** 2 for name in limiter)
+    per_volt = UNITS[1] / ELECTRON
+    print(f"limiter_noise_e = {cds_noise(frequency, np.sqrt(own), 100e-6) * per_volt:.3f}")
+    print(f"read_noise_e = {cds_noise(frequency, total, 100e-6) * per_volt:.3f}")
+
+
+BENCHES = {name[6:]: value for name, value in globals().items() if name.startswith("bench_")}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"Error: {argv[1]}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,52 @@
+* noise.spice             read noise of a CDS pair on 50 fF, from .noise
+* ============================================================================
+* The blocks are wired as in the channel. While integrating, 100 Gohm without
+* noise across the bank gives the loop a DC point; its pole near 30 Hz lies
+* far below the 10 kHz of a 100 us CDS pair. The clocked circuit's noise is
+* an estimate, since ngspice has no periodic noise analysis.
+
+.include detector.spice
+
+* supplies, references and controls
+Vdd    vdd   0     {vdd}
+Vhvs   hvs   0     {vhv}
+Rhv    hvs   vhv   1k
+Rcath  hvs   cath  1k
+Vrefs  refs  0     1.1 ac 1
+Rref   refs  vref  1k
+Vrst   rsts  0     0
+Rrst   rsts  rst   50
+Vg1    g1s   0     0
+Rg1    g1s   g1    50
+Vg2    g2s   0     0
+Rg2    g2s   g2    50
+Ven    ens   0     {vdd}
+Ren    ens   en    50
+Vtrig  trig  0     0
+
+* channel on the 50 fF range, dark
+Xdet   cath  det   trig  detector iph=0 cdet=0.5p
+Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
+Xlim   vdd 0 vhv en rst vref det in iblim         ctia_limiter
+Xamp   vdd 0 vref in vint rst ibamp               ctia_amp
+Xbank  vdd 0 in vint vref rst g1 g2               ctia_bank
+Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
+Cadc   out   0     2p
+Rdc    in    vint  100G noisy=0
+
+* wire loads as in the channel netlist
+Cw_in    in    0  30f
+Cw_vint  vint  0  20f
+Cw_det   det   0  15f
+Cw_out   out   0  20f
+Cw_ibamp ibamp 0  10f
+Cw_ibbuf ibbuf 0  10f
+Cw_iblim iblim 0  10f
+
+.control
+set filetype=ascii
+noise v(out) vrefs dec 40 10 1g 1
+setplot noise1
+write noise1.raw
+.endc
+.end

@@ -1,0 +1,30 @@
+* slope.spice             slope at 3 uA and 6 uA against 1 nA, 450 fF
+* ============================================================================
+
+.include ../netlist/ctia_channel.spice
+.include detector.spice
+.include channel_bench.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(rst)
+
+alterparam iph=1n
+reset
+tran 20n 400u 0 500n
+wrdata slope_1n.txt v(out) v(rst)
+
+alterparam iph=3u
+alterparam tint=400n
+reset
+tran 0.2n 3u
+wrdata slope_3u.txt v(out) v(rst)
+
+alterparam iph=6u
+alterparam tint=250n
+reset
+tran 0.2n 3u
+wrdata slope_6u.txt v(out) v(rst)
+.endc
+.end

@@ -1,0 +1,141 @@
+* stability.spice         loop gain of the integrator and the buffer
+* ============================================================================
+* The blocks are wired as in the channel, with a probe at the amplifier output
+* (Tian's method, two runs each). While integrating, 1 Gohm across the bank
+* gives the loop a DC point. It sets a zero near 0.35 kHz, far below crossover.
+
+.include detector.spice
+
+.param vac=1 iac=0 rstv=0 g1=1 g2=1 b0=0.7 b1=0.71
+
+* supplies, references and controls
+Vdd    vdd   0     {vdd}
+Vhvs   hvs   0     {vhv}
+Rhv    hvs   vhv   1k
+Rcath  hvs   cath  1k
+Vrefs  refs  0     1.1
+Rref   refs  vref  1k
+Vrst   rsts  0     {rstv*vdd}
+Rrst   rsts  rst   50
+Vg1    g1s   0     {g1*vdd}
+Rg1    g1s   g1    50
+Vg2    g2s   0     {g2*vdd}
+Rg2    g2s   g2    50
+Ven    ens   0     {vdd}
+Ren    ens   en    50
+Vtrig  trig  0     0
+
+* channel with the probe between amplifier and VINT
+Xdet   cath  det   trig  detector iph=0
+Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
+Xlim   vdd 0 vhv en rst vref det in iblim         ctia_limiter
+Xamp   vdd 0 vref in vinta rst ibamp              ctia_amp
+Vprb   vinta vint  dc 0 ac {vac}
+Iprb   0     vint  dc 0 ac {iac}
+Xbank  vdd 0 in vint vref rst g1 g2               ctia_bank
+Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
+Cadc   out   0     2p
+Rdc    in    vint  1G noisy=0
+
+* wire loads as in the channel netlist
+Cw_in    in    0  30f
+Cw_vint  vint  0  20f
+Cw_det   det   0  15f
+Cw_out   out   0  20f
+Cw_ibamp ibamp 0  10f
+Cw_ibbuf ibbuf 0  10f
+Cw_iblim iblim 0  10f
+
+* buffer alone, 10 mV steps into 2 pF
+Xbias2 vdd 0 en b2amp b2buf b2lim                 ctia_bias
+Rb2amp b2amp 0     1meg
+Rb2lim b2lim 0     1meg
+Vbin   bins  0     PULSE({b0} {b1} 1u 1n 1n 10u 20u)
+Rbin   bins  bin   1k
+Xbuf2  vdd 0 bin bout b2buf                       ctia_buffer
+Cadc2  bout  0     2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* integrating, 450 fF
+alterparam rstv=0
+alterparam g1=1
+alterparam g2=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_integrate_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_integrate_i.txt v(vinta) v(vint) i(vprb)
+
+* in reset, each range
+alterparam rstv=1
+alterparam g1=0
+alterparam g2=0
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_reset1_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_reset1_i.txt v(vinta) v(vint) i(vprb)
+
+alterparam g1=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_reset2_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_reset2_i.txt v(vinta) v(vint) i(vprb)
+
+alterparam g1=0
+alterparam g2=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_reset3_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_reset3_i.txt v(vinta) v(vint) i(vprb)
+
+alterparam g1=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_reset4_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_reset4_i.txt v(vinta) v(vint) i(vprb)
+
+* buffer steps
+alterparam b0=0.7
+alterparam b1=0.71
+reset
+tran 1n 8u
+wrdata buffer_rise.txt v(bout)
+alterparam b0=0.71
+alterparam b1=0.7
+reset
+tran 1n 8u
+wrdata buffer_fall.txt v(bout)
+.endc
+.end

@@ -1,0 +1,157 @@
+.. ===========================================================================
+.. design_review.rst       findings of the plan review and their cover
+.. ===========================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan of the channel was reviewed before any circuit was designed, by
+reviewers who had only the specification and the plan. They worked cases by
+hand and against the kit's model cards, and one limiter case was simulated
+with a stand-alone sizing that is not part of this project. A second review
+of the plan, by reading alone, added S1 to S3. Severity is high where a row
+of the specification fails at some corner, medium where a budget or margin is
+lost, and low where only a measurement is at risk.
+
+The table below lists each finding, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In reset only the selected units bridged the reset switch, so the
+       50 and 150 fF ranges had 10 to 35 deg of phase margin.
+     - high
+     - Every range gate closes while RST is high, so 450 fF bridges the
+       switch on every range, and extra Miller capacitance is switched in.
+     - stability bench, reset on all four ranges (pm_reset); settle bench
+       on 450 and 50 fF
+   * - R2
+     - A plain NMOS flipped voltage follower could not pass the 0.8 V ramp
+       and lost 12 to 19% of gain to body effect.
+     - high
+     - Input device with its body on its own source, shunt gate
+       level-shifted from the input device's drain.
+     - buffer_block bench (least dOUT/dIN over 0.35 to 1.05 V); function
+       bench prints the gain at VINT and at OUT
+   * - R3
+     - A clamp level taken from a PMOS threshold spanned 1.31 to 1.76 V,
+       and IN kept creeping towards 1.95 V while saturated.
+     - high
+     - VGL is set by a replica servo, and a clamp input holds IN at
+       VREF + 0.15 V.
+     - clamp bench, 2.5 ms saturated and 200 pA on 50 fF; limiter_block
+       bench
+   * - R4
+     - The MIM corners alone move a 50 fF unit by -14 to +17%, past a
+       function bar taken against the nominal capacitance.
+     - high
+     - The every-corner function row is held against the bank's own
+       capacitance at the corner; the typical row keeps the nominal one.
+     - function bench, both figures on every range
+   * - R5
+     - 3 uA held through a 100 kohm reset path drops the reset level by
+       0.3 V.
+     - high
+     - Reset path of 17 kohm or less at ss_cold, with the lvt PMOS halves
+       sized to carry it alone.
+     - slope bench with the light held through reset (prints the reset
+       level); bank_block bench (rreset_kohm)
+   * - R6
+     - pfet_01v8 diodes and mirrors leave no headroom at 1.7 V and -40 C.
+     - high
+     - Every PMOS that sets a gate node in the amplifier is lvt.
+     - amp_block bench at ss_cold
+   * - R7
+     - Finite gain and IN-to-VINT coupling eat the ratio window at ff_hot.
+     - medium
+     - DC gain of 75 dB or more; IN-to-VINT coupling of 0.5 fF or less in
+       the drawn bank.
+     - ratio rows under mismatch; amp_block bench (gain_db)
+   * - R8
+     - The first stage runs out of slew current at ss_cold.
+     - medium
+     - (Cc/Cf) x 3 uA held under 0.6 of the tail at ss_cold.
+     - slope bench at every corner
+   * - R9
+     - Reference branches were missing from the power budget.
+     - low
+     - Budget restated with 0.6 uA of reference branches.
+     - power bench
+   * - R10
+     - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so
+       .noise can read low or nan.
+     - low
+     - The noise bench prints the limiter's own part and fails on a
+       negative or nan one.
+     - noise bench
+   * - R11
+     - After a quench the detector current settles at whatever leaks out
+       of IN (9 nA at ff_hot).
+     - high
+     - The servo's clamp input holds IN, so the limiter passes only what
+       IN sinks.
+     - clamp bench, detector current at the end of 2.5 ms
+   * - R12
+     - An avalanche that starts in reset is not quenched until reset ends.
+     - medium
+     - Reset is short while the detector is biased above breakdown.
+     - clamp bench, trigger at the start of a 3 us reset
+   * - R13
+     - VHV up before VDD left the limiter on.
+     - high
+     - A VHV-powered pull-down holds VGL at VSS whenever VDD or EN is
+       absent.
+     - startup bench, VHV ramp with VDD at 0 (vgl_off_v, idet_off_na)
+   * - R14
+     - A drain-extended NMOS at 7 to 8 V draws substrate current past the
+       VHV budget.
+     - medium
+     - No nfet_g5v0d10v5 conducts with more than 5 V across it.
+     - power bench (ihv_na); limiter_block bench (ihv_na)
+   * - R15
+     - ngspice's default gmin adds about 1 pA per junction.
+     - medium
+     - gmin of 1e-15 in the configuration; 100 pA case on 50 fF.
+     - function bench (error_100pa_pct)
+   * - R16
+     - The first frame after enable starts saturated, because the anode
+       charged towards VHV while EN was low.
+     - medium
+     - A long reset after EN rises.
+     - not covered yet, listed in signoff/pending
+   * - S1
+     - After a saturation the clamp has pulled VGL down, and the tens of nA
+       from VHV cannot restore it in a 2 us reset, so the next frame
+       starts with the limiter off and saturates again.
+     - high
+     - While RST is high the servo recharges VGL from VHV with a larger
+       current; the 50 nA limit holds while integrating.
+     - limiter_block bench (vgl_recover_mv); a gain row for the frame
+       after saturation is listed in signoff/pending
+   * - S2
+     - With a 15 us reset after enable, or a reset longer than 2 us, an
+       avalanche can run longer than 5 us; the clamp bench only triggered
+       inside a 2 us reset.
+     - medium
+     - The clamp bench triggers at the start of a 3 us reset.
+     - clamp bench (quench_us); the pulsed reset after enable is listed in
+       signoff/pending
+   * - S3
+     - On the 50 fF range the deselected plates step from VREF plus offset
+       to VREF after the reset switch opens, a pedestal of eight offsets
+       that can push the ramp out of range.
+     - high
+     - The deselected groups return to VREF while the reset switch is
+       still closed; the switch opens after a local delay.
+     - bank_block bench (delay_ns); the 50 fF start level under mismatch
+       is listed in signoff/pending

@@ -1,0 +1,252 @@
+# ============================================================================
+# test_measure.py         known answers for the bench measurements
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def frame(start=1.1, slope=2.2e3, release=2e-6, stop=400e-6, points=4000):
+    time = np.linspace(0, stop, points)
+    out = np.where(time < release, start, start - slope * (time - release))
+    reset = np.where(time < release, 1.8, 0.0)
+    return time, out, reset
+
+
+# ---------------------------------------------------------------- waveforms
+def test_crossing_interpolates_and_keeps_the_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert measure.crossing(time, value, 0.25, falling=False) == pytest.approx(0.25)
+    assert measure.crossing(time, value, 0.25, falling=True) == pytest.approx(1.75)
+    assert measure.crossing(time, value, 0.25, after=1.0, falling=False) == pytest.approx(2.25)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, value, 2.0)
+
+
+def test_ramp_slope_of_a_known_ramp():
+    time, out, _ = frame(slope=2.2222e3)
+    assert measure.ramp_slope(time, out, 1.1, 0.05, 0.75) == pytest.approx(2.2222e3, rel=1e-6)
+    assert measure.ramp_slope(time, out * 2, 2.2, 0.1, 1.5) == pytest.approx(4.4444e3, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_slope(time, -out, -1.1, 0.05, 0.75)
+
+
+def test_endpoint_inl_of_a_bowed_ramp():
+    time = np.linspace(-0.05, 1.05, 22001)
+    bow = 0.004
+    inside = (time > 0) & (time < 1)
+    value = 1.1 - 0.8 * time + np.where(inside, 4 * bow * time * (1 - time), 0)
+    assert measure.endpoint_inl(time, value, 1.1, 0.8) == pytest.approx(bow / 0.8 * 100, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_inl(time, value, 1.1, 0.9)
+    assert measure.endpoint_inl(time, 1.1 - 0.8 * time, 1.1, 0.8) == pytest.approx(0, abs=1e-9)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 20e-6, 200001)
+    tau, step = 0.3e-6, 0.8
+    value = np.where(time < 1e-6, 0.3, 1.1 - step * np.exp(-(time - 1e-6) / tau))
+    expected = tau * math.log(step / 2e-3)
+    assert measure.settle_time(time, value, 1e-6, 1.1, 2e-3) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 1e-6, 1.2, 2e-3)
+
+
+def test_quench_time_takes_the_last_exit():
+    time = np.linspace(0, 10e-6, 10001)
+    current = np.where((time > 2e-6) & (time < 3e-6), 5e-6, 1e-12)
+    current[(time > 4e-6) & (time < 4.5e-6)] = 20e-9
+    assert measure.quench_time(time, current, 2e-6, 10e-9) == pytest.approx(2.5e-6, abs=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.quench_time(time, np.full_like(time, 1e-12), 2e-6, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.quench_time(time, np.full_like(time, 1e-6), 2e-6, 10e-9)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.5, -3.0, 2.0]) == -3.0
+    assert measure.worst([2.0, -3.0, 1.5]) == -3.0
+    assert measure.worst([0.2, 0.7]) == measure.worst([0.7, 0.2]) == 0.7
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, math.nan])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# ---------------------------------------------------------------- loops
+def probe_runs(frequency, gain, output, load):
+    """Probe voltages and currents of a loop: gain -A(s) from y, output resistance, load admittance at y."""
+    runs = []
+    for voltage, current in ((1.0, 0.0), (0.0, 1.0)):
+        # x = -A y - R i ; x - y = voltage ; i leaves x towards y ; i + current = Y y
+        y = (voltage * (-1) + 0j + current * output * 0) * 0
+        # solve the 2x2 system for y and i
+        matrix = np.array([[[1 + gain_value, output], [-load_value, 1]] for gain_value, load_value in zip(gain, load)])
+        right = np.array([[-voltage, -current]] * len(frequency), dtype=complex)
+        solution = np.linalg.solve(matrix, right[..., None])[..., 0]
+        y, i = solution[:, 0], solution[:, 1]
+        runs += [y + voltage, y, i]
+    return runs
+
+
+def test_loop_gain_matches_a_loaded_loop():
+    frequency = np.logspace(3, 8, 201)
+    gain = 1000 / (1 + 1j * frequency / 100e3)
+    output, load = 1e3, 1 / 10e3 + 1j * 2 * np.pi * frequency * 10e-12
+    expected = gain / (1 + output * load)
+    found = measure.loop_gain(*probe_runs(frequency, gain, output, load))
+    assert np.allclose(found, expected, rtol=1e-9)
+
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(2, 9, 4001)
+    first, second, dc = 1e3, 10e6, 1e4
+    gain = dc / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    margin, crossover = measure.phase_margin(frequency, gain)
+    exact = frequency[np.argmin(np.abs(np.abs(gain) - 1))]
+    assert crossover == pytest.approx(exact, rel=0.01)
+    expected = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 45 < margin < 60
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, gain / 1e6)
+
+
+def test_margin_from_overshoot():
+    zeta = 0.5
+    overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert measure.margin_from_overshoot(overshoot) == pytest.approx(51.8, abs=0.1)
+    assert measure.margin_from_overshoot(0.0) == pytest.approx(76.3, abs=0.1)
+    assert measure.margin_from_overshoot(0.3) < measure.margin_from_overshoot(0.1)
+
+
+def test_step_overshoot_both_directions():
+    time = np.linspace(0, 10e-6, 10001)
+    rise = np.where(time < 1e-6, 0.70, 0.71 + 0.002 * np.exp(-(time - 1e-6) / 1e-6) * np.sin(3e6 * (time - 1e-6)))
+    expected = (rise.max() - rise[-1]) / (rise[-1] - 0.70)
+    assert 0.1 < expected < 0.2
+    assert measure.step_overshoot(time, rise, 1e-6, True) == pytest.approx(expected)
+    fall = 1.41 - rise
+    assert measure.step_overshoot(time, fall, 1e-6, False) == pytest.approx(expected)
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot(time, fall, 1e-6, True)
+
+
+def test_cds_noise_of_white_noise():
+    frequency = np.linspace(0, 10e6, 2000001)
+    density = np.full_like(frequency, 1e-6)
+    assert measure.cds_noise(frequency, density, 100e-6) == pytest.approx(math.sqrt(2 * 1e-12 * 10e6), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.cds_noise(frequency, -density, 100e-6)
+
+
+# ---------------------------------------------------------------- tables and benches
+def test_read_table_fails_on_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(out)\n0 1\n1e-6 x\n2e-6 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(out) v(rst)\n0 1\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(short)
+
+
+def test_read_table_names_complex_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency v(x) v(x)\n 1e3 1.0 2.0\n 2e3 3.0 4.0\n 3e3 5.0 6.0\n")
+    table = measure.read_table(path)
+    assert list(table["v(x)_imag"]) == [2.0, 4.0, 6.0]
+
+
+def test_ratio_bench_on_known_ramps(tmp_path, capsys):
+    for rank, units in ((1, 1), (2, 3), (3, 7), (4, 9)):
+        time, out, reset = frame(slope=200e3 / units, stop=40e-6, points=40001)
+        write_table(tmp_path / f"ratio_r{rank}.txt", {"time": time, "v(out)": out, "v(rst)": reset})
+    measure.bench_ratio(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["c2_c1"]) == pytest.approx(3, rel=1e-4)
+    assert float(printed["c3_c1"]) == pytest.approx(7, rel=1e-4)
+    assert float(printed["c4_c1"]) == pytest.approx(9, rel=1e-4)
+
+
+def test_function_bench_on_known_ramps(tmp_path, capsys):
+    unit = 52e-15
+    for rank, units in ((1, 1), (2, 3), (3, 7), (4, 9)):
+        time, out, reset = frame(slope=1e-9 / (unit * units) * 0.98, stop=500e-6, points=50001)
+        write_table(tmp_path / f"function_r{rank}.txt",
+                    {"time": time, "v(out)": out, "v(xdut.vint)": out, "v(rst)": reset, "v(cunit)": np.full_like(time, unit)})
+    time, out, reset = frame(slope=1e-10 / unit * 0.98 * 1.01, stop=500e-6, points=50001)
+    write_table(tmp_path / "function_low.txt",
+                {"time": time, "v(out)": out, "v(xdut.vint)": out, "v(rst)": reset, "v(cunit)": np.full_like(time, unit)})
+    measure.bench_function(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["circuit_error_pct"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(printed["gain_error_pct"]) == pytest.approx(abs(50 / 52 * 0.98 - 1) * 100, abs=1e-3)
+    assert float(printed["error_100pa_pct"]) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_main_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "slope"]) == 1
+    assert capsys.readouterr().out.startswith("Error:")
+    assert measure.main(["measure.py", "nobench"]) == 2
+
+
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	frequency	frequency
+	1	onoise_spectrum	voltage
+	2	onoise.m.xlim.xm1.msky130	voltage
+	3	onoise.m.xlim.xm1.msky130.id	voltage
+Values:
+ 0	1.0e3
+	2.0e-6
+	1.0e-6
+	0.5e-6
+
+ 1	2.0e3
+	3.0e-6
+	1.5e-6
+	0.7e-6
+"""
+
+
+def test_read_raw_of_a_known_file(tmp_path):
+    path = tmp_path / "noise1.raw"
+    path.write_text(RAW)
+    vectors = measure.read_raw(path)
+    assert list(vectors["frequency"]) == [1e3, 2e3]
+    assert list(vectors["onoise.m.xlim.xm1.msky130"]) == [1e-6, 1.5e-6]
+    path.write_text(RAW.replace("\t1.5e-6", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_noise_bench_fails_on_a_nan_limiter(tmp_path, capsys):
+    (tmp_path / "noise1.raw").write_text(RAW.replace("1.5e-6", "nan"))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(tmp_path)
