@@ -81,7 +81,8 @@ Vout6  out6  0     0.3
 
 * ---------------------------------------------------------------- slew
 * 6 uA steps into the integrator stand-in at 1 us, after the 1 Gohm path has
-* set OUT near VREF. The slew is taken from 0.95 V to 0.45 V at OUT.
+* set OUT near VREF. The slew is taken from 0.95 V to 0.45 V at OUT, and the
+* step ends after 200 ns so that IN is not driven far above the supply.
 Vref7  ref7s 0     {vref}
 Rref7  ref7s ref7  1k
 Ib7    vdd   ib7   200n
@@ -90,7 +91,7 @@ Cf7    in7   out7  {cf}
 Rdc7   in7   out7  1g
 Cin7   in7   0     {cin}
 Cbuf7  out7  0     {cbuf}
-Iph7   0     in7   PWL(0 0 1u 0 1.001u 6u)
+Iph7   0     in7   PWL(0 0 1u 0 1.001u 6u 1.2u 6u 1.201u 0)
 
 .control
 set num_threads=1
@@ -174,7 +175,10 @@ let gain_db = db(v(out2))
 set gain_db = "$&gain_db"
 
 * ---------------------------------------------------------------- quiescent current, sink and slew
-tran 0.2n 3u
+* Gear integration, since the trapezoidal rule stalls on this combined deck
+* at ff_hot although each stand-in alone runs.
+option method=gear
+tran 0.2n 1.5u
 let isupply = i(vm3)*1e6
 let isink = -i(vout6)*1e6
 let vslew = v(out7)

@@ -20,32 +20,32 @@ alterparam iph=1n
 alterparam g1=0
 alterparam g2=0
 reset
-tran 10n 60u 0 100n
+tran 10n 60u 0 20n
 wrdata function_r1.txt v(out) v(xdut.vint) v(rst) v(cunit)
 
 alterparam g1=1
 alterparam g2=0
 reset
-tran 10n 150u 0 200n
+tran 10n 150u 0 40n
 wrdata function_r2.txt v(out) v(xdut.vint) v(rst) v(cunit)
 
 alterparam g1=0
 alterparam g2=1
 reset
-tran 20n 340u 0 400n
+tran 20n 340u 0 80n
 wrdata function_r3.txt v(out) v(xdut.vint) v(rst) v(cunit)
 
 alterparam g1=1
 alterparam g2=1
 reset
-tran 20n 440u 0 500n
+tran 20n 440u 0 100n
 wrdata function_r4.txt v(out) v(xdut.vint) v(rst) v(cunit)
 
 alterparam iph=100p
 alterparam g1=0
 alterparam g2=0
 reset
-tran 20n 520u 0 500n
+tran 20n 520u 0 100n
 wrdata function_low.txt v(out) v(xdut.vint) v(rst) v(cunit)
 .endc
 .end

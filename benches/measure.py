@@ -250,7 +250,8 @@ def bench_ratio(folder):
     slopes = {}
     for rank in (1, 2, 3, 4):
         time, out, start = ramp_after_reset(read_table(folder / f"ratio_r{rank}.txt"))
-        slopes[rank] = ramp_slope(time, out, start, 0.05, 0.65)
+        # the first 150 mV hold the release of the reset switch, which has its own row
+        slopes[rank] = ramp_slope(time, out, start, 0.15, 0.65)
     for rank in (2, 3, 4):
         print(f"c{rank}_c1 = {slopes[1] / slopes[rank]:.5f}")
 
@@ -263,9 +264,14 @@ def bench_inl(folder):
 def bench_slope(folder):
     slopes = {}
     for name in ("1n", "3u", "6u"):
-        time, out, start = ramp_after_reset(read_table(folder / f"slope_{name}.txt"))
+        table = read_table(folder / f"slope_{name}.txt")
+        time, out, start = ramp_after_reset(table)
         slopes[name] = ramp_slope(time, out, start, 0.15, 0.65)
+        time, inner, level = ramp_after_reset(table, "v(xdut.vint)")
+        slopes[name + "vint"] = ramp_slope(time, inner, level, 0.15, 0.65)
         print(f"reset_{name}_v = {start:.4f}")
+    for name, ratio in (("3u", 3000), ("6u", 6000)):
+        print(f"error_{name}_vint_pct = {abs(slopes[name + 'vint'] / slopes['1nvint'] / ratio - 1) * 100:.4f}")
     print(f"error_3u_pct = {abs(slopes['3u'] / slopes['1n'] / 3000 - 1) * 100:.4f}")
     print(f"error_6u_pct = {abs(slopes['6u'] / slopes['1n'] / 6000 - 1) * 100:.4f}")
 

@@ -1,5 +1,7 @@
 * ratio.spice             range ratios from 10 nA ramps
 * ============================================================================
+* The slope of each range is taken from 0.15 to 0.65 V below the reset level,
+* after the release of the reset switch has settled.
 
 .include ../netlist/ctia_channel.spice
 .include detector.spice

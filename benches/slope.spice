@@ -8,23 +8,23 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(rst)
+save v(out) v(xdut.vint) v(rst)
 
 alterparam iph=1n
 reset
 tran 20n 400u 0 500n
-wrdata slope_1n.txt v(out) v(rst)
+wrdata slope_1n.txt v(out) v(xdut.vint) v(rst)
 
 alterparam iph=3u
-alterparam tint=400n
+alterparam tint=1.5u
 reset
-tran 0.2n 3u
-wrdata slope_3u.txt v(out) v(rst)
+tran 0.2n 4u 0 2n
+wrdata slope_3u.txt v(out) v(xdut.vint) v(rst)
 
 alterparam iph=6u
-alterparam tint=250n
+alterparam tint=1.5u
 reset
-tran 0.2n 3u
-wrdata slope_6u.txt v(out) v(rst)
+tran 0.2n 4u 0 2n
+wrdata slope_6u.txt v(out) v(xdut.vint) v(rst)
 .endc
 .end

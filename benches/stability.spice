@@ -3,6 +3,10 @@
 * The blocks are wired as in the channel, with a probe at the amplifier output
 * (Tian's method, two runs each). While integrating, 1 Gohm across the bank
 * gives the loop a DC point. It sets a zero near 0.35 kHz, far below crossover.
+* The buffer's loop is inside its cell, where no probe can go, so its phase
+* margin is estimated from the overshoot of 10 mV steps into 2 pF, as the
+* second-order loop with that overshoot. The estimate reads low where a zero
+* adds overshoot.
 
 .include detector.spice
 

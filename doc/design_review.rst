@@ -152,6 +152,9 @@ The table below lists each finding, its fix and the run that covers it.
        that can push the ramp out of range.
      - high
      - The deselected groups return to VREF while the reset switch is
-       still closed; the switch opens after a local delay.
-     - bank_block bench (delay_ns); the 50 fF start level under mismatch
+       still closed, and the switch opens 238 to 322 ns later, after the
+       reset loop has settled; a PMOS dummy cancels the switch's charge
+       injection into IN.
+     - ratio bench, 10 mismatch samples at every corner; bank_block bench
+       (delay_ns, qinj_fc); a row for the 50 fF start level under mismatch
        is listed in signoff/pending

@@ -250,3 +250,16 @@ def test_noise_bench_fails_on_a_nan_limiter(tmp_path, capsys):
     (tmp_path / "noise1.raw").write_text(RAW.replace("1.5e-6", "nan"))
     with pytest.raises(measure.MeasureError):
         measure.bench_noise(tmp_path)
+
+
+def test_slope_bench_on_known_ramps(tmp_path, capsys):
+    base = 1e-9 / 450e-15
+    for name, current, error in (("1n", 1, 1.0), ("3u", 3000, 1.04), ("6u", 6000, 0.9)):
+        stop = 1.2 / (base * current * error) + 3e-6
+        time, out, reset = frame(slope=base * current * error, stop=stop, points=200001)
+        write_table(tmp_path / f"slope_{name}.txt", {"time": time, "v(out)": out, "v(xdut.vint)": out - 0.37, "v(rst)": reset})
+    measure.bench_slope(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_3u_pct"]) == pytest.approx(4.0, abs=0.01)
+    assert float(printed["error_6u_pct"]) == pytest.approx(10.0, abs=0.01)
+    assert float(printed["error_3u_vint_pct"]) == pytest.approx(4.0, abs=0.01)

@@ -15,7 +15,7 @@ C {iopin.sym} -900 -680 0 0 {name=p5 lab=VREF}
 C {ipin.sym} -900 -650 0 0 {name=p6 lab=RST}
 C {ipin.sym} -900 -620 0 0 {name=p7 lab=G1}
 C {ipin.sym} -900 -590 0 0 {name=p8 lab=G2}
-T {feedback units, 50 fF each} 0 -900 0 0 0 0.3 0.3 {}
+T {feedback units, 50 fF each} 0 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -750 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -780 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 0 -720 0 0 {name=l2 lab=VINT}
@@ -43,8 +43,8 @@ C {lab_pin.sym} 1400 -720 0 0 {name=l16 lab=B3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -750 0 0 {name=C9 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -780 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 1600 -720 0 0 {name=l18 lab=B3}
-T {W = L = 4.85 um, 50.0 fF at tt} 0 -650 0 0 0 0.2 0.2 {}
-T {range 2: G1 or RST, break-before-make, minimum-size logic} 0 -350 0 0 0 0.3 0.3 {}
+T {W = L = 4.85 um, 50.0 fF at tt} 0 -650 0 0 0.2 0.2 {}
+T {range 2: G1 or RST, break-before-make, minimum-size logic} 0 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -280 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} -420 -250 0 0 {name=l20 lab=RST}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 2220 -280 0 1 {name=l115 lab=B2}
 C {lab_pin.sym} 2180 -250 0 0 {name=l116 lab=Z2V}
 C {lab_pin.sym} 2220 -220 0 1 {name=l117 lab=VINT}
 C {lab_pin.sym} 2220 -250 0 1 {name=l118 lab=VSS}
-T {lvt pair, 0.6 V of drive at 1.1 V} 2240 -310 0 0 0 0.2 0.2 {}
+T {lvt pair, 0.6 V of drive at 1.1 V} 2240 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -250 0 0 {name=M26 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -280 0 1 {name=l119 lab=B2}
 C {lab_pin.sym} 2380 -250 0 0 {name=l120 lab=Z2VB}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 2820 -280 0 1 {name=l127 lab=B2}
 C {lab_pin.sym} 2780 -250 0 0 {name=l128 lab=Z2RB}
 C {lab_pin.sym} 2820 -220 0 1 {name=l129 lab=VREF}
 C {lab_pin.sym} 2820 -250 0 1 {name=l130 lab=VDD}
-T {range 3: G2 or RST, break-before-make} 0 150 0 0 0 0.3 0.3 {}
+T {range 3: G2 or RST, break-before-make} 0 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M29 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} -20 250 0 0 {name=l132 lab=G2}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 2820 220 0 1 {name=l231 lab=B3}
 C {lab_pin.sym} 2780 250 0 0 {name=l232 lab=Z3RB}
 C {lab_pin.sym} 2820 280 0 1 {name=l233 lab=VREF}
 C {lab_pin.sym} 2820 250 0 1 {name=l234 lab=VDD}
-T {reset release delay, 240 to 330 ns} 0 650 0 0 0 0.3 0.3 {}
+T {reset release delay, 240 to 330 ns} 0 650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l235 lab=VDD}
 C {lab_pin.sym} -20 750 0 0 {name=l236 lab=RSTB}
@@ -477,13 +477,13 @@ C {lab_pin.sym} 2870 920 0 1 {name=l349 lab=DTR}
 C {lab_pin.sym} 2830 950 0 0 {name=l350 lab=ZTRB}
 C {lab_pin.sym} 2870 980 0 1 {name=l351 lab=VSS}
 C {lab_pin.sym} 2870 950 0 1 {name=l352 lab=VSS}
-T {reset T switch, lvt PMOS halves carry it at ss} 0 1500 0 0 0 0.3 0.3 {}
+T {reset T switch, lvt PMOS halves carry it at ss} 0 1500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l353 lab=IN}
 C {lab_pin.sym} -20 1600 0 0 {name=l354 lab=ZTV}
 C {lab_pin.sym} 20 1630 0 1 {name=l355 lab=MID}
 C {lab_pin.sym} 20 1600 0 1 {name=l356 lab=VSS}
-T {5.5 kohm both gates at ss_cold, limit 17} 40 1540 0 0 0 0.2 0.2 {}
+T {5.5 kohm both gates at ss_cold, limit 17} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1600 0 0 {name=M85 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 1 {name=l357 lab=IN}
 C {lab_pin.sym} 180 1600 0 0 {name=l358 lab=ZTVB}
@@ -504,26 +504,21 @@ C {lab_pin.sym} 820 1570 0 1 {name=l369 lab=MID}
 C {lab_pin.sym} 780 1600 0 0 {name=l370 lab=ZTR}
 C {lab_pin.sym} 820 1630 0 1 {name=l371 lab=VREF}
 C {lab_pin.sym} 820 1600 0 1 {name=l372 lab=VSS}
-T {midpoint to VREF while integrating} 840 1540 0 0 0 0.2 0.2 {}
+T {midpoint to VREF while integrating} 840 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1600 0 0 {name=M89 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 1 {name=l373 lab=MID}
 C {lab_pin.sym} 980 1600 0 0 {name=l374 lab=ZTRB}
 C {lab_pin.sym} 1020 1630 0 1 {name=l375 lab=VREF}
 C {lab_pin.sym} 1020 1600 0 1 {name=l376 lab=VDD}
-T {injection dummies on IN} 0 1800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1900 0 0 {name=M92 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1870 0 1 {name=l391 lab=IN}
-C {lab_pin.sym} -20 1900 0 0 {name=l392 lab=ZTVB}
-C {lab_pin.sym} 20 1930 0 1 {name=l393 lab=IN}
-C {lab_pin.sym} 20 1900 0 1 {name=l394 lab=VSS}
-T {half of M84, takes back its channel charge} 40 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1900 0 0 {name=M93 L=0.35 W=1.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {injection dummy on IN} 0 1800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1900 0 0 {name=M92 L=0.35 W=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1870 0 1 {name=l395 lab=IN}
 C {lab_pin.sym} 280 1900 0 0 {name=l396 lab=ZTV}
 C {lab_pin.sym} 320 1930 0 1 {name=l397 lab=IN}
 C {lab_pin.sym} 320 1900 0 1 {name=l398 lab=VDD}
-T {0.44 of M85, zero pedestal at tt in the channel} 340 1940 0 0 0.2 0.2 {}
-T {estimated wire loads} 1360 1480 0 0 0 0.3 0.3 {}
+T {0.3 of M85, cancels the net charge of M84 and M85 at tt} 340 1940 0 0 0.2 0.2 {}
+T {no NMOS dummy, its junction would add 1 pA at 85 C} 340 1970 0 0 0.2 0.2 {}
+T {estimated wire loads} 1360 1480 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1400 1600 0 0 {name=CW1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1400 1570 0 0 {name=l377 lab=B2}
 C {lab_pin.sym} 1400 1630 0 0 {name=l378 lab=VSS}

@@ -61,12 +61,12 @@ C {lab_pin.sym} 180 -20 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 180 -50 0 1 {name=l32 lab=VSS}
 T {half of MN, sets 200 nA in MN} 220 -100 0 0 0.2 0.2 {}
 T {follower} 560 -420 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -300 0 0 {name=M1 L=4 W=60 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -300 0 0 {name=M1 L=1 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -270 0 1 {name=l33 lab=GN}
 C {lab_pin.sym} 640 -300 0 0 {name=l34 lab=IN}
 C {lab_pin.sym} 680 -330 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 680 -300 0 1 {name=l36 lab=OUT}
-T {own well on OUT, long L for gm/gds above 150} 720 -350 0 0 0.2 0.2 {}
+T {own well on OUT, 20 um2 of gate keeps VINT light} 720 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -50 0 0 {name=MCN L=1 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -80 0 1 {name=l37 lab=GP}
 C {lab_pin.sym} 640 -50 0 0 {name=l38 lab=VBN}
@@ -123,7 +123,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1200 0 0 {name=CC model=cap_mim_m3_1 W=12
 C {lab_pin.sym} 1160 1170 0 0 {name=l71 lab=GZ}
 C {lab_pin.sym} 1160 1230 0 0 {name=l72 lab=VDD}
 T {0.33 pF, dominant pole at GP} 1220 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1450 0 0 {name=CF model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1450 0 0 {name=CF model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1420 0 0 {name=l73 lab=GN}
 C {lab_pin.sym} 1160 1480 0 0 {name=l74 lab=OUT}
-T {30 fF, damps the reset level at ff_hot} 1220 1400 0 0 0.2 0.2 {}
+T {138 fF, damps the sink loop in a fast fall} 1220 1400 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ gomflamectia is a microwatt capacitive transimpedance amplifier (CTIA) readout c
 photodiode or avalanche photodiode in an industrial burner-safety chip. The detector anode feeds a drain-extended
 NMOS limiter in common gate, whose source is the integrator's summing node. The integrator integrates the detector
 current on one of four feedback capacitances (50, 150, 350 and 450 fF), and a class-AB flipped voltage follower
-drives the 2 pF ADC load. The channel runs from 1.7 to 1.95 V over -40 to 85 C on about 8.5 uW.
+drives the 2 pF ADC load. The channel runs from 1.7 to 1.95 V over -40 to 85 C on 11.7 uW at 1.8 V.
 
 The integrator output resets to 1.1 V (VREF) and ramps down by up to 0.8 V. When it saturates, the summing node
 rises, the limiter turns off and the detector current charges the anode upwards, so the reverse bias falls below
@@ -39,7 +39,35 @@ the schematic netlists (xschem leaf cells with junction areas and estimated wire
 all three corners. Nothing is extracted yet, and the model is not built yet. Rows not met stand in
 `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Typical (tt) | Worst of tt, ss_cold, ff_hot | Basis | Status |
+|---|---|---|---|---|---|
+| function_tt, gain against 1/C nominal | at most 5% | 2.13% | (tt only) | schematic | met |
+| function, gain against the corner's own 1/C | at most 5% | 2.13% | 2.35% (ff_hot) | schematic | met |
+| ratio_c2_c1, 10 mismatch samples | 2.91 to 3.09 | 3.001 to 3.020 | 2.994 to 3.020 | schematic, not extracted | met on the schematic |
+| ratio_c3_c1, 10 mismatch samples | 6.79 to 7.21 | 7.007 to 7.044 | 6.979 to 7.044 | schematic, not extracted | met on the schematic |
+| ratio_c4_c1, 10 mismatch samples | 8.73 to 9.27 | 9.010 to 9.058 | 8.974 to 9.058 | schematic, not extracted | met on the schematic |
+| ramp_inl, 450 fF over 0.8 V | at most 0.5% | (ss_cold only) | 0.030% (ss_cold) | schematic | met |
+| slope_3u | at most 5% | 2.03% | 6.99% (ff_hot) | schematic | missed at ff_hot |
+| slope_6u (stretch) | at most 5% | 2.46% | 13.9% (ss_cold) | schematic | missed |
+| clamp_vin | at most 1.95 V | 1.455 V | 1.531 V (ff_hot) | schematic | met |
+| quench_time | at most 5 us | 4.01 us | 4.08 us (ff_hot) | schematic | met |
+| reset_settle | at most 2 us | 1.42 us | 1.49 us (ss_cold) | schematic | met |
+| power, 1.8 V, 27 C | at most 13 uW | 11.70 uW | (tt only) | schematic | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1098 e | 1323 e (ff_hot) | schematic | missed |
+| pm_integrate, 450 fF | at least 45 deg | 51.6 deg | 48.6 deg (ff_hot) | schematic | met |
+| pm_reset, worst of four ranges | at least 45 deg | 50.5 deg | 49.6 deg (ff_hot) | schematic | met |
+| pm_buffer, estimated from step overshoot | at least 45 deg | 56.1 deg | 54.2 deg (ff_hot) | schematic | met |
+| bias_startup | at most 10 us | 1.11 us | 2.35 us (ss_cold) | schematic | met |
+| ptc_gain | at most 3% | not built | | model | open |
+| model_slope | at most 2% | not built | | model | open |
+
+The ratio rows come from `signoff sim signoff/ctia.toml ratio --corner ff_hot,tt,ss_cold` (30 samples), and every
+other row from `signoff run signoff/ctia.toml`, both on 2026-12-22 with the cells as committed. The specification
+asks for the range ratios on the extracted bank; until the bank is drawn they are held on the schematic.
+
+![1 nA ramps at OUT on the four ranges, typical corner](doc/ramp_tt.png)
+
+The plot is drawn by `make sim` (`benches/plot_ramp.py` from the function bench at tt, schematic).
 
 ## 2 Pins
 
