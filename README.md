@@ -33,11 +33,9 @@ holds the summing node once the integrator has saturated.
 
 ## 1 Results
 
-The table below gives each row of the specification with its figure at the typical corner. Every figure comes from
-the schematic netlists (xschem leaf cells with junction areas and estimated wire loads) simulated by
-`signoff sim signoff/ctia.toml BENCH --corner tt` on 2026-12-22, and the whole sign-off run in CI repeats them at
-all three corners. Nothing is extracted yet, and the model is not built yet. Rows not met stand in
-`signoff/pending` with their reasons.
+The table below gives each row of the specification with its figure at the typical corner and its worst over the
+three corners. The figures are simulated on the schematic netlists (xschem leaf cells with junction areas and
+estimated wire loads). Nothing is extracted yet, and the model is not built yet.
 
 | Row | Limit | Typical (tt) | Worst of tt, ss_cold, ff_hot | Basis | Status |
 |---|---|---|---|---|---|
@@ -61,9 +59,10 @@ all three corners. Nothing is extracted yet, and the model is not built yet. Row
 | ptc_gain | at most 3% | not built | | model | open |
 | model_slope | at most 2% | not built | | model | open |
 
-The ratio rows come from `signoff sim signoff/ctia.toml ratio --corner ff_hot,tt,ss_cold` (30 samples), and every
-other row from `signoff run signoff/ctia.toml`, both on 2026-12-22 with the cells as committed. The specification
-asks for the range ratios on the extracted bank; until the bank is drawn they are held on the schematic.
+Every figure comes from one run of `signoff run signoff/ctia.toml`, made by `.ci/run` in a fresh clone on
+2026-12-22 with the cells as committed. The specification asks for the range ratios on the extracted bank; until the
+bank is drawn they are held on the schematic. Rows that are not met are listed with their reasons in
+`signoff/pending`.
 
 ![1 nA ramps at OUT on the four ranges, typical corner](doc/ramp_tt.png)
 
@@ -115,5 +114,5 @@ The repository is laid out as follows.
 | `netlist/` | the channel in SPICE |
 | `benches/` | ngspice decks, the detector model, the measurement script and the ramp plot |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
-| `tests/` | pytest tests of the measurements, `cases/`, `fixtures/`, and the planted fault in `faults/` |
+| `tests/` | pytest tests of the measurements, and the planted fault in `faults/` |
 | `doc/` | design review, design failures, plots |
