@@ -9,8 +9,8 @@ Design review
 -----------
 
 The plan of the channel was reviewed before any circuit was designed, by
-reviewers who had only the specification and the plan. They worked cases by
-hand and against the kit's model cards, and one limiter case was simulated
+reviewers who had only the specification and the plan. The cases were worked
+by calculation from the kit's model cards, and one limiter case was simulated
 with a stand-alone sizing that is not part of this project. A second review
 of the plan, by reading alone, added S1 to S3. Severity is high where a row
 of the specification fails at some corner, medium where a budget or margin is
