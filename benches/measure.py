@@ -262,18 +262,18 @@ def bench_inl(folder):
 
 
 def bench_slope(folder):
-    slopes = {}
+    slopes = {"out": {}, "vint": {}}
     for name in ("1n", "3u", "6u"):
         table = read_table(folder / f"slope_{name}.txt")
-        time, out, start = ramp_after_reset(table)
-        slopes[name] = ramp_slope(time, out, start, 0.15, 0.65)
-        time, inner, level = ramp_after_reset(table, "v(xdut.vint)")
-        slopes[name + "vint"] = ramp_slope(time, inner, level, 0.15, 0.65)
-        print(f"reset_{name}_v = {start:.4f}")
-    for name, ratio in (("3u", 3000), ("6u", 6000)):
-        print(f"error_{name}_vint_pct = {abs(slopes[name + 'vint'] / slopes['1nvint'] / ratio - 1) * 100:.4f}")
-    print(f"error_3u_pct = {abs(slopes['3u'] / slopes['1n'] / 3000 - 1) * 100:.4f}")
-    print(f"error_6u_pct = {abs(slopes['6u'] / slopes['1n'] / 6000 - 1) * 100:.4f}")
+        for node, column_name in (("out", "v(out)"), ("vint", "v(xdut.vint)")):
+            time, value, level = ramp_after_reset(table, column_name)
+            slopes[node][name] = ramp_slope(time, value, level, 0.15, 0.65)
+            if node == "out":
+                print(f"reset_{name}_v = {level:.4f}")
+    for node, suffix in (("vint", "_vint"), ("out", "")):
+        for name, ratio in (("3u", 3000), ("6u", 6000)):
+            error = abs(slopes[node][name] / slopes[node]["1n"] / ratio - 1) * 100
+            print(f"error_{name}{suffix}_pct = {error:.4f}")
 
 
 def bench_clamp(folder):
