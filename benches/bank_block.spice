@@ -21,28 +21,28 @@ Rref1  ref1s ref1  1k
 Vin1   in1   0     {vref}
 Vvi1   vi1s  0     dc {vhold} ac 1
 Rvi1   vi1s  vi1   1k
-X1     vdd 0 in1 vi1 ref1 lo lo lo ctia_bank
+X1     vdd 0 in1 vi1 ref1 lo lo lo ts1 ctia_bank
 
 Vref2  ref2s 0     {vref}
 Rref2  ref2s ref2  1k
 Vin2   in2   0     {vref}
 Vvi2   vi2s  0     dc {vhold} ac 1
 Rvi2   vi2s  vi2   1k
-X2     vdd 0 in2 vi2 ref2 lo hi lo ctia_bank
+X2     vdd 0 in2 vi2 ref2 lo hi lo ts2 ctia_bank
 
 Vref3  ref3s 0     {vref}
 Rref3  ref3s ref3  1k
 Vin3   in3   0     {vref}
 Vvi3   vi3s  0     dc {vhold} ac 1
 Rvi3   vi3s  vi3   1k
-X3     vdd 0 in3 vi3 ref3 lo lo hi ctia_bank
+X3     vdd 0 in3 vi3 ref3 lo lo hi ts3 ctia_bank
 
 Vref4  ref4s 0     {vref}
 Rref4  ref4s ref4  1k
 Vin4   in4   0     {vref}
 Vvi4   vi4s  0     dc {vhold} ac 1
 Rvi4   vi4s  vi4   1k
-X4     vdd 0 in4 vi4 ref4 lo hi hi ctia_bank
+X4     vdd 0 in4 vi4 ref4 lo hi hi ts4 ctia_bank
 
 * ---------------------------------------------------------------- reset switch resistance
 * 10 mV across the closed switch, both sides at 1.1 V
@@ -50,14 +50,14 @@ Vref5  ref5s 0     {vref}
 Rref5  ref5s ref5  1k
 Vin5   in5   0     {vref+5m}
 Vvi5   vi5   0     {vref-5m}
-X5     vdd 0 in5 vi5 ref5 hi lo lo ctia_bank
+X5     vdd 0 in5 vi5 ref5 hi lo lo ts5 ctia_bank
 
 * ---------------------------------------------------------------- leakage while integrating
 Vref6  ref6s 0     {vref}
 Rref6  ref6s ref6  1k
 Vin6   in6   0     {vref}
 Vvi6   vi6   0     0.4
-X6     vdd 0 in6 vi6 ref6 lo lo lo ctia_bank
+X6     vdd 0 in6 vi6 ref6 lo lo lo ts6 ctia_bank
 
 * ---------------------------------------------------------------- release sequence
 Vref7  ref7s 0     {vref}
@@ -68,7 +68,7 @@ Cin7   in7   0     630f
 Rin7   in7   ref7  10meg
 Vvi7   vi7s  0     {vref}
 Rvi7   vi7s  vi7   1k
-X7     vdd 0 in7 vi7 ref7 rst7 lo lo ctia_bank
+X7     vdd 0 in7 vi7 ref7 rst7 lo lo ts7 ctia_bank
 
 .control
 set num_threads=1
@@ -100,17 +100,17 @@ tran 1n 2u
 let half = mean(v(vdd))/2
 let tns = time*1e9
 setscale tns
-meas tran delay_ns trig v(x7.z3r) val=half rise=1 targ v(x7.ztv) val=half fall=1 td=1000
+meas tran delay_ns trig v(x7.z3r) val=half rise=1 targ v(ts7) val=half fall=1 td=1000
 setscale time
 
 * ---------------------------------------------------------------- charge injected into IN
 * IN carries 630 fF plus the whole bank while the T switch opens, and the
 * 10 Mohm to VREF barely moves it in the 200 ns after. On a 1 ns grid the
-* opening is found by counting the samples with ZTV still high.
-linearize v(in7) v(x7.ztv) v(vdd)
+* opening is found by counting the samples with RSTS still high.
+linearize v(in7) v(ts7) v(vdd)
 let grid_half = mean(v(vdd))/2
-let ztv_high = v(x7.ztv)[1150,1999] gt grid_half
-let iopen = 1150 + mean(ztv_high)*length(ztv_high)
+let closed = v(ts7)[1150,1999] gt grid_half
+let iopen = 1150 + mean(closed)*length(closed)
 let qinj = (v(in7)[iopen+200] - v(in7)[iopen-20])*1.08e-12*1e15
 set qinj_fc = "$&qinj"
 

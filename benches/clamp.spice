@@ -12,17 +12,17 @@ save v(xdut.in) v(trig) i(v.xdet.vav) v(out) v(rst)
 
 * one-shot avalanche 5 us into a 450 fF frame, held saturated 2.5 ms
 alterparam iph=150p
-alterparam ttrig=7u
+alterparam ttrig=15u
 reset
-tran 10n 2.5m 0 2u
+tran 10n 2.51m 0 2u uic
 wrdata clamp_frame.txt v(xdut.in) v(trig) i(v.xdet.vav)
 
 * trigger at the start of a 3 us reset, after a 20 us frame
 alterparam tint=20u
 alterparam tnext=3u
-alterparam ttrig=22.05u
+alterparam ttrig=30.05u
 reset
-tran 5n 40u 0 50n
+tran 5n 48u 0 50n uic
 wrdata clamp_reset.txt v(xdut.in) v(trig) i(v.xdet.vav)
 
 * 200 pA saturating the 50 fF range, no avalanche
@@ -33,7 +33,7 @@ alterparam tint=1
 alterparam tnext=1
 alterparam ttrig=1
 reset
-tran 20n 500u 0 1u
+tran 20n 508u 0 1u uic
 wrdata clamp_dark.txt v(xdut.in) v(trig) i(v.xdet.vav)
 .endc
 .end

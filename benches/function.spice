@@ -14,38 +14,38 @@ Vcunit cunit 0     {sw_cap_mim_ca*(unit_w+sw_cap_mim_dw*1e6)*(unit_l+sw_cap_mim_
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.vint) v(rst) v(cunit)
+save v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
 
 alterparam iph=1n
 alterparam g1=0
 alterparam g2=0
 reset
-tran 10n 60u 0 20n
-wrdata function_r1.txt v(out) v(xdut.vint) v(rst) v(cunit)
+tran 10n 68u 0 20n uic
+wrdata function_r1.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
 
 alterparam g1=1
 alterparam g2=0
 reset
-tran 10n 150u 0 40n
-wrdata function_r2.txt v(out) v(xdut.vint) v(rst) v(cunit)
+tran 10n 158u 0 40n uic
+wrdata function_r2.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
 
 alterparam g1=0
 alterparam g2=1
 reset
-tran 20n 340u 0 80n
-wrdata function_r3.txt v(out) v(xdut.vint) v(rst) v(cunit)
+tran 20n 348u 0 80n uic
+wrdata function_r3.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
 
 alterparam g1=1
 alterparam g2=1
 reset
-tran 20n 440u 0 100n
-wrdata function_r4.txt v(out) v(xdut.vint) v(rst) v(cunit)
+tran 20n 448u 0 100n uic
+wrdata function_r4.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
 
 alterparam iph=100p
 alterparam g1=0
 alterparam g2=0
 reset
-tran 20n 520u 0 100n
-wrdata function_low.txt v(out) v(xdut.vint) v(rst) v(cunit)
+tran 20n 528u 0 100n uic
+wrdata function_low.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
 .endc
 .end

@@ -8,10 +8,10 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vint) v(rst)
+save v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 alterparam iph=1n
 reset
-tran 20n 470u 0 0.5u
-wrdata inl.txt v(xdut.vint) v(rst)
+tran 20n 478u 0 0.5u uic
+wrdata inl.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 .endc
 .end

@@ -20,6 +20,9 @@ import numpy as np
 ELECTRON = 1.602176634e-19
 UNITS = {1: 50e-15, 2: 150e-15, 3: 350e-15, 4: 450e-15}
 
+# the reset release has settled this long after the switch opens
+SETTLE = 0.3e-6
+
 
 class MeasureError(Exception):
     pass
@@ -97,11 +100,11 @@ def sample(time, value, at):
     return float(np.interp(at, time, value))
 
 
-def ramp_slope(time, value, start, top, bottom):
+def ramp_slope(time, value, start, top, bottom, after=-math.inf):
     """Magnitude of the slope of a falling ramp between start - top and start - bottom (volts below start)."""
     if not 0 <= top < bottom:
         raise MeasureError("the window must lie below the start level, top above bottom")
-    first = crossing(time, value, start - top)
+    first = crossing(time, value, start - top, after=after)
     second = crossing(time, value, start - bottom, after=first)
     return (bottom - top) / (second - first)
 
@@ -221,24 +224,64 @@ def ramp_after_reset(table, node="v(out)"):
     return time, value, sample(time, value, released - 20e-9)
 
 
+def release_time(table):
+    """Time at which the reset switch opens: v(xdut.rsts) falling after the first fall of v(rst)."""
+    time, reset, drive = column(table, "time"), column(table, "v(rst)"), column(table, "v(xdut.rsts)")
+    fall = crossing(time, reset, reset.max() / 2)
+    return crossing(time, drive, drive.max() / 2, after=fall)
+
+
+def last_frame(table, node="v(out)", top=0.05, bottom=0.25):
+    """Slope of the frame that follows the last fall of v(rst), over top to bottom below its start level."""
+    time, reset, drive = column(table, "time"), column(table, "v(rst)"), column(table, "v(xdut.rsts)")
+    level = reset.max() / 2
+    falls = [time[index] for index in range(1, len(time)) if reset[index - 1] > level >= reset[index]]
+    if not falls:
+        raise MeasureError("v(rst) never falls")
+    release = crossing(time, drive, drive.max() / 2, after=falls[-1])
+    value = column(table, node)
+    return settled_slope(time, value, ramp_start(time, value, release), release, top, bottom)
+
+
+def ramp_start(time, value, release, settle=SETTLE, length=1e-6):
+    """Start level of a ramp: the line fitted from release + settle over `length`, taken back to the release."""
+    inside = (time >= release + settle) & (time <= release + settle + length)
+    if inside.sum() < 5:
+        raise MeasureError("fewer than 5 points in the start-level fit")
+    slope, offset = np.polyfit(time[inside] - release, value[inside], 1)
+    if slope >= 0:
+        raise MeasureError("the ramp does not fall after the release")
+    return float(offset)
+
+
+def settled_slope(time, value, start, release, top, bottom):
+    """Falling slope between start - top and start - bottom; the window must open after the release has settled."""
+    opens = crossing(time, value, start - top, after=release)
+    if opens < release + SETTLE:
+        raise MeasureError(f"the window opens {(opens - release) * 1e9:.0f} ns after the release, inside its settling")
+    return ramp_slope(time, value, start, top, bottom, after=release)
+
+
 def bench_function(folder):
     current = 1e-9
     unit = float(column(read_table(folder / "function_r1.txt"), "v(cunit)")[0])
     nominal, circuit, vint, slopes = [], [], [], {}
     for rank in (1, 2, 3, 4):
         table = read_table(folder / f"function_r{rank}.txt")
-        time, out, start = ramp_after_reset(table)
-        slopes[rank] = ramp_slope(time, out, start, 0.05, 0.75)
+        release = release_time(table)
+        time, out = column(table, "time"), column(table, "v(out)")
+        slopes[rank] = settled_slope(time, out, ramp_start(time, out, release), release, 0.05, 0.75)
         ideal = current / UNITS[rank]
         corner = current / (unit * UNITS[rank] / UNITS[1])
         nominal.append((slopes[rank] / ideal - 1) * 100)
         circuit.append((slopes[rank] / corner - 1) * 100)
-        time, inner, start = ramp_after_reset(table, "v(xdut.vint)")
-        vint.append((ramp_slope(time, inner, start, 0.05, 0.75) / corner - 1) * 100)
+        inner = column(table, "v(xdut.vint)")
+        vint.append((settled_slope(time, inner, ramp_start(time, inner, release), release, 0.05, 0.75) / corner - 1) * 100)
         print(f"range{rank}_error_pct = {nominal[-1]:.4f}")
     table = read_table(folder / "function_low.txt")
-    time, out, start = ramp_after_reset(table)
-    low = (ramp_slope(time, out, start, 0.05, 0.75) / slopes[1] * 10 - 1) * 100
+    release = release_time(table)
+    time, out = column(table, "time"), column(table, "v(out)")
+    low = (settled_slope(time, out, ramp_start(time, out, release), release, 0.05, 0.75) / slopes[1] * 10 - 1) * 100
     print(f"unit_ff = {unit * 1e15:.4f}")
     print(f"vint_error_pct = {abs(worst(vint)):.4f}")
     print(f"error_100pa_pct = {abs(low):.4f}")
@@ -249,16 +292,54 @@ def bench_function(folder):
 def bench_ratio(folder):
     slopes = {}
     for rank in (1, 2, 3, 4):
-        time, out, start = ramp_after_reset(read_table(folder / f"ratio_r{rank}.txt"))
-        # the first 150 mV hold the release of the reset switch, which has its own row
-        slopes[rank] = ramp_slope(time, out, start, 0.15, 0.65)
+        table = read_table(folder / f"ratio_r{rank}.txt")
+        release = release_time(table)
+        time, out = column(table, "time"), column(table, "v(out)")
+        slopes[rank] = settled_slope(time, out, ramp_start(time, out, release), release, 0.15, 0.65)
     for rank in (2, 3, 4):
         print(f"c{rank}_c1 = {slopes[1] / slopes[rank]:.5f}")
 
 
+def bench_pedestal(folder):
+    steps = []
+    for rank in (1, 2, 3, 4):
+        table = read_table(folder / f"pedestal_r{rank}.txt")
+        time, inner, reset = ramp_after_reset(table, "v(xdut.vint)")
+        steps.append((ramp_start(time, inner, release_time(table), length=2e-6) - reset) * 1e3)
+        print(f"pedestal_r{rank}_mv = {steps[-1]:.3f}")
+    print(f"pedestal_mv = {abs(worst(steps)):.3f}")
+
+
+def bench_enable(folder):
+    steady = last_frame(read_table(folder / "enable_steady.txt"))
+    first = last_frame(read_table(folder / "enable_first.txt"))
+    print(f"first_frame_error_pct = {abs(first / steady - 1) * 100:.4f}")
+
+
+def bench_saturation(folder):
+    table = read_table(folder / "saturation_next.txt")
+    steady = last_frame(read_table(folder / "saturation_steady.txt"))
+    after = last_frame(table)
+    print(f"vin_peak_v = {float(column(table, 'v(xdut.in)').max()):.4f}")
+    print(f"next_frame_error_pct = {abs(after / steady - 1) * 100:.4f}")
+
+
 def bench_inl(folder):
-    time, vint, start = ramp_after_reset(read_table(folder / "inl.txt"), "v(xdut.vint)")
+    table = read_table(folder / "inl.txt")
+    time, vint, start = ramp_after_reset(table, "v(xdut.vint)")
+    out = column(table, "v(out)")
     print(f"inl_pct = {endpoint_inl(time, vint, start, 0.8, margin=0.01):.4f}")
+
+    # OUT over the same stretch of time as VINT's 0.8 V
+    first = crossing(time, vint, start - 0.01)
+    last = crossing(time, vint, start - 0.81, after=first)
+    inside = (time >= first) & (time <= last)
+    level, bottom = sample(time, out, first), sample(time, out, last)
+    line = level + (bottom - level) * (time[inside] - first) / (last - first)
+    print(f"out_reset_v = {sample(time, out, crossing(time, column(table, 'v(rst)'), column(table, 'v(rst)').max() / 2) - 20e-9):.4f}")
+    print(f"out_low_v = {bottom:.4f}")
+    print(f"buffer_gain = {(level - bottom) / 0.8:.4f}")
+    print(f"inl_out_pct = {float(np.max(np.abs(out[inside] - line)) / abs(level - bottom) * 100):.4f}")
 
 
 def bench_slope(folder):
@@ -297,7 +378,8 @@ def bench_settle(folder):
     for name in ("450f", "50f"):
         table = read_table(folder / f"settle_{name}.txt")
         time, out, reset = column(table, "time"), column(table, "v(out)"), column(table, "v(rst)")
-        rise = crossing(time, reset, reset.max() / 2, after=1e-6, falling=False)
+        fall = crossing(time, reset, reset.max() / 2)
+        rise = crossing(time, reset, reset.max() / 2, after=fall, falling=False)
         final = out[-1]
         worst_time.append(settle_time(time, out, rise, final, 2e-3) * 1e6)
         print(f"settle_{name}_us = {worst_time[-1]:.4f}")
@@ -306,7 +388,7 @@ def bench_settle(folder):
 
 def bench_stability(folder):
     margins = {}
-    for case in ("integrate", "reset1", "reset2", "reset3", "reset4"):
+    for case in ("integrate", "reset1", "reset2", "reset3", "reset4", "release1", "release2", "release3", "release4"):
         one, two = read_table(folder / f"loop_{case}_v.txt"), read_table(folder / f"loop_{case}_i.txt")
         parts = [column(one, "frequency")]
         for table in (one, two):
@@ -321,14 +403,16 @@ def bench_stability(folder):
         time, out = column(table, "time"), column(table, "v(bout)")
         figures.append(margin_from_overshoot(step_overshoot(time, out, 1e-6, direction == "rise")))
     print(f"pm_integrate_deg = {margins['integrate']:.3f}")
-    print(f"pm_reset_deg = {min(margins[case] for case in margins if case != 'integrate'):.3f}")
+    print(f"pm_reset_deg = {min(margins[case] for case in margins if case.startswith('reset')):.3f}")
+    print(f"pm_release_deg = {min(margins[case] for case in margins if case.startswith('release')):.3f}")
     print(f"pm_buffer_deg = {min(figures):.3f}")
 
 
 def bench_power(folder):
     table = read_table(folder / "power.txt")
-    time = column(table, "time")
-    window = (time >= 10e-6) & (time <= 30e-6)
+    time, reset = column(table, "time"), column(table, "v(rst)")
+    fall = crossing(time, reset, reset.max() / 2)
+    window = (time >= fall + 8e-6) & (time <= fall + 28e-6)
     if window.sum() < 10:
         raise MeasureError("too few points in the power window")
     supply = np.trapezoid(column(table, "pvdd")[window], time[window]) / 20e-6

@@ -14,8 +14,8 @@ Rhv    hvs   vhv   1k
 Rcath  hvs   cath  1k
 Vrefs  refs  0     1.1 ac 1
 Rref   refs  vref  1k
-Vrst   rsts  0     0
-Rrst   rsts  rst   50
+Vrst   rst0  0     0
+Rrst   rst0  rst   50
 Vg1    g1s   0     0
 Rg1    g1s   g1    50
 Vg2    g2s   0     0
@@ -28,8 +28,8 @@ Vtrig  trig  0     0
 Xdet   cath  det   trig  detector iph=0 cdet=0.5p
 Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
 Xlim   vdd 0 vhv en rst vref det in iblim         ctia_limiter
-Xamp   vdd 0 vref in vint rst ibamp               ctia_amp
-Xbank  vdd 0 in vint vref rst g1 g2               ctia_bank
+Xamp   vdd 0 vref in vint rsts ibamp             ctia_amp
+Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
 Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
 Cadc   out   0     2p
 Rdc    in    vint  100G noisy=0
@@ -39,9 +39,11 @@ Cw_in    in    0  30f
 Cw_vint  vint  0  20f
 Cw_det   det   0  15f
 Cw_out   out   0  20f
+Cw_rsts  rsts  0  5f
 Cw_ibamp ibamp 0  10f
 Cw_ibbuf ibbuf 0  10f
 Cw_iblim iblim 0  10f
+Cw_cpl   in    vint 0.5f
 
 .control
 set filetype=ascii

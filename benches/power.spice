@@ -8,12 +8,12 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(vhv) i(vhvpin)
+save v(vdd) i(vdd) v(vhv) i(vhvpin) v(rst)
 alterparam iph=100p
 reset
-tran 10n 30u 0 50n
+tran 10n 38u 0 50n uic
 let pvdd = -v(vdd) * i(vdd)
 let phv = v(vhv) * i(vhvpin)
-wrdata power.txt pvdd phv i(vhvpin)
+wrdata power.txt pvdd phv i(vhvpin) v(rst)
 .endc
 .end

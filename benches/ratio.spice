@@ -1,7 +1,7 @@
 * ratio.spice             range ratios from 10 nA ramps
 * ============================================================================
-* The slope of each range is taken from 0.15 to 0.65 V below the reset level,
-* after the release of the reset switch has settled.
+* Each ramp gives the range's slope over the central 0.5 V at OUT and the step
+* of VINT's start level when the reset switch opens.
 
 .include ../netlist/ctia_channel.spice
 .include detector.spice
@@ -10,31 +10,31 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(rst)
+save v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 alterparam iph=10n
 
 alterparam g1=0
 alterparam g2=0
 reset
-tran 5n 7u
-wrdata ratio_r1.txt v(out) v(rst)
+tran 5n 15u 0 5n uic
+wrdata ratio_r1.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 
 alterparam g1=1
 alterparam g2=0
 reset
-tran 5n 15u
-wrdata ratio_r2.txt v(out) v(rst)
+tran 5n 23u 0 5n uic
+wrdata ratio_r2.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 
 alterparam g1=0
 alterparam g2=1
 reset
-tran 5n 30u
-wrdata ratio_r3.txt v(out) v(rst)
+tran 5n 38u 0 5n uic
+wrdata ratio_r3.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 
 alterparam g1=1
 alterparam g2=1
 reset
-tran 5n 38u
-wrdata ratio_r4.txt v(out) v(rst)
+tran 5n 46u 0 5n uic
+wrdata ratio_r4.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 .endc
 .end

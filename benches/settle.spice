@@ -14,7 +14,7 @@ save v(out) v(rst)
 alterparam iph=100n
 alterparam tint=3.8u
 reset
-tran 2n 26u
+tran 2n 34u 0 2n uic
 wrdata settle_450f.txt v(out) v(rst)
 
 * the same on 50 fF, 0.4 us
@@ -22,7 +22,7 @@ alterparam g1=0
 alterparam g2=0
 alterparam tint=0.42u
 reset
-tran 2n 23u
+tran 2n 31u 0 2n uic
 wrdata settle_50f.txt v(out) v(rst)
 .endc
 .end

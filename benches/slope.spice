@@ -12,19 +12,19 @@ save v(out) v(xdut.vint) v(rst)
 
 alterparam iph=1n
 reset
-tran 20n 400u 0 500n
+tran 20n 408u 0 500n uic
 wrdata slope_1n.txt v(out) v(xdut.vint) v(rst)
 
 alterparam iph=3u
 alterparam tint=1.5u
 reset
-tran 0.2n 4u 0 2n
+tran 0.2n 12u 0 2n uic
 wrdata slope_3u.txt v(out) v(xdut.vint) v(rst)
 
 alterparam iph=6u
 alterparam tint=1.5u
 reset
-tran 0.2n 4u 0 2n
+tran 0.2n 12u 0 2n uic
 wrdata slope_6u.txt v(out) v(xdut.vint) v(rst)
 .endc
 .end

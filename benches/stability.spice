@@ -3,6 +3,9 @@
 * The blocks are wired as in the channel, with a probe at the amplifier output
 * (Tian's method, two runs each). While integrating, 1 Gohm across the bank
 * gives the loop a DC point. It sets a zero near 0.35 kHz, far below crossover.
+* The release state (RST low, reset switch still closed, reset compensation
+* in) lasts only the bank's release delay, so its operating point is held by
+* pulling RSTS to VDD through 100 ohm, which overrides the bank's own drive.
 * The buffer's loop is inside its cell, where no probe can go, so its phase
 * margin is estimated from the overshoot of 10 mV steps into 2 pF, as the
 * second-order loop with that overshoot. The estimate reads low where a zero
@@ -10,7 +13,7 @@
 
 .include detector.spice
 
-.param vac=1 iac=0 rstv=0 g1=1 g2=1 b0=0.7 b1=0.71
+.param vac=1 iac=0 rstv=0 hold=0 g1=1 g2=1 b0=0.7 b1=0.71
 
 * supplies, references and controls
 Vdd    vdd   0     {vdd}
@@ -19,8 +22,8 @@ Rhv    hvs   vhv   1k
 Rcath  hvs   cath  1k
 Vrefs  refs  0     1.1
 Rref   refs  vref  1k
-Vrst   rsts  0     {rstv*vdd}
-Rrst   rsts  rst   50
+Vrst   rst0  0     {rstv*vdd}
+Rrst   rst0  rst   50
 Vg1    g1s   0     {g1*vdd}
 Rg1    g1s   g1    50
 Vg2    g2s   0     {g2*vdd}
@@ -33,22 +36,28 @@ Vtrig  trig  0     0
 Xdet   cath  det   trig  detector iph=0
 Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
 Xlim   vdd 0 vhv en rst vref det in iblim         ctia_limiter
-Xamp   vdd 0 vref in vinta rst ibamp              ctia_amp
+Xamp   vdd 0 vref in vinta rsts ibamp             ctia_amp
 Vprb   vinta vint  dc 0 ac {vac}
 Iprb   0     vint  dc 0 ac {iac}
-Xbank  vdd 0 in vint vref rst g1 g2               ctia_bank
+Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
 Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
 Cadc   out   0     2p
 Rdc    in    vint  1G noisy=0
+Rhold  rsts  vdd   {hold ? 100 : 1e18} noisy=0
+
+* the buffer sits near its top rail in reset at ss_cold
+.nodeset v(xbuf.gn)=0.43 v(xbuf.gp)=0.73
 
 * wire loads as in the channel netlist
 Cw_in    in    0  30f
 Cw_vint  vint  0  20f
 Cw_det   det   0  15f
 Cw_out   out   0  20f
+Cw_rsts  rsts  0  5f
 Cw_ibamp ibamp 0  10f
 Cw_ibbuf ibbuf 0  10f
 Cw_iblim iblim 0  10f
+Cw_cpl   in    vint 0.5f
 
 * buffer alone, 10 mV steps into 2 pF
 Xbias2 vdd 0 en b2amp b2buf b2lim                 ctia_bias
@@ -129,6 +138,59 @@ alterparam iac=1
 reset
 ac dec 40 1k 1g
 wrdata loop_reset4_i.txt v(vinta) v(vint) i(vprb)
+
+* release state, each range
+alterparam rstv=0
+alterparam hold=1
+alterparam g1=0
+alterparam g2=0
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_release1_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_release1_i.txt v(vinta) v(vint) i(vprb)
+alterparam g1=1
+alterparam g2=0
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_release2_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_release2_i.txt v(vinta) v(vint) i(vprb)
+alterparam g1=0
+alterparam g2=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_release3_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_release3_i.txt v(vinta) v(vint) i(vprb)
+alterparam g1=1
+alterparam g2=1
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 1k 1g
+wrdata loop_release4_v.txt v(vinta) v(vint) i(vprb)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1k 1g
+wrdata loop_release4_i.txt v(vinta) v(vint) i(vprb)
+alterparam hold=0
 
 * buffer steps
 alterparam b0=0.7

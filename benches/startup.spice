@@ -5,22 +5,23 @@
 
 .include detector.spice
 
-.param vdd0=0 tramp=10u ten=1 ttrig=1 vhvramp=0
+.param tramp=10u ten=1 ttrig=1 thv=1u
 
-* supplies: VDD ramps from vdd0*vdd, EN follows VDD until ten, then toggles
-Vdd    vdd   0     PWL(0 {vdd0*vdd} {tramp} {vdd})
-Vhvs   hvs   0     PWL(0 {vhvramp ? 0 : vhv} 10u {vhv})
+* supplies from zero: VDD ramps over tramp, VHV over thv, EN follows VDD
+* until ten and then toggles; every transient starts with uic
+Vdd    vdd   0     PWL(0 0 {tramp} {vdd})
+Vhvs   hvs   0     PWL(0 0 {thv} {vhv})
 Rhv    hvs   vhv   1k
 Rcath  hvs   cath  1k
-Vrefs  refs  0     1.1
+Vrefs  refs  0     PWL(0 0 1u 1.1)
 Rref   refs  vref  1k
-Ven    ens   0     PWL(0 {vdd0*vdd} {tramp} {vdd} {ten} {vdd} {ten+1n} 0 {ten+4u} 0 {ten+4u+1n} {vdd})
+Ven    ens   0     PWL(0 0 {tramp} {vdd} {ten} {vdd} {ten+1n} 0 {ten+4u} 0 {ten+4u+1n} {vdd})
 Ren    ens   en    50
-Vrst   rsts  0     {vdd}
-Rrst   rsts  rst   50
-Vg1    g1s   0     {vdd}
+Vrst   rst0  0     PWL(0 0 {tramp} {vdd})
+Rrst   rst0  rst   50
+Vg1    g1s   0     PWL(0 0 {tramp} {vdd})
 Rg1    g1s   g1    50
-Vg2    g2s   0     {vdd}
+Vg2    g2s   0     PWL(0 0 {tramp} {vdd})
 Rg2    g2s   g2    50
 Vtrig  trig  0     PULSE(0 1 {ttrig} 1n 1n 20n 1)
 
@@ -30,8 +31,8 @@ Vdetm  detm  det   0
 Xbias  vdd 0 en ibampb ibbuf iblim                ctia_bias
 Vibamp ibampb ibamp 0
 Xlim   vdd 0 vhv en rst vref det in iblim         ctia_limiter
-Xamp   vdd 0 vref in vint rst ibamp               ctia_amp
-Xbank  vdd 0 in vint vref rst g1 g2               ctia_bank
+Xamp   vdd 0 vref in vint rsts ibamp             ctia_amp
+Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
 Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
 Cadc   out   0     2p
 
@@ -40,9 +41,11 @@ Cw_in    in    0  30f
 Cw_vint  vint  0  20f
 Cw_det   det   0  15f
 Cw_out   out   0  20f
+Cw_rsts  rsts  0  5f
 Cw_ibamp ibamp 0  10f
 Cw_ibbuf ibbuf 0  10f
 Cw_iblim iblim 0  10f
+Cw_cpl   in    vint 0.5f
 
 .control
 set wr_singlescale
@@ -50,29 +53,27 @@ set wr_vecnames
 save i(vibamp) v(en) v(xlim.vgl) i(v.xdet.vav) i(vdetm)
 
 * VDD ramp of 10 us with EN following it
-alterparam vdd0=0
 alterparam tramp=10u
 alterparam ten=1
+alterparam thv=1u
 reset
-tran 5n 40u
+tran 5n 40u 0 5n uic
 wrdata startup_ramp.txt i(vibamp) v(en)
 
-* EN low at 10 us for 4 us, VDD steady
-alterparam vdd0=1
-alterparam tramp=1n
+* EN low at 10 us for 4 us, after a 1 us VDD ramp
+alterparam tramp=1u
 alterparam ten=10u
 reset
-tran 5n 40u
+tran 5n 40u 0 5n uic
 wrdata startup_enable.txt i(vibamp) v(en)
 
 * VDD and EN at 0, VHV ramped to 9 V in 10 us, avalanche trigger at 15 us
-alterparam vdd0=0
 alterparam tramp=1
 alterparam ten=1
-alterparam vhvramp=1
+alterparam thv=10u
 alterparam ttrig=15u
 reset
-tran 5n 40u
+tran 5n 40u 0 5n uic
 wrdata startup_hv.txt v(xlim.vgl) i(v.xdet.vav) i(vdetm)
 .endc
 .end

@@ -26,6 +26,19 @@ def frame(start=1.1, slope=2.2e3, release=2e-6, stop=400e-6, points=4000):
     return time, out, reset
 
 
+def released_frame(slope, step=0.0, start=1.1, falls=(10e-6,), delay=0.3e-6, stop=400e-6, points=40001):
+    """A frame whose reset switch opens `delay` after the last fall of RST, with a start-level step."""
+    time = np.linspace(0, stop, points)
+    reset = np.full_like(time, 1.8)
+    for index, fall in enumerate(falls):
+        rise = falls[index + 1] - 2.5e-6 if index + 1 < len(falls) else stop + 1
+        reset[(time >= fall) & (time < rise)] = 0.0
+    opens = falls[-1] + delay
+    value = np.where(time < opens, start, start + step - slope * (time - opens))
+    drive = np.where(time < opens, 1.8, 0.0)
+    return {"time": time, "v(out)": value, "v(xdut.vint)": value, "v(rst)": reset, "v(xdut.rsts)": drive}
+
+
 # ---------------------------------------------------------------- waveforms
 def test_crossing_interpolates_and_keeps_the_sense():
     time = np.array([0.0, 1.0, 2.0, 3.0])
@@ -176,9 +189,9 @@ def test_read_table_names_complex_columns(tmp_path):
 
 
 def test_ratio_bench_on_known_ramps(tmp_path, capsys):
-    for rank, units in ((1, 1), (2, 3), (3, 7), (4, 9)):
-        time, out, reset = frame(slope=200e3 / units, stop=40e-6, points=40001)
-        write_table(tmp_path / f"ratio_r{rank}.txt", {"time": time, "v(out)": out, "v(rst)": reset})
+    # a start-level step must not move the ratios
+    for rank, units, step in ((1, 1, 0.025), (2, 3, -0.004), (3, 7, 0.001), (4, 9, 0.0)):
+        write_table(tmp_path / f"ratio_r{rank}.txt", released_frame(200e3 / units, step, stop=50e-6))
     measure.bench_ratio(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["c2_c1"]) == pytest.approx(3, rel=1e-4)
@@ -186,15 +199,80 @@ def test_ratio_bench_on_known_ramps(tmp_path, capsys):
     assert float(printed["c4_c1"]) == pytest.approx(9, rel=1e-4)
 
 
+@pytest.mark.parametrize("steps, expected", [((-0.025, 0.012, 0.001, 0.0), 25.0), ((0.012, -0.003, 0.025, 0.0), 25.0),
+                                             ((0.004, -0.009, 0.0, 0.001), 9.0)])
+def test_pedestal_bench_takes_the_largest_step_either_sign(tmp_path, capsys, steps, expected):
+    for rank, (units, step) in enumerate(zip((1, 3, 7, 9), steps), 1):
+        write_table(tmp_path / f"pedestal_r{rank}.txt", released_frame(20e3 / units, step, stop=13e-6, points=13001))
+    measure.bench_pedestal(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pedestal_mv"]) == pytest.approx(expected, abs=0.05)
+    assert float(printed["pedestal_r1_mv"]) == pytest.approx(steps[0] * 1e3, abs=0.05)
+
+
+def test_pedestal_needs_the_switch_drive(tmp_path):
+    table = released_frame(20e3, 0.01, stop=13e-6, points=13001)
+    del table["v(xdut.rsts)"]
+    for rank in (1, 2, 3, 4):
+        write_table(tmp_path / f"pedestal_r{rank}.txt", table)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_pedestal(tmp_path)
+
+
+def test_window_inside_the_release_settling_fails():
+    table = released_frame(2e6, stop=12e-6, points=120001)
+    time, value = table["time"], table["v(out)"]
+    release = measure.release_time(table)
+    assert release == pytest.approx(10.3e-6, abs=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_slope(time, value, 1.1, release, 0.05, 0.25)
+
+
+@pytest.mark.parametrize("first, steady", [(1.03, 1.0), (1.0, 1.03)])
+def test_enable_bench_compares_the_last_frame(tmp_path, capsys, first, steady):
+    write_table(tmp_path / "enable_steady.txt", released_frame(2.2e3 * steady, stop=140e-6, points=14001))
+    write_table(tmp_path / "enable_first.txt",
+                released_frame(2.2e3 * first, 0.01, falls=(22.5e-6, 25.5e-6, 28.5e-6, 31.5e-6), stop=162e-6, points=16201))
+    measure.bench_enable(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["first_frame_error_pct"]) == pytest.approx(abs(first / steady - 1) * 100, abs=1e-3)
+
+
+def test_saturation_bench_on_known_frames(tmp_path, capsys):
+    write_table(tmp_path / "saturation_steady.txt", released_frame(2.2e3, stop=140e-6, points=14001))
+    table = released_frame(2.2e3 * 0.96, -0.02, falls=(10e-6, 72e-6), stop=202e-6, points=20201)
+    table["v(xdut.in)"] = np.where(table["time"] < 70e-6, 1.25, 1.1)
+    write_table(tmp_path / "saturation_next.txt", table)
+    measure.bench_saturation(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["next_frame_error_pct"]) == pytest.approx(4.0, abs=1e-3)
+    assert float(printed["vin_peak_v"]) == pytest.approx(1.25)
+
+
+def test_inl_bench_at_vint_and_out(tmp_path, capsys):
+    table = released_frame(2.2e3, stop=480e-6, points=48001)
+    vint = table["v(xdut.vint)"]
+    # a parabolic bow of 2 mV at OUT, none at VINT
+    span = np.clip((1.1 - vint) / 0.8, 0, 1)
+    table["v(out)"] = 0.3 + 0.98 * vint - 0.008 * span * (1 - span)
+    write_table(tmp_path / "inl.txt", table)
+    measure.bench_inl(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["inl_pct"]) < 0.01
+    assert float(printed["inl_out_pct"]) == pytest.approx(0.002 / (0.98 * 0.8) * 100, rel=0.05)
+    assert float(printed["out_reset_v"]) == pytest.approx(0.3 + 0.98 * 1.1, abs=1e-6)
+    assert float(printed["buffer_gain"]) == pytest.approx(0.98, abs=1e-3)
+
+
 def test_function_bench_on_known_ramps(tmp_path, capsys):
     unit = 52e-15
     for rank, units in ((1, 1), (2, 3), (3, 7), (4, 9)):
-        time, out, reset = frame(slope=1e-9 / (unit * units) * 0.98, stop=500e-6, points=50001)
-        write_table(tmp_path / f"function_r{rank}.txt",
-                    {"time": time, "v(out)": out, "v(xdut.vint)": out, "v(rst)": reset, "v(cunit)": np.full_like(time, unit)})
-    time, out, reset = frame(slope=1e-10 / unit * 0.98 * 1.01, stop=500e-6, points=50001)
-    write_table(tmp_path / "function_low.txt",
-                {"time": time, "v(out)": out, "v(xdut.vint)": out, "v(rst)": reset, "v(cunit)": np.full_like(time, unit)})
+        table = released_frame(1e-9 / (unit * units) * 0.98, 0.02, stop=520e-6, points=52001)
+        table["v(cunit)"] = np.full_like(table["time"], unit)
+        write_table(tmp_path / f"function_r{rank}.txt", table)
+    table = released_frame(1e-10 / unit * 0.98 * 1.01, -0.01, stop=520e-6, points=52001)
+    table["v(cunit)"] = np.full_like(table["time"], unit)
+    write_table(tmp_path / "function_low.txt", table)
     measure.bench_function(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["circuit_error_pct"]) == pytest.approx(2.0, abs=1e-3)

@@ -15,6 +15,7 @@ C {iopin.sym} -900 -680 0 0 {name=p5 lab=VREF}
 C {ipin.sym} -900 -650 0 0 {name=p6 lab=RST}
 C {ipin.sym} -900 -620 0 0 {name=p7 lab=G1}
 C {ipin.sym} -900 -590 0 0 {name=p8 lab=G2}
+C {opin.sym} -900 -560 0 0 {name=p9 lab=RSTS}
 T {feedback units, 50 fF each} 0 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -750 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -780 0 0 {name=l1 lab=IN}
@@ -405,15 +406,15 @@ C {lab_pin.sym} 1470 750 0 1 {name=l292 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 750 0 0 {name=M69 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 720 0 1 {name=l293 lab=NTV}
 C {lab_pin.sym} 1630 750 0 0 {name=l294 lab=DTR}
-C {lab_pin.sym} 1670 780 0 1 {name=l295 lab=ZTV}
+C {lab_pin.sym} 1670 780 0 1 {name=l295 lab=RSTS}
 C {lab_pin.sym} 1670 750 0 1 {name=l296 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 950 0 0 {name=M70 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1470 920 0 1 {name=l297 lab=ZTV}
+C {lab_pin.sym} 1470 920 0 1 {name=l297 lab=RSTS}
 C {lab_pin.sym} 1430 950 0 0 {name=l298 lab=ETB}
 C {lab_pin.sym} 1470 980 0 1 {name=l299 lab=VSS}
 C {lab_pin.sym} 1470 950 0 1 {name=l300 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 950 0 0 {name=M71 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1670 920 0 1 {name=l301 lab=ZTV}
+C {lab_pin.sym} 1670 920 0 1 {name=l301 lab=RSTS}
 C {lab_pin.sym} 1630 950 0 0 {name=l302 lab=DTR}
 C {lab_pin.sym} 1670 980 0 1 {name=l303 lab=VSS}
 C {lab_pin.sym} 1670 950 0 1 {name=l304 lab=VSS}
@@ -439,12 +440,12 @@ C {lab_pin.sym} 2070 980 0 1 {name=l319 lab=VSS}
 C {lab_pin.sym} 2070 950 0 1 {name=l320 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2250 750 0 0 {name=M76 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 720 0 1 {name=l321 lab=VDD}
-C {lab_pin.sym} 2230 750 0 0 {name=l322 lab=ZTV}
+C {lab_pin.sym} 2230 750 0 0 {name=l322 lab=RSTS}
 C {lab_pin.sym} 2270 780 0 1 {name=l323 lab=ZTVB}
 C {lab_pin.sym} 2270 750 0 1 {name=l324 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 950 0 0 {name=M77 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 920 0 1 {name=l325 lab=ZTVB}
-C {lab_pin.sym} 2230 950 0 0 {name=l326 lab=ZTV}
+C {lab_pin.sym} 2230 950 0 0 {name=l326 lab=RSTS}
 C {lab_pin.sym} 2270 980 0 1 {name=l327 lab=VSS}
 C {lab_pin.sym} 2270 950 0 1 {name=l328 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2450 750 0 0 {name=M78 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -480,7 +481,7 @@ C {lab_pin.sym} 2870 950 0 1 {name=l352 lab=VSS}
 T {reset T switch, lvt PMOS halves carry it at ss} 0 1500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l353 lab=IN}
-C {lab_pin.sym} -20 1600 0 0 {name=l354 lab=ZTV}
+C {lab_pin.sym} -20 1600 0 0 {name=l354 lab=RSTS}
 C {lab_pin.sym} 20 1630 0 1 {name=l355 lab=MID}
 C {lab_pin.sym} 20 1600 0 1 {name=l356 lab=VSS}
 T {5.5 kohm both gates at ss_cold, limit 17} 40 1540 0 0 0.2 0.2 {}
@@ -491,7 +492,7 @@ C {lab_pin.sym} 220 1630 0 1 {name=l359 lab=MID}
 C {lab_pin.sym} 220 1600 0 1 {name=l360 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1600 0 0 {name=M86 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=l361 lab=MID}
-C {lab_pin.sym} 380 1600 0 0 {name=l362 lab=ZTV}
+C {lab_pin.sym} 380 1600 0 0 {name=l362 lab=RSTS}
 C {lab_pin.sym} 420 1630 0 1 {name=l363 lab=VINT}
 C {lab_pin.sym} 420 1600 0 1 {name=l364 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1600 0 0 {name=M87 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -513,7 +514,7 @@ C {lab_pin.sym} 1020 1600 0 1 {name=l376 lab=VDD}
 T {injection dummy on IN} 0 1800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1900 0 0 {name=M92 L=0.35 W=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1870 0 1 {name=l395 lab=IN}
-C {lab_pin.sym} 280 1900 0 0 {name=l396 lab=ZTV}
+C {lab_pin.sym} 280 1900 0 0 {name=l396 lab=RSTS}
 C {lab_pin.sym} 320 1930 0 1 {name=l397 lab=IN}
 C {lab_pin.sym} 320 1900 0 1 {name=l398 lab=VDD}
 T {0.3 of M85, cancels the net charge of M84 and M85 at tt} 340 1940 0 0 0.2 0.2 {}
