@@ -21,7 +21,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 # xschem needs its user folder, and many at once clash on undo files
 XSCHEM := HOME=$${HOME:-/tmp} xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout sim test pytest signoff pending clean
+.PHONY: all netlists layout pictures sim crossings test pytest signoff pending clean
 
 all: netlists layout
 
@@ -54,10 +54,28 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && timeout 600 $(MAGIC) $(abspath $<) </dev/null >$*.log 2>&1 || true
 	@test -s $@ || { tail -30 $(@D)/$*.log; echo "magic wrote no layout for $<"; exit 1; }
 
+# pictures of the drawn cells for the documents
+pictures: $(LAYOUTS)
+	for cell in $(DRAWN); do $${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
 # ---------------------------------------------------------------- benches
 sim: netlists
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	$(PYTHON) benches/plot_ramp.py build/signoff/ctia.sim.function/spec/function/$(CORNER) doc/ramp_$(CORNER).png
+
+# Crossings of the operating ranges, run once outside CI; the figures are
+# recorded in doc/crossings.rst.
+CROSSING_CONFIG  := crossings/ctia_crossings.toml
+CROSSING_BENCHES := bias_block limiter_block amp_block bank_block buffer_block limiter_capacity startup pedestal
+CROSSING_CORNERS := tt,ss_cold_hv,ff_hot_lv,ss_hot_hv,ss_rc_low,ff_rc_high,ss_cold_vhv33,ff_hot_vhv33
+
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) --out build/crossings/$$bench \
+	        >build/crossings/$$bench.txt 2>&1 || { cat build/crossings/$$bench.txt; exit 1; }; \
+	    cat build/crossings/$$bench.txt; \
+	done
 
 # ---------------------------------------------------------------- tests
 pytest:

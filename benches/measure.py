@@ -109,9 +109,9 @@ def ramp_slope(time, value, start, top, bottom, after=-math.inf):
     return (bottom - top) / (second - first)
 
 
-def endpoint_inl(time, value, start, span, margin=0.0):
+def endpoint_inl(time, value, start, span, margin=0.0, after=-math.inf):
     """Largest deviation from the endpoint line of a falling ramp over `span` volts, as % of span."""
-    first = crossing(time, value, start - margin)
+    first = crossing(time, value, start - margin, after=after)
     last = crossing(time, value, start - margin - span, after=first)
     inside = (time >= first) & (time <= last)
     if inside.sum() < 20:
@@ -217,11 +217,16 @@ def cds_noise(frequency, density, interval):
 
 
 # ---------------------------------------------------------------- benches
+def reset_fall(table):
+    """Time of the first fall of v(rst); the power-up before it holds no ramp."""
+    time, reset = column(table, "time"), column(table, "v(rst)")
+    return crossing(time, reset, reset.max() / 2)
+
+
 def ramp_after_reset(table, node="v(out)"):
     """(time, value, reset level) of a frame; the reset level is taken just before v(rst) falls."""
-    time, value, reset = column(table, "time"), column(table, node), column(table, "v(rst)")
-    released = crossing(time, reset, reset.max() / 2)
-    return time, value, sample(time, value, released - 20e-9)
+    time, value = column(table, "time"), column(table, node)
+    return time, value, sample(time, value, reset_fall(table) - 20e-9)
 
 
 def release_time(table):
@@ -231,8 +236,8 @@ def release_time(table):
     return crossing(time, drive, drive.max() / 2, after=fall)
 
 
-def last_frame(table, node="v(out)", top=0.05, bottom=0.25):
-    """Slope of the frame that follows the last fall of v(rst), over top to bottom below its start level."""
+def last_frame(table, node="v(out)", top=0.05, bottom=0.2):
+    """Slope of the frame that follows the last fall of v(rst), over top to bottom below its reset level."""
     time, reset, drive = column(table, "time"), column(table, "v(rst)"), column(table, "v(xdut.rsts)")
     level = reset.max() / 2
     falls = [time[index] for index in range(1, len(time)) if reset[index - 1] > level >= reset[index]]
@@ -240,7 +245,7 @@ def last_frame(table, node="v(out)", top=0.05, bottom=0.25):
         raise MeasureError("v(rst) never falls")
     release = crossing(time, drive, drive.max() / 2, after=falls[-1])
     value = column(table, node)
-    return settled_slope(time, value, ramp_start(time, value, release), release, top, bottom)
+    return settled_slope(time, value, sample(time, value, falls[-1] - 20e-9), release, top, bottom)
 
 
 def ramp_start(time, value, release, settle=SETTLE, length=1e-6):
@@ -255,11 +260,15 @@ def ramp_start(time, value, release, settle=SETTLE, length=1e-6):
 
 
 def settled_slope(time, value, start, release, top, bottom):
-    """Falling slope between start - top and start - bottom; the window must open after the release has settled."""
-    opens = crossing(time, value, start - top, after=release)
-    if opens < release + SETTLE:
-        raise MeasureError(f"the window opens {(opens - release) * 1e9:.0f} ns after the release, inside its settling")
-    return ramp_slope(time, value, start, top, bottom, after=release)
+    """Falling slope between start - top and start - bottom, taken once the release has settled.
+
+    The ramp must not have reached the window when the release has settled,
+    or the window would hold the release itself.
+    """
+    settled = release + SETTLE
+    if sample(time, value, settled) <= start - top:
+        raise MeasureError(f"the ramp is inside the window {SETTLE * 1e9:.0f} ns after the release, before it has settled")
+    return ramp_slope(time, value, start, top, bottom, after=settled)
 
 
 def bench_function(folder):
@@ -269,19 +278,18 @@ def bench_function(folder):
     for rank in (1, 2, 3, 4):
         table = read_table(folder / f"function_r{rank}.txt")
         release = release_time(table)
-        time, out = column(table, "time"), column(table, "v(out)")
-        slopes[rank] = settled_slope(time, out, ramp_start(time, out, release), release, 0.05, 0.75)
+        time, out, level = ramp_after_reset(table)
+        slopes[rank] = settled_slope(time, out, level, release, 0.05, 0.75)
         ideal = current / UNITS[rank]
         corner = current / (unit * UNITS[rank] / UNITS[1])
         nominal.append((slopes[rank] / ideal - 1) * 100)
         circuit.append((slopes[rank] / corner - 1) * 100)
-        inner = column(table, "v(xdut.vint)")
-        vint.append((settled_slope(time, inner, ramp_start(time, inner, release), release, 0.05, 0.75) / corner - 1) * 100)
+        time, inner, level = ramp_after_reset(table, "v(xdut.vint)")
+        vint.append((settled_slope(time, inner, level, release, 0.05, 0.75) / corner - 1) * 100)
         print(f"range{rank}_error_pct = {nominal[-1]:.4f}")
     table = read_table(folder / "function_low.txt")
-    release = release_time(table)
-    time, out = column(table, "time"), column(table, "v(out)")
-    low = (settled_slope(time, out, ramp_start(time, out, release), release, 0.05, 0.75) / slopes[1] * 10 - 1) * 100
+    time, out, level = ramp_after_reset(table)
+    low = (settled_slope(time, out, level, release_time(table), 0.05, 0.75) / slopes[1] * 10 - 1) * 100
     print(f"unit_ff = {unit * 1e15:.4f}")
     print(f"vint_error_pct = {abs(worst(vint)):.4f}")
     print(f"error_100pa_pct = {abs(low):.4f}")
@@ -293,9 +301,8 @@ def bench_ratio(folder):
     slopes = {}
     for rank in (1, 2, 3, 4):
         table = read_table(folder / f"ratio_r{rank}.txt")
-        release = release_time(table)
-        time, out = column(table, "time"), column(table, "v(out)")
-        slopes[rank] = settled_slope(time, out, ramp_start(time, out, release), release, 0.15, 0.65)
+        time, out, level = ramp_after_reset(table)
+        slopes[rank] = settled_slope(time, out, level, release_time(table), 0.15, 0.65)
     for rank in (2, 3, 4):
         print(f"c{rank}_c1 = {slopes[1] / slopes[rank]:.5f}")
 
@@ -320,7 +327,7 @@ def bench_saturation(folder):
     table = read_table(folder / "saturation_next.txt")
     steady = last_frame(read_table(folder / "saturation_steady.txt"))
     after = last_frame(table)
-    print(f"vin_peak_v = {float(column(table, 'v(xdut.in)').max()):.4f}")
+    print(f"vin_peak_v = {float(column(table, 'v(xdut.in)')[column(table, 'time') > reset_fall(table)].max()):.4f}")
     print(f"next_frame_error_pct = {abs(after / steady - 1) * 100:.4f}")
 
 
@@ -328,15 +335,16 @@ def bench_inl(folder):
     table = read_table(folder / "inl.txt")
     time, vint, start = ramp_after_reset(table, "v(xdut.vint)")
     out = column(table, "v(out)")
-    print(f"inl_pct = {endpoint_inl(time, vint, start, 0.8, margin=0.01):.4f}")
+    settled = release_time(table) + SETTLE
+    print(f"inl_pct = {endpoint_inl(time, vint, start, 0.8, margin=0.01, after=settled):.4f}")
 
     # OUT over the same stretch of time as VINT's 0.8 V
-    first = crossing(time, vint, start - 0.01)
+    first = crossing(time, vint, start - 0.01, after=settled)
     last = crossing(time, vint, start - 0.81, after=first)
     inside = (time >= first) & (time <= last)
     level, bottom = sample(time, out, first), sample(time, out, last)
     line = level + (bottom - level) * (time[inside] - first) / (last - first)
-    print(f"out_reset_v = {sample(time, out, crossing(time, column(table, 'v(rst)'), column(table, 'v(rst)').max() / 2) - 20e-9):.4f}")
+    print(f"out_reset_v = {sample(time, out, reset_fall(table) - 20e-9):.4f}")
     print(f"out_low_v = {bottom:.4f}")
     print(f"buffer_gain = {(level - bottom) / 0.8:.4f}")
     print(f"inl_out_pct = {float(np.max(np.abs(out[inside] - line)) / abs(level - bottom) * 100):.4f}")
@@ -348,7 +356,7 @@ def bench_slope(folder):
         table = read_table(folder / f"slope_{name}.txt")
         for node, column_name in (("out", "v(out)"), ("vint", "v(xdut.vint)")):
             time, value, level = ramp_after_reset(table, column_name)
-            slopes[node][name] = ramp_slope(time, value, level, 0.15, 0.65)
+            slopes[node][name] = ramp_slope(time, value, level, 0.15, 0.65, after=reset_fall(table))
             if node == "out":
                 print(f"reset_{name}_v = {level:.4f}")
     for node, suffix in (("vint", "_vint"), ("out", "")):
@@ -362,7 +370,7 @@ def bench_clamp(folder):
     for case in ("frame", "reset", "dark"):
         table = read_table(folder / f"clamp_{case}.txt")
         time = column(table, "time")
-        highest.append(float(column(table, "v(xdut.in)").max()))
+        highest.append(float(column(table, "v(xdut.in)")[time > reset_fall(table)].max()))
         print(f"vin_{case}_v = {highest[-1]:.4f}")
         if case != "dark":
             onset = crossing(time, column(table, "v(trig)"), 0.5, falling=False)

@@ -22,19 +22,19 @@ wrdata ratio_r1.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 alterparam g1=1
 alterparam g2=0
 reset
-tran 5n 23u 0 5n uic
+tran 5n 25u 0 5n uic
 wrdata ratio_r2.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 
 alterparam g1=0
 alterparam g2=1
 reset
-tran 5n 38u 0 5n uic
+tran 5n 42u 0 5n uic
 wrdata ratio_r3.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 
 alterparam g1=1
 alterparam g2=1
 reset
-tran 5n 46u 0 5n uic
+tran 5n 52u 0 5n uic
 wrdata ratio_r4.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 .endc
 .end

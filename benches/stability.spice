@@ -35,7 +35,7 @@ Vtrig  trig  0     0
 * channel with the probe between amplifier and VINT
 Xdet   cath  det   trig  detector iph=0
 Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
-Xlim   vdd 0 vhv en rst vref det in iblim         ctia_limiter
+Xlim   vdd 0 vhv en rsts vref det in iblim        ctia_limiter
 Xamp   vdd 0 vref in vinta rsts ibamp             ctia_amp
 Vprb   vinta vint  dc 0 ac {vac}
 Iprb   0     vint  dc 0 ac {iac}
@@ -45,8 +45,9 @@ Cadc   out   0     2p
 Rdc    in    vint  1G noisy=0
 Rhold  rsts  vdd   {hold ? 100 : 1e18} noisy=0
 
-* the buffer sits near its top rail in reset at ss_cold
-.nodeset v(xbuf.gn)=0.43 v(xbuf.gp)=0.73
+* The dark anode is held only by junction leakage, and the buffer sits near
+* its top rail in reset at ss_cold, so both get a starting point.
+.nodeset v(det)=1.1 v(xbuf.gn)=0.43 v(xbuf.gp)=0.73
 
 * wire loads as in the channel netlist
 Cw_in    in    0  30f

@@ -12,7 +12,9 @@ The plan of the channel was reviewed before any circuit was designed, by
 reviewers who had only the specification and the plan. The cases were worked
 by calculation from the kit's model cards, and one limiter case was simulated
 with a stand-alone sizing that is not part of this project. A second review
-of the plan, by reading alone, added S1 to S3. Severity is high where a row
+of the plan, by reading alone, added S1 to S3. The landed first circuit was
+then reviewed with its benches run at the three corners (D1 to D5), and the
+plan of the drawn core was read against it (L1 to L3). Severity is high where a row
 of the specification fails at some corner, medium where a budget or margin is
 lost, and low where only a measurement is at risk.
 
@@ -127,8 +129,9 @@ The table below lists each finding, its fix and the run that covers it.
      - The first frame after enable starts saturated, because the anode
        charged towards VHV while EN was low.
      - medium
-     - A long reset after EN rises.
-     - not covered yet, listed in signoff/pending
+     - After EN rises, four reset pulses of 2.5 us with 0.5 us gaps
+       discharge the anode, and the next frame is the first that counts.
+     - enable bench (row first_frame_after_enable)
    * - S1
      - After a saturation the clamp has pulled VGL down, and the tens of nA
        from VHV cannot restore it in a 2 us reset, so the next frame
@@ -136,16 +139,15 @@ The table below lists each finding, its fix and the run that covers it.
      - high
      - While RST is high the servo recharges VGL from VHV with a larger
        current; the 50 nA limit holds while integrating.
-     - limiter_block bench (vgl_recover_mv); a gain row for the frame
-       after saturation is listed in signoff/pending
+     - saturation bench (row frame_after_saturation); limiter_block
+       bench (vgl_recover_mv)
    * - S2
      - With a 15 us reset after enable, or a reset longer than 2 us, an
        avalanche can run longer than 5 us; the clamp bench only triggered
        inside a 2 us reset.
      - medium
      - The clamp bench triggers at the start of a 3 us reset.
-     - clamp bench (quench_us); the pulsed reset after enable is listed in
-       signoff/pending
+     - clamp bench (quench_us); enable bench with the pulsed reset
    * - S3
      - On the 50 fF range the deselected plates step from VREF plus offset
        to VREF after the reset switch opens, a pedestal of eight offsets
@@ -155,6 +157,71 @@ The table below lists each finding, its fix and the run that covers it.
        still closed, and the switch opens 238 to 322 ns later, after the
        reset loop has settled; a PMOS dummy cancels the switch's charge
        injection into IN.
-     - ratio bench, 10 mismatch samples at every corner; bank_block bench
-       (delay_ns, qinj_fc); a row for the 50 fF start level under mismatch
-       is listed in signoff/pending
+     - pedestal bench (row pedestal, 10 mismatch samples at every
+       corner); bank_block bench (delay_ns, qinj_fc)
+   * - D1
+     - ngspice's default chgtol (10 fC) and abstol (1 pA) are coarse for a
+       femtocoulomb signal. The 100 pA case on 50 fF read 52.7% off at
+       ff_hot.
+     - medium
+     - chgtol = 1e-18 and abstol = 1e-15 beside gmin in the configuration,
+       and every figure made again.
+     - every bench; function bench (error_100pa_pct)
+   * - D2
+     - The loop rang at about 25 MHz between the fall of RST and the
+       opening of the reset switch, since the reset compensation followed
+       RST. The 50 fF start level spread from -98 to +114 mV over 10
+       mismatch samples at ff_hot.
+     - high
+     - The bank exports RSTS, the drive of its reset switch, and the
+       amplifier's reset compensation and the limiter's reset boost follow
+       it. The release state is a state of the stability bench, and the
+       start-level step has its own row. Windows open after the release
+       has settled.
+     - stability bench (row pm_release); pedestal bench (row pedestal,
+       10 samples at every corner); function and ratio benches refuse a
+       window that opens within 0.3 us of the release
+   * - D3
+     - At ff_hot OUT lags VINT by 30 ns on a 3 uA ramp and catches up
+       inside the window, so slope_3u reads 6.9%.
+     - high
+     - None found within the power limit. The cause is the buffer's sink
+       loop (doc/failures.rst, attempt 4). The row stays open.
+     - slope bench at every corner
+   * - D4
+     - OUT sits 0.15 V (ff_hot) to 0.56 V (ss_cold) above VINT, so at
+       ss_cold and 1.7 V OUT resets to 1.656 V.
+     - medium
+     - OUT's reset level, its lowest linear level, the buffer gain and
+       INL at OUT are printed at every corner, and INL at OUT has a row.
+     - inl bench (out_reset_v, out_low_v, buffer_gain, row ramp_inl_out)
+   * - D5
+     - Every channel bench reached its operating point only by ngspice's
+       transient fallback at ss_cold.
+     - medium
+     - Transient benches power the channel up from zero with uic. The
+       stability bench gives nodesets on the dark anode and the buffer's
+       gate nodes.
+     - signoff's notes on every bench
+   * - L1
+     - Magic extracts 2.47 fF between the plates of a 4.85 um MIM unit
+       with full top-plate contact, which lowers the ramp gain by about 5%.
+     - high
+     - Each top plate is contacted by a narrow strip on one edge (0.87 fF
+       extracted on one unit, about 0.95 fF with its via pad). The
+       function rows are held with the bank extracted.
+     - function bench with the drawn bank; the one-unit extraction in
+       doc/layout.rst
+   * - L2
+     - Magic's default capacitance threshold would drop sub-femtofarad
+       couplings.
+     - low
+     - None needed, since signoff's extraction keeps every capacitance.
+     - none needed
+   * - L3
+     - The wires between separately drawn cells belong to no extracted
+       netlist, so IN beside VINT is not counted.
+     - medium
+     - The channel netlist adds 0.5 fF from IN to VINT beside its
+       estimated wire loads.
+     - ratio rows with the bank extracted and the estimate in place

@@ -197,3 +197,96 @@ cause and the fix.
      - A cascode on the input device (gate on IN) brought the gain back to
        0.996 but rang on an ideal ramp, with errors of 4 to 39%.
      - Dropped.
+   * - channel
+     - Every channel bench reached its operating point at ss_cold only by
+       ngspice's transient fallback, and the stability bench in reset
+       failed gmin and source stepping there. The buffer sits 44 mV under
+       VDD in reset at ss_cold, and Newton's method did not find its gate
+       nodes.
+     - Transient benches power the channel up from zero (every supply and
+       input ramped in 1 us, transients with uic, a 10 us first reset).
+       The stability bench gives nodesets on the dark anode and on the
+       buffer's GN and GP.
+   * - channel
+     - In the release window (RST low, reset switch still closed) the loop
+       rang at about 25 MHz, because the reset compensation was switched
+       out by RST 240 ns before the switch opened. The 50 fF start level
+       spread from -98 to +114 mV over 10 mismatch samples at ff_hot.
+     - The bank exports RSTS, its reset switch drive, and the amplifier's
+       reset compensation follows it. The release state now has 51 deg
+       or more of phase margin, and the start-level step is -2 to 23 mV
+       at ff_hot (pedestal bench, 10 samples).
+   * - benches
+     - After the rename of the bank's T-switch drive to RSTS, the
+       stability, startup and noise benches tied it to their own node
+       rsts, the RST source ahead of its 50 ohm. The release state then
+       gave the integrating figures exactly.
+     - The RST source node is rst0 in those benches.
+   * - measure.py
+     - With the ramped power-up the slope and INL windows found their
+       first level crossing during the power-up, not in the ramp, and
+       error_3u_vint_pct read 99%.
+     - Every window and the clamp's peak of IN start at the first fall of
+       RST, or at the opening of the reset switch. A known-answer test
+       with a power-up that falls through the window covers it.
+   * - ctia_buffer
+     - Attempt 4 of the slope row at ff_hot. The waveforms show VINT
+       within 1.3% of its slope there once the reset compensation stays
+       in until the switch opens, and OUT starting 30 ns late. At ff_hot
+       the input device idles 0.15 V above VINT in weak inversion, and the
+       sink gate GN (0.28 V) must rise 0.2 V, through the sink's gate and
+       the 138 fF to OUT, before the sink can take the 13 uA that 2 pF
+       needs at 6.7 V/us. OUT then catches up at 13 V/us inside the
+       window (6.9%). A 40 um input device gave 6.7%, a 12 um sink 6.5%,
+       a 5.6 um capacitor 5.8%, both 4.4%, and a 4.5 um capacitor with
+       the 12 um sink 2.3%. Each smaller capacitor left 6 to 7 deg of
+       integrating margin at ss_cold, where the loop gain crosses again
+       near 29 MHz, as in attempt 3. A 200 kohm resistor in series with
+       the input device's gate made OUT ring (7.9% at ff_hot).
+     - Reverted. The row stays open with its analysis, since a faster
+       sink loop needs either more current than the power limit leaves
+       or an isolation of the buffer's input that the series resistor
+       did not give.
+   * - channel
+     - In the release state at ss_cold the dark loop gain on 450 fF
+       flattened at +7 dB between 1 and 20 MHz and crossed at 30 MHz with
+       no phase margin. In reset the limiter's boost keeps the limiter
+       conducting, so the detector capacitance loads IN and lowers the
+       feedback factor, and the boost had already stopped with RST.
+     - The limiter's reset boost follows RSTS too. The release state now
+       has the reset state's margin (51.8 deg at ss_cold, stability
+       bench on the schematic).
+   * - ctia_bank (layout)
+     - The first track order ran RSTS beside IN (1.16 fF) and beside the
+       switch midpoint MID (4.9 fF). When the reset switch opened, RSTS
+       kicked MID while the IN-side half was still on, and the extracted
+       bank injected -3.1 fC into IN (bank_block at tt) against -0.17 fC
+       on the schematic. The 50 fF start level stepped by 80 to 100 mV.
+     - MID and RSTS take the bottom tracks beside the switch's NMOS
+       halves, with G1 between them, and IN keeps the top track beside
+       VREF. IN to RSTS is 0.56 fF and RSTS to MID 1.53 fF, and the bank
+       injects -0.81 fC. The step with the whole core extracted is still
+       over its 30 mV budget on 50 fF (signoff/pending).
+   * - measure.py
+     - With the core extracted the release dips IN by 30 to 45 mV and the
+       start level rises for about 0.5 us, so a window placed below the
+       extrapolated start level caught the dip, and at ss_cold OUT sat at
+       VDD for the first microseconds of a 50 fF frame.
+     - Gain windows are placed below the reset level, as the function
+       row defines them, and are taken after the release has settled; a
+       ramp already inside its window at that time fails the run.
+   * - ctia_amp (layout)
+     - With the amplifier extracted the integrating margin fell from 51.6
+       to 38.9 deg and the reset margin from 50.5 to 34.1 deg at tt
+       (stability bench), and the crossover from 11 to 7.3 MHz. The drawn
+       wiring puts 75 fF on PG, 53 fF on NG, 34 fF on the mirror node XM
+       and 25 to 39 fF on the cascode and tail nodes, against 2 to 5 fF
+       estimated. Removing every extracted capacitance of the amplifier
+       gave 49.2 and 46.5 deg.
+     - The Miller capacitor went from 7 to 8.5 um (107 to 150 fF), which
+       gives 51.3 to 52.6 deg integrating, extracted, with slope_3u met
+       at OUT at every corner. The reset margin did not follow: a 24 um
+       reset capacitor gave +0.6 deg, the 8.5 um Miller capacitor +0.3
+       deg, and a 6 um reset-compensation switch or an added NMOS half
+       nothing (ff_hot, extracted). These are its three recorded attempts,
+       and the row stays open until the amplifier is redrawn compactly.

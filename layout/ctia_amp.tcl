@@ -317,7 +317,7 @@ proc mim {name size x top_net bottom_net} {
 
 set x 0.0
 set x [mim xc2 20 $x ZR OUT]
-set x [mim xc1 7 [expr {$x + 1.5}] ZP OUT]
+set x [mim xc1 8.5 [expr {$x + 1.5}] ZP OUT]
 set x [mim xc3 14 [expr {$x + 1.5}] PG NG]
 
 # R1 as eight series segments of 16.25 um, joined top and bottom on metal 1

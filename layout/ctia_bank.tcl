@@ -72,12 +72,16 @@ proc ux {i} { global pitch_x; expr {3.4 + $pitch_x * $i} }
 proc uy {j} { global pitch_y; expr {2.7 + $pitch_y * $j} }
 
 # ---------------------------------------------------------------- tracks
+# RSTS swings 1.8 V while the reset switch opens, and any of it that reaches
+# IN or the switch midpoint MID lands on IN as charge. MID and RSTS take the
+# bottom tracks, next to the NMOS halves of the switch, so that their stubs
+# there stay short, with the static G1 between them. IN keeps the top track.
 set nets {
-    IN RSTS ZTVB ZTR ZTRB DTV DTR ET ETB NTE NTV NTR RSTD RDSB RDS
-    RDN1 RDN2 RDN3 RSTB RST G1 G2
+    IN VREF ZTVB ZTR ZTRB DTV DTR ET ETB NTE NTV NTR RSTD RDSB RDS
+    RDN1 RDN2 RDN3 RSTB RST
     N2E E2B E2 N2V Z2V D2R N2R Z2R D2V Z2VB Z2RB
     N3E E3B E3 N3V Z3V D3R N3R Z3R D3V Z3VB Z3RB
-    MID VREF B3 B2 VINT
+    B3 B2 VINT G2 MID G1 RSTS
 }
 set index 0
 foreach net $nets {

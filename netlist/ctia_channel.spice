@@ -5,10 +5,11 @@
 .subckt ctia_channel VDD VSS VHV DET VREF RST G1 G2 EN OUT
 
 * blocks
-* The amplifier's reset compensation follows RSTS, the bank's T-switch drive,
-* so the loop stays damped until the reset switch has opened.
+* The amplifier's reset compensation and the limiter's reset boost follow
+* RSTS, the bank's T-switch drive, so the loop keeps its reset damping until
+* the reset switch has opened.
 Xbias  VDD VSS EN IBAMP IBBUF IBLIM                ctia_bias
-Xlim   VDD VSS VHV EN RST VREF DET IN IBLIM        ctia_limiter
+Xlim   VDD VSS VHV EN RSTS VREF DET IN IBLIM       ctia_limiter
 Xamp   VDD VSS VREF IN VINT RSTS IBAMP             ctia_amp
 Xbank  VDD VSS IN VINT VREF RST G1 G2 RSTS         ctia_bank
 Xbuf   VDD VSS VINT OUT IBBUF                      ctia_buffer

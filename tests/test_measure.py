@@ -341,3 +341,20 @@ def test_slope_bench_on_known_ramps(tmp_path, capsys):
     assert float(printed["error_3u_pct"]) == pytest.approx(4.0, abs=0.01)
     assert float(printed["error_6u_pct"]) == pytest.approx(10.0, abs=0.01)
     assert float(printed["error_3u_vint_pct"]) == pytest.approx(4.0, abs=0.01)
+
+
+def test_slope_bench_skips_the_power_up(tmp_path, capsys):
+    # a power-up that overshoots and falls back through the window before RST falls
+    base = 1e-9 / 450e-15
+    for name, current, error in (("1n", 1, 1.0), ("3u", 3000, 1.04), ("6u", 6000, 0.9)):
+        stop = 1.2 / (base * current * error) + 12e-6
+        time, out, reset = frame(slope=base * current * error, release=10e-6, stop=stop, points=400001)
+        rising = time < 1e-6
+        out = np.where(rising, 1.6 * time / 1e-6, out)
+        out = np.where((time >= 1e-6) & (time < 3e-6), 1.6 - 0.9 * (time - 1e-6) / 2e-6, out)
+        reset = np.where(rising, 1.8 * time / 1e-6, reset)
+        write_table(tmp_path / f"slope_{name}.txt", {"time": time, "v(out)": out, "v(xdut.vint)": out - 0.37, "v(rst)": reset})
+    measure.bench_slope(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_3u_pct"]) == pytest.approx(4.0, abs=0.01)
+    assert float(printed["error_6u_pct"]) == pytest.approx(10.0, abs=0.01)

@@ -159,10 +159,10 @@ C {lab_pin.sym} 1870 30 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1870 0 0 1 {name=l98 lab=VSS}
 T {24 units of M13, class-AB sink} 1890 -60 0 0 0.2 0.2 {}
 T {Miller compensation} 2110 -670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2150 -530 0 0 {name=l99 lab=ZP}
 C {lab_pin.sym} 2150 -470 0 0 {name=l100 lab=OUT}
-T {107 fF, about 11 MHz loop crossover} 2190 -560 0 0 0.2 0.2 {}
+T {150 fF, 7 MHz crossover with the drawn parasitics} 2190 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2350 -500 0 0 {name=R1 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2350 -530 0 0 {name=l101 lab=PG}
 C {lab_pin.sym} 2350 -470 0 0 {name=l102 lab=ZP}

@@ -1,0 +1,139 @@
+.. ===========================================================================
+.. layout.rst              drawn limiter, amplifier and feedback bank
+.. ===========================================================================
+
+Drawn core
+==========
+
+1. Cells
+--------
+
+The limiter, the integrator amplifier and the feedback bank are drawn by one
+Magic Tcl script each (``layout/CELL.tcl``), which places the kit's device
+generators and draws every wire itself. ``make layout`` runs the scripts
+into ``build/layout/``, and ``make pictures`` draws the pictures below from
+the GDS with ``layout/plot_layout.py``. Each cell has its own sign-off
+configuration (``signoff/CELL.toml``) with DRC in the kit's KLayout deck and
+in Magic's full rules, LVS against the xschem netlist, and one row on the
+block alone. In ``signoff/ctia.toml`` the three cells are simulated from
+Magic's extraction with every capacitance kept, and their estimated wire
+loads are dropped.
+
+The table below gives the size and the block row of each cell, from
+``signoff run signoff/CELL.toml`` on 2026-12-23 (DRC 0 errors in both decks
+and an LVS match for all three).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 34 32
+
+   * - Cell
+     - Size
+     - Block row
+     - Extracted figure (tt, ss_cold, ff_hot)
+   * - ctia_limiter
+     - 134.1 x 76.0 um
+     - capacity at IN = VREF, at least 20 uA
+     - 48.7, 52.3, 46.9 uA
+   * - ctia_amp
+     - 67.5 x 77.2 um
+     - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
+     - 80.9, 82.4, 75.2 dB
+   * - ctia_bank
+     - 203.2 x 45.9 um
+     - IN to VINT beyond one unit, at most 0.5 fF
+     - 0.113, 0.119, 0.109 fF
+
+2. Feedback bank
+----------------
+
+The nine 50 fF units form a 3 by 3 common centroid with C1 in the middle,
+the two C2 units left and right of it and the six C3 units around them,
+inside a ring of 16 dummy units whose plates are tied to VSS. Every top
+plate is contacted by a narrow strip on its west edge, and IN joins the nine
+top plates on metal 5 above the array. The bottom plates leave the array on
+metal 2 and metal 1, so no VINT metal 3 lies under IN. Switches, logic, the
+release delay and its capacitor sit in one PMOS and one NMOS row to the
+right, with one metal 2 track for each net between the rows.
+
+One unit was drawn alone and extracted first. Magic puts a capacitor
+between the plates of the unit from metal 4 over the bottom plate, on top
+of the kit's own device value of 50.73 fF, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Top-plate contact
+     - Extra capacitance between the plates
+   * - full coverage (ccov 100)
+     - 2.47 fF
+   * - centred strip, ccov 20
+     - 1.04 fF
+   * - strip on one edge, as drawn
+     - 0.87 fF
+   * - strip on one edge with its via 4 pad
+     - about 0.95 fF
+
+Every unit carries the same extra capacitance, so the range ratios keep it
+out and the ramp gain loses about 1.9%. In the drawn bank IN to B2 is
+1.45 fF and IN to B3 1.50 fF per unit beyond the devices. The IN to VINT
+capacitance beyond one unit is 0.11 fF. It is positive because C1 has
+active neighbours on all four sides while the outer units face dummies.
+
+The track order puts IN on the top track beside VREF, and RSTS and the
+switch midpoint MID on the bottom tracks next to the switch's NMOS halves,
+with G1 between them. The first order ran RSTS beside IN and MID, which
+injected -3.1 fC into IN when the reset switch opened (bank_block bench at
+tt with the extracted bank, against -0.17 fC on the schematic). The present
+order gives -0.81 fC. IN still meets its landing pad from metal 5 on
+metal 4 beside the array, outside the top-plate outlines, far from VINT.
+
+3. Amplifier
+------------
+
+Three NMOS rows with a VSS tap strip under each are followed by two PMOS
+rows under one n-well. The input pair is split into single fingers in ABBA
+order with a dummy at each end, the mirror alternates by finger about a
+common centre, and the two cascodes are identical devices side by side.
+The three MIM capacitors lie in a row above the transistors, and the
+nulling resistor is one generator instance of eight 16.25 um segments in
+series. INP and INN stay in the bottom channel, at least one row and one
+channel away from OUT and the Miller capacitor, and the extraction shows no
+capacitance from OUT to either input. M16 is drawn as 9 fingers of
+0.83 um (7.47 um against 7.5 um), since the generator rounds finger widths
+to 10 nm.
+
+The extracted gain at ff_hot is 0.56 dB below the schematic's. The cause is
+in the models rather than the drawing: ngspice picks the model bin of a
+device with several fingers by its total width, while the extraction gives
+one device for each finger, and splitting the schematic's devices into
+fingers gives the extracted figure.
+
+4. Limiter
+----------
+
+The nine pfet_g5v0d10v5 devices of the VHV divider fill two rows, the other
+eight high-voltage PMOS a third, the high-voltage NMOS a fourth, and the
+low-voltage devices two more. MLIM and its replica MREP sit side by side in
+one row with the same diffusion orientation. Every high-voltage device keeps
+the generator's guard ring, each high-voltage PMOS has an n-well of its own
+on its body net, and every low-voltage PMOS has its own VDD n-well. DET has
+one short track next to MLIM with the VSS track between it and IN, and VHV
+takes the top track of its two channels. IN's wiring comes to 9.1 fF, and
+DET to IN is 0.57 fF, mostly between MLIM's own fingers.
+
+The capacity figures differ between schematic and layout by up to 20% at
+ss_cold for the same reason as the amplifier's gain: MNHB (W 5, nf 5, L 1)
+is binned by its total width on the schematic. The schematic also stops in
+an operating-point analysis alone at ss_cold ("Dsub is negative" in that
+bin), while the transient benches run.
+
+5. Pictures
+-----------
+
+The pictures are drawn from the GDS by ``make pictures``.
+
+.. image:: layout_ctia_limiter.png
+.. image:: layout_ctia_amp.png
+.. image:: layout_ctia_bank.png
