@@ -16,7 +16,7 @@ alterparam iph=10n
 alterparam g1=0
 alterparam g2=0
 reset
-tran 5n 15u 0 5n uic
+tran 5n 17u 0 5n uic
 wrdata ratio_r1.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts)
 
 alterparam g1=1

@@ -180,7 +180,9 @@ The table below lists each finding, its fix and the run that covers it.
        has settled.
      - stability bench (row pm_release); pedestal bench (row pedestal,
        10 samples at every corner); function and ratio benches refuse a
-       window that opens within 0.3 us of the release
+       ramp that is inside its window 0.3 us after the release. Both
+       rows are met on the schematic and open with the core extracted
+       (signoff/pending)
    * - D3
      - At ff_hot OUT lags VINT by 30 ns on a 3 uA ramp and catches up
        inside the window, so slope_3u reads 6.9%.
@@ -210,8 +212,8 @@ The table below lists each finding, its fix and the run that covers it.
      - Each top plate is contacted by a narrow strip on one edge (0.87 fF
        extracted on one unit, about 0.95 fF with its via pad). The
        function rows are held with the bank extracted.
-     - function bench with the drawn bank; the one-unit extraction in
-       doc/layout.rst
+     - function bench with the drawn bank, open in signoff/pending; the
+       one-unit extraction in doc/layout.rst
    * - L2
      - Magic's default capacitance threshold would drop sub-femtofarad
        couplings.

@@ -33,40 +33,60 @@ holds the summing node once the integrator has saturated.
 
 ## 1 Results
 
-The table below gives each row of the specification with its figure at the typical corner and its worst over the
-three corners. The figures are simulated on the schematic netlists (xschem leaf cells with junction areas and
-estimated wire loads). Nothing is extracted yet, and the model is not built yet.
+The table below gives each row of the specification, and the project's own rows, on the schematic and with the
+limiter, amplifier and bank extracted.
 
-| Row | Limit | Typical (tt) | Worst of tt, ss_cold, ff_hot | Basis | Status |
+| Row | Limit | Schematic, worst (corner) | Extracted core, typical | Extracted core, worst (corner) | Status |
 |---|---|---|---|---|---|
-| function_tt, gain against 1/C nominal | at most 5% | 2.13% | (tt only) | schematic | met |
-| function, gain against the corner's own 1/C | at most 5% | 2.13% | 2.35% (ff_hot) | schematic | met |
-| ratio_c2_c1, 10 mismatch samples | 2.91 to 3.09 | 3.001 to 3.020 | 2.994 to 3.020 | schematic, not extracted | met on the schematic |
-| ratio_c3_c1, 10 mismatch samples | 6.79 to 7.21 | 7.007 to 7.044 | 6.979 to 7.044 | schematic, not extracted | met on the schematic |
-| ratio_c4_c1, 10 mismatch samples | 8.73 to 9.27 | 9.010 to 9.058 | 8.974 to 9.058 | schematic, not extracted | met on the schematic |
-| ramp_inl, 450 fF over 0.8 V | at most 0.5% | (ss_cold only) | 0.030% (ss_cold) | schematic | met |
-| slope_3u | at most 5% | 2.03% | 6.99% (ff_hot) | schematic | missed at ff_hot |
-| slope_6u (stretch) | at most 5% | 2.46% | 13.9% (ss_cold) | schematic | missed |
-| clamp_vin | at most 1.95 V | 1.455 V | 1.531 V (ff_hot) | schematic | met |
-| quench_time | at most 5 us | 4.01 us | 4.08 us (ff_hot) | schematic | met |
-| reset_settle | at most 2 us | 1.42 us | 1.49 us (ss_cold) | schematic | met |
-| power, 1.8 V, 27 C | at most 13 uW | 11.70 uW | (tt only) | schematic | met |
-| read_noise (stretch), estimated from .noise | at most 150 e | 1098 e | 1323 e (ff_hot) | schematic | missed |
-| pm_integrate, 450 fF | at least 45 deg | 51.6 deg | 48.6 deg (ff_hot) | schematic | met |
-| pm_reset, worst of four ranges | at least 45 deg | 50.5 deg | 49.6 deg (ff_hot) | schematic | met |
-| pm_buffer, estimated from step overshoot | at least 45 deg | 56.1 deg | 54.2 deg (ff_hot) | schematic | met |
-| bias_startup | at most 10 us | 1.11 us | 2.35 us (ss_cold) | schematic | met |
-| ptc_gain | at most 3% | not built | | model | open |
-| model_slope | at most 2% | not built | | model | open |
+| function_tt, gain against 1/C nominal | at most 5% | 3.02% (tt only) | 6.05% | (tt only) | missed extracted |
+| function, gain against the corner's own 1/C | at most 5% | 3.52% (ff_hot) | 6.05% | 6.91% (ff_hot) | missed extracted |
+| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.977 to 3.003 | | 2.963 to 2.994 (28 of 30 samples) | met |
+| ratio_c3_c1 | 6.79 to 7.21 | 6.932 to 6.993 | | 6.892 to 6.988 (28 of 30 samples) | met |
+| ratio_c4_c1 | 8.73 to 9.27 | 8.908 to 8.990 | | 8.858 to 8.982 (28 of 30 samples) | met |
+| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.0066% (ss_cold only) | | 0.0149% (ss_cold only) | met |
+| slope_3u, at OUT | at most 5% | 6.54% (ff_hot) | 0.51% | 4.36% (ss_cold) | met extracted |
+| slope_6u (stretch) | at most 5% | 11.2% (ss_cold) | 9.30% | 18.4% (ss_cold) | missed |
+| clamp_vin | at most 1.95 V | 1.530 V (ff_hot) | 1.453 V | 1.513 V (ff_hot) | met |
+| quench_time | at most 5 us | 4.03 us (tt) | 4.07 us | 4.07 us (tt) | met |
+| reset_settle | at most 2 us | 1.49 us (ss_cold) | 1.39 us | 1.48 us (ss_cold) | met |
+| power, 1.8 V, 27 C | at most 13 uW | 11.70 uW (tt only) | 11.69 uW | (tt only) | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1312 e (ff_hot) | 990 e | 1167 e (ff_hot) | missed |
+| pm_integrate, 450 fF | at least 45 deg | 48.6 deg (ff_hot) | 52.6 deg | 51.3 deg (ff_hot) | met |
+| pm_reset, worst of four ranges | at least 45 deg | 49.6 deg (ff_hot) | 34.4 deg | 34.0 deg (ff_hot) | missed extracted |
+| pm_buffer, estimated from step overshoot | at least 45 deg | 54.2 deg (ff_hot) | 56.1 deg | 54.2 deg (ff_hot) | met |
+| bias_startup | at most 10 us | 2.35 us (ss_cold) | 1.14 us | 2.35 us (ss_cold) | met |
+| ptc_gain | at most 3% | | | | model not built |
+| model_slope | at most 2% | | | | model not built |
+| pedestal (project), 10 samples a corner | at most 30 mV | 11.9 mV (ss_cold) | 17.2 to 65.2 mV | 65.2 mV (tt) | missed extracted |
+| pm_release (project), worst of four ranges | at least 45 deg | 49.7 deg (ff_hot) | 34.5 deg | 34.1 deg (ff_hot) | missed extracted |
+| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.206% (ff_hot) | 0.114% | 0.215% (ff_hot) | met |
+| first_frame_after_enable (project) | at most 5% | 0.0001% (ff_hot) | 0.010% | 0.031% (ss_cold) | met |
+| frame_after_saturation (project) | at most 5% | 0.0056% (ff_hot) | 0.024% | 0.034% (ff_hot) | met |
 
-Every figure comes from one run of `signoff run signoff/ctia.toml`, made by `.ci/run` in a fresh clone on
-2026-12-22 with the cells as committed. The specification asks for the range ratios on the extracted bank; until the
-bank is drawn they are held on the schematic. Rows that are not met are listed with their reasons in
-`signoff/pending`.
+OUT resets to 1.436 V at tt, 1.657 V at ss_cold and 1.245 V at ff_hot, and its lowest linear level (VINT 0.81 V
+below its reset level) is 0.643, 0.865 and 0.453 V, with a buffer gain of 0.977 to 0.979 (inl bench, extracted).
+
+The schematic column comes from `signoff run` of `signoff/ctia.toml` with its three layout keys taken out, so that
+every cell is simulated from its xschem netlist with junction areas and estimated wire loads (2026-12-23, before the
+Miller capacitor of ctia_amp went from 7 to 8.5 um). The extracted column comes from `signoff run signoff/ctia.toml`
+as `.ci/run` made it in a fresh clone on 2026-12-23, with ctia_limiter, ctia_amp and ctia_bank simulated from Magic's
+extraction (every capacitance kept) and the channel's estimated loads between the blocks, 0.5 fF from IN to VINT
+among them. Rows that are not met stand with their reasons in `signoff/pending`. The model is not built yet.
+
+The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
+switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
+RST low with the reset switch still closed), `ramp_inl_out` (INL at OUT), `first_frame_after_enable` and
+`frame_after_saturation`. Each drawn cell also has a row on the block alone in its own configuration, described in
+[doc/layout.rst](doc/layout.rst).
 
 ![1 nA ramps at OUT on the four ranges, typical corner](doc/ramp_tt.png)
 
-The plot is drawn by `make sim` (`benches/plot_ramp.py` from the function bench at tt, schematic).
+The plot is drawn by `benches/plot_ramp.py` from the function bench at tt with the core extracted, in the `.ci/run`
+of 2026-12-23 (`make sim` draws it again). Each ramp starts after the power-up and the first reset.
+
+![ctia_bank as drawn](doc/layout_ctia_bank.png)
+
+The pictures of the three drawn cells are made by `make pictures` from their GDS (`layout/plot_layout.py`).
 
 ## 2 Pins
 
@@ -85,24 +105,30 @@ The channel (`netlist/ctia_channel.spice`) has the following pins.
 
 ## 3 Set-up
 
-The kit (sky130A under `PDK_ROOT`), ngspice, xschem and `signoff` must be installed. Then:
+The kit (sky130A under `PDK_ROOT`), ngspice, xschem, Magic, Netgen, KLayout and `signoff` must be installed. Then:
 
 ```
 python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make sim` runs the function bench at the typical corner and draws the ramps of the four ranges into
-`doc/ramp_tt.png`. `bash .ci/run` is what CI runs: it installs what it uses and calls `make test`, which builds the
-netlists, runs the project's own tests (pytest), runs `signoff run` on `signoff/ctia.toml` and prints
-`signoff/pending`.
+`make layout` runs the three Magic scripts into `build/layout/`. `make sim` runs the function bench at the typical
+corner and draws the ramps of the four ranges into `doc/ramp_tt.png`. `make crossings` runs each block's shortest
+bench at the crossings of the operating ranges, outside CI, and the figures are recorded in
+[doc/crossings.rst](doc/crossings.rst). `bash .ci/run` is what CI runs: it installs what it uses and calls
+`make test`, which builds the netlists and the layouts, runs the project's own tests (pytest), runs `signoff run` on
+`signoff/ctia.toml` and on the three cell configurations, and prints `signoff/pending`.
 
 ## 4 Sign-off
 
 The project needs `signoff`, the group's sign-off tool, which is not part of this repository. It judges every row
-of the specification on the benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run
-for the range ratios, and re-runs the planted fault. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failing item is on the list of open items, `signoff/pending`.
+of the specification on the benches at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs
+for the range ratios and the start-level step. For the drawn cells it requires zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match, and simulates their extracted netlists. It re-runs the planted faults:
+a wrong finger count in the bias mirror (caught on the power row) and an IN strap drawn over the VINT bottom plate
+in the bank's layout script (caught on the bank's coupling row). Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items,
+`signoff/pending`.
 
 ## 5 Files
 
@@ -112,7 +138,9 @@ The repository is laid out as follows.
 |---|---|
 | `xschem/` | the five leaf cells: ctia_bias, ctia_limiter, ctia_amp, ctia_bank, ctia_buffer |
 | `netlist/` | the channel in SPICE |
+| `layout/` | Magic Tcl scripts of ctia_limiter, ctia_amp and ctia_bank, and the picture script |
 | `benches/` | ngspice decks, the detector model, the measurement script and the ramp plot |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the open items |
-| `tests/` | pytest tests of the measurements, and the planted fault in `faults/` |
-| `doc/` | design review, design failures, plots |
+| `signoff/` | the sign-off configurations, the copies of the locked limits and the open items |
+| `crossings/` | the configuration of the crossing runs |
+| `tests/` | pytest tests of the measurements, and the planted faults in `faults/` |
+| `doc/` | design review, design failures, crossings, layout notes, plots |
