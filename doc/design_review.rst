@@ -187,8 +187,11 @@ The table below lists each finding, its fix and the run that covers it.
      - At ff_hot OUT lags VINT by 30 ns on a 3 uA ramp and catches up
        inside the window, so slope_3u reads 6.9%.
      - high
-     - None found within the power limit. The cause is the buffer's sink
-       loop (doc/failures.rst, attempt 4). The row stays open.
+     - The cause is the buffer's sink loop (doc/failures.rst, attempt 4),
+       and no buffer change within the power limit kept the integrating
+       margin. With the core extracted and the Miller capacitor at 8.5 um
+       the row is met at OUT (0.5 to 4.4%); the schematic still reads
+       6.5% at ff_hot.
      - slope bench at every corner
    * - D4
      - OUT sits 0.15 V (ff_hot) to 0.56 V (ss_cold) above VINT, so at

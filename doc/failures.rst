@@ -243,10 +243,11 @@ cause and the fix.
        integrating margin at ss_cold, where the loop gain crosses again
        near 29 MHz, as in attempt 3. A 200 kohm resistor in series with
        the input device's gate made OUT ring (7.9% at ff_hot).
-     - Reverted. The row stays open with its analysis, since a faster
-       sink loop needs either more current than the power limit leaves
-       or an isolation of the buffer's input that the series resistor
-       did not give.
+     - Reverted, since a faster sink loop needs either more current than
+       the power limit leaves or an isolation of the buffer's input that
+       the series resistor did not give. The row was later met with the
+       core extracted, where the slower integrator (8.5 um Miller
+       capacitor) leaves the buffer time to follow.
    * - channel
      - In the release state at ss_cold the dark loop gain on 450 fF
        flattened at +7 dB between 1 and 20 MHz and crossed at 30 MHz with
