@@ -229,21 +229,20 @@ def ramp_after_reset(table, node="v(out)"):
     return time, value, sample(time, value, reset_fall(table) - 20e-9)
 
 
-def release_time(table):
-    """Time at which the reset switch opens: v(xdut.rsts) falling after the first fall of v(rst)."""
-    time, reset, drive = column(table, "time"), column(table, "v(rst)"), column(table, "v(xdut.rsts)")
-    fall = crossing(time, reset, reset.max() / 2)
-    return crossing(time, drive, drive.max() / 2, after=fall)
+def release_time(table, fall=None):
+    """Time at which the reset switch opens: v(xdut.rsts) falling after `fall`, by default the first fall of v(rst)."""
+    time, drive = column(table, "time"), column(table, "v(xdut.rsts)")
+    return crossing(time, drive, drive.max() / 2, after=reset_fall(table) if fall is None else fall)
 
 
 def last_frame(table, node="v(out)", top=0.05, bottom=0.2):
     """Slope of the frame that follows the last fall of v(rst), over top to bottom below its reset level."""
-    time, reset, drive = column(table, "time"), column(table, "v(rst)"), column(table, "v(xdut.rsts)")
+    time, reset = column(table, "time"), column(table, "v(rst)")
     level = reset.max() / 2
     falls = [time[index] for index in range(1, len(time)) if reset[index - 1] > level >= reset[index]]
     if not falls:
         raise MeasureError("v(rst) never falls")
-    release = crossing(time, drive, drive.max() / 2, after=falls[-1])
+    release = release_time(table, falls[-1])
     value = column(table, node)
     return settled_slope(time, value, sample(time, value, falls[-1] - 20e-9), release, top, bottom)
 
@@ -354,9 +353,10 @@ def bench_slope(folder):
     slopes = {"out": {}, "vint": {}}
     for name in ("1n", "3u", "6u"):
         table = read_table(folder / f"slope_{name}.txt")
+        fall = reset_fall(table)
         for node, column_name in (("out", "v(out)"), ("vint", "v(xdut.vint)")):
             time, value, level = ramp_after_reset(table, column_name)
-            slopes[node][name] = ramp_slope(time, value, level, 0.15, 0.65, after=reset_fall(table))
+            slopes[node][name] = ramp_slope(time, value, level, 0.15, 0.65, after=fall)
             if node == "out":
                 print(f"reset_{name}_v = {level:.4f}")
     for node, suffix in (("vint", "_vint"), ("out", "")):
@@ -386,8 +386,7 @@ def bench_settle(folder):
     for name in ("450f", "50f"):
         table = read_table(folder / f"settle_{name}.txt")
         time, out, reset = column(table, "time"), column(table, "v(out)"), column(table, "v(rst)")
-        fall = crossing(time, reset, reset.max() / 2)
-        rise = crossing(time, reset, reset.max() / 2, after=fall, falling=False)
+        rise = crossing(time, reset, reset.max() / 2, after=reset_fall(table), falling=False)
         final = out[-1]
         worst_time.append(settle_time(time, out, rise, final, 2e-3) * 1e6)
         print(f"settle_{name}_us = {worst_time[-1]:.4f}")
@@ -418,8 +417,7 @@ def bench_stability(folder):
 
 def bench_power(folder):
     table = read_table(folder / "power.txt")
-    time, reset = column(table, "time"), column(table, "v(rst)")
-    fall = crossing(time, reset, reset.max() / 2)
+    time, fall = column(table, "time"), reset_fall(table)
     window = (time >= fall + 8e-6) & (time <= fall + 28e-6)
     if window.sum() < 10:
         raise MeasureError("too few points in the power window")
