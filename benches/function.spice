@@ -5,47 +5,52 @@
 .include detector.spice
 .include channel_bench.spice
 
-* bank unit as drawn in ctia_bank
-.param unit_w=4.85 unit_l=4.85
+* bank unit as drawn in ctia_bank: 48.2 fF of device, 50 fF with its wiring
+.param unit_w=4.76 unit_l=4.76
 
-* corner's unit capacitance, read back by the post script
-Vcunit cunit 0     {sw_cap_mim_ca*(unit_w+sw_cap_mim_dw*1e6)*(unit_l+sw_cap_mim_dw*1e6)}
+* the 50 fF unit at the corner's own MIM parameters, read back by the post
+* script: the nominal unit scaled by the device's capacitance at the corner
+* over its capacitance at the kit's typical values (2 fF/um2, 0.15 um)
+Vcunit cunit 0     {50f*sw_cap_mim_ca*(unit_w+sw_cap_mim_dw*1e6)*(unit_l+sw_cap_mim_dw*1e6)/(2e-15*(unit_w+0.15)*(unit_l+0.15))}
+
+* the kit's device capacitance of the drawn unit alone, printed beside it
+Vcdev  cdev  0     {sw_cap_mim_ca*(unit_w+sw_cap_mim_dw*1e6)*(unit_l+sw_cap_mim_dw*1e6)}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
+save v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit) v(cdev)
 
 alterparam iph=1n
 alterparam g1=0
 alterparam g2=0
 reset
 tran 10n 68u 0 20n uic
-wrdata function_r1.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
+wrdata function_r1.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit) v(cdev)
 
 alterparam g1=1
 alterparam g2=0
 reset
 tran 10n 158u 0 40n uic
-wrdata function_r2.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
+wrdata function_r2.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit) v(cdev)
 
 alterparam g1=0
 alterparam g2=1
 reset
 tran 20n 348u 0 80n uic
-wrdata function_r3.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
+wrdata function_r3.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit) v(cdev)
 
 alterparam g1=1
 alterparam g2=1
 reset
 tran 20n 448u 0 100n uic
-wrdata function_r4.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
+wrdata function_r4.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit) v(cdev)
 
 alterparam iph=100p
 alterparam g1=0
 alterparam g2=0
 reset
 tran 20n 528u 0 100n uic
-wrdata function_low.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit)
+wrdata function_low.txt v(out) v(xdut.vint) v(rst) v(xdut.rsts) v(cunit) v(cdev)
 .endc
 .end

@@ -50,6 +50,24 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_value(path, name):
+    """One value of an operating-point table written with wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    names = [word.lower() for word in lines[0]] if lines else []
+    if name not in names or len(lines) != 2 or len(lines[1]) != len(names):
+        raise MeasureError(f"{path} holds no single value of {name}")
+    try:
+        value = float(lines[1][names.index(name)])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not a number")
+    return value
+
+
 def read_raw(path):
     """Real vectors of an ASCII ngspice rawfile, by lower-case name."""
     path = Path(path)
@@ -209,11 +227,21 @@ def step_overshoot(time, value, start, rising=True):
 
 
 def cds_noise(frequency, density, interval):
-    """RMS of the difference of two samples `interval` apart of a noise with this output density (V/rtHz)."""
+    """RMS of the difference of two samples `interval` apart of a noise with this output density (V/rtHz).
+
+    Above a few 100 kHz one cell of the log grid spans many periods of the
+    CDS transfer 4 sin^2(pi f T), so the transfer is integrated exactly over
+    each cell with the cell's mean power rather than sampled at its ends.
+    """
     if np.any(~np.isfinite(density)) or np.any(density < 0):
         raise MeasureError("the noise density is negative or not a number")
-    shaped = density ** 2 * 4 * np.sin(np.pi * frequency * interval) ** 2
-    return float(math.sqrt(np.trapezoid(shaped, frequency)))
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise spectrum's frequencies do not rise")
+    low, high = frequency[:-1], frequency[1:]
+    power = (density[:-1] ** 2 + density[1:] ** 2) / 2
+    phase = 2 * np.pi * interval
+    transfer = 2 * (high - low) - (np.sin(phase * high) - np.sin(phase * low)) / (np.pi * interval)
+    return float(math.sqrt(np.sum(power * transfer)))
 
 
 # ---------------------------------------------------------------- benches
@@ -272,8 +300,10 @@ def settled_slope(time, value, start, release, top, bottom):
 
 def bench_function(folder):
     current = 1e-9
-    unit = float(column(read_table(folder / "function_r1.txt"), "v(cunit)")[0])
-    nominal, circuit, vint, slopes = [], [], [], {}
+    first = read_table(folder / "function_r1.txt")
+    unit = float(column(first, "v(cunit)")[0])
+    device = float(column(first, "v(cdev)")[0])
+    nominal, circuit, devices, vint, slopes = [], [], [], [], {}
     for rank in (1, 2, 3, 4):
         table = read_table(folder / f"function_r{rank}.txt")
         release = release_time(table)
@@ -283,6 +313,7 @@ def bench_function(folder):
         corner = current / (unit * UNITS[rank] / UNITS[1])
         nominal.append((slopes[rank] / ideal - 1) * 100)
         circuit.append((slopes[rank] / corner - 1) * 100)
+        devices.append((slopes[rank] / (current / (device * UNITS[rank] / UNITS[1])) - 1) * 100)
         time, inner, level = ramp_after_reset(table, "v(xdut.vint)")
         vint.append((settled_slope(time, inner, level, release, 0.05, 0.75) / corner - 1) * 100)
         print(f"range{rank}_error_pct = {nominal[-1]:.4f}")
@@ -290,6 +321,8 @@ def bench_function(folder):
     time, out, level = ramp_after_reset(table)
     low = (settled_slope(time, out, level, release_time(table), 0.05, 0.75) / slopes[1] * 10 - 1) * 100
     print(f"unit_ff = {unit * 1e15:.4f}")
+    print(f"device_ff = {device * 1e15:.4f}")
+    print(f"device_error_pct = {abs(worst(devices)):.4f}")
     print(f"vint_error_pct = {abs(worst(vint)):.4f}")
     print(f"error_100pa_pct = {abs(low):.4f}")
     print(f"gain_error_pct = {abs(worst(nominal)):.4f}")
@@ -429,6 +462,23 @@ def bench_power(folder):
     print(f"power_uw = {(supply + high) * 1e6:.4f}")
 
 
+def bench_power_blocks(folder):
+    table = read_table(folder / "power_blocks.txt")
+    time, fall = column(table, "time"), reset_fall(table)
+    window = (time >= fall + 8e-6) & (time <= fall + 28e-6)
+    if window.sum() < 10:
+        raise MeasureError("too few points in the power window")
+    average = {name: np.trapezoid(column(table, name)[window], time[window]) / 20e-6
+               for name in ("pvdd", "phv", "pbias", "plim", "pamp", "pbank", "pbuf")}
+    blocks = sum(average[name] for name in ("pbias", "plim", "pamp", "pbank", "pbuf"))
+    if abs(blocks / average["pvdd"] - 1) > 0.01:
+        raise MeasureError(f"the blocks draw {blocks * 1e6:.3f} uW from VDD against {average['pvdd'] * 1e6:.3f} uW")
+    for name in ("pbias", "plim", "pamp", "pbank", "pbuf"):
+        print(f"{name[1:]}_uw = {average[name] * 1e6:.4f}")
+    print(f"vhv_uw = {average['phv'] * 1e6:.4f}")
+    print(f"power_uw = {(average['pvdd'] + average['phv']) * 1e6:.4f}")
+
+
 def bench_startup(folder):
     table = read_table(folder / "startup_ramp.txt")
     time, current = column(table, "time"), np.abs(column(table, "i(vibamp)"))
@@ -458,7 +508,9 @@ def bench_noise(folder):
     if not limiter:
         raise MeasureError("the noise analysis lists no device of the limiter")
     own = sum(spectra[name] ** 2 for name in limiter)
-    per_volt = UNITS[1] / ELECTRON
+    unit = read_value(folder / "noise_unit.txt", "v(cunit)")
+    per_volt = unit / ELECTRON
+    print(f"unit_ff = {unit * 1e15:.4f}")
     print(f"limiter_noise_e = {cds_noise(frequency, np.sqrt(own), 100e-6) * per_volt:.3f}")
     print(f"read_noise_e = {cds_noise(frequency, total, 100e-6) * per_volt:.3f}")
 

@@ -45,8 +45,16 @@ Cw_ibbuf ibbuf 0  10f
 Cw_iblim iblim 0  10f
 Cw_cpl   in    vint 0.5f
 
+* the 50 fF unit at the corner's MIM parameters, as in the function bench
+.param unit_w=4.76 unit_l=4.76
+Vcunit cunit 0     {50f*sw_cap_mim_ca*(unit_w+sw_cap_mim_dw*1e6)*(unit_l+sw_cap_mim_dw*1e6)/(2e-15*(unit_w+0.15)*(unit_l+0.15))}
+
 .control
 set filetype=ascii
+set wr_singlescale
+set wr_vecnames
+op
+wrdata noise_unit.txt v(cunit)
 noise v(out) vrefs dec 40 10 1g 1
 setplot noise1
 write noise1.raw

@@ -9,6 +9,12 @@
 .include detector.spice
 .include channel_bench.spice
 
+* Gear integration: the trapezoidal method rings numerically on the reset
+* switch's sub-ns edges at the 5 ns step and scattered the 50 fF step by
+* +-30 mV over mismatch samples; gear at 5 ns agrees with trapezoidal at
+* 1 ns within 1 mV (Design failures, section 1, the pedestal bench)
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -180,18 +180,23 @@ The table below lists each finding, its fix and the run that covers it.
        has settled.
      - stability bench (row pm_release); pedestal bench (row pedestal,
        10 samples at every corner); function and ratio benches refuse a
-       ramp that is inside its window 0.3 us after the release. Both
-       rows are met on the schematic and open with the core extracted
-       (signoff/pending)
+       ramp that is inside its window 0.3 us after the release. With the
+       core extracted both rows first missed; the amplifier's own reset
+       resistor R2 and the injection trim in the bank close them (Design
+       failures, the amplifier's attempt 4 and the channel's pedestal
+       entry)
    * - D3
      - At ff_hot OUT lags VINT by 30 ns on a 3 uA ramp and catches up
        inside the window, so slope_3u reads 6.9%.
      - high
-     - The cause is the buffer's sink loop (doc/failures.rst, attempt 4),
+     - The cause is the buffer's sink loop (Design failures, attempt 4),
        and no buffer change within the power limit kept the integrating
        margin. With the core extracted and the Miller capacitor at 8.5 um
-       the row is met at OUT (0.5 to 4.4%); the schematic still reads
-       6.5% at ff_hot.
+       the row read 0.5 to 4.4% at OUT, but only because VINT ran 7% fast
+       early in the ramp. Once the amplifier's reset compensation was
+       repaired (R2), VINT is within 0.6% and OUT reads 6.0% at ff_hot.
+       Attempts 5 to 7 are recorded, and the row stands open in
+       signoff/pending.
      - slope bench at every corner
    * - D4
      - OUT sits 0.15 V (ff_hot) to 0.56 V (ss_cold) above VINT, so at
@@ -213,10 +218,15 @@ The table below lists each finding, its fix and the run that covers it.
        with full top-plate contact, which lowers the ramp gain by about 5%.
      - high
      - Each top plate is contacted by a narrow strip on one edge (0.87 fF
-       extracted on one unit, about 0.95 fF with its via pad). The
-       function rows are held with the bank extracted.
-     - function bench with the drawn bank, open in signoff/pending; the
-       one-unit extraction in doc/layout.rst
+       extracted on one unit, about 0.95 fF with its via pad). In the
+       drawn bank each unit still carries 1.42 to 1.71 fF beyond the
+       device, so the unit is drawn at 4.76 um (48.2 fF of device) to be
+       50 fF with its wiring. The reference stays the kit's capacitance:
+       the nominal unit at the corner's sw_cap_mim_ca and sw_cap_mim_dw.
+       The function bench also prints the error against the kit's device
+       capacitance at the drawn size alone (device_error_pct).
+     - function bench with the drawn bank at every corner; the one-unit
+       extraction in the layout notes
    * - L2
      - Magic's default capacitance threshold would drop sub-femtofarad
        couplings.

@@ -291,3 +291,73 @@ cause and the fix.
        deg, and a 6 um reset-compensation switch or an added NMOS half
        nothing (ff_hot, extracted). These are its three recorded attempts,
        and the row stays open until the amplifier is redrawn compactly.
+   * - ctia_bank (layout)
+     - With the bank extracted the ramp gain was 6.05% low at tt and 5.67
+       to 6.91% off at the corners (function bench), against 3.0 to 3.5%
+       on the schematic. Each drawn unit carries 1.42 to 1.71 fF beyond
+       the kit's device between IN and its bottom plate (the top-plate
+       strip over the bottom plate and IN on metal 5 above the array),
+       3% of a 50 fF unit.
+     - Attempt 1: the unit is drawn at 4.76 um (48.2 fF of device), so
+       that with its wiring it is 50 fF at tt. The function bench takes
+       the corner's unit as the nominal 50 fF scaled by the device's
+       capacitance at the corner over its capacitance at the kit's typical
+       values, since the drawn wiring does not move with the MIM corner.
+       Extracted: 2.62% at tt, 2.22% at ss_cold, 3.51% at ff_hot.
+   * - ctia_amp
+     - Attempt 4 of the reset margin. In reset the 810 fF reset capacitor
+       was switched in series with the 120 kohm nulling resistor, which
+       put the compensation zero at 1.4 MHz: above it the loop gain
+       flattened (the +7 dB plateau seen in the release state at ss_cold)
+       and crossed near 10 MHz, where the drawn wiring's poles on PG and
+       NG left 34 deg. A larger reset capacitor, a larger Miller
+       capacitor and a larger switch could not move that zero.
+     - The reset capacitor has its own 40 kohm (R2, four segments of
+       10.75 um) to PG, switched by M18. The reset crossover falls to 2.4
+       to 3.5 MHz, with 67 to 75 deg in reset and 62 to 67 deg in the
+       release state, extracted (stability bench), and reset settling
+       stays at 1.24 to 1.50 us (settle bench).
+   * - pedestal bench
+     - Over 10 mismatch samples the 50 fF start-level step with the bank
+       extracted spread from -9 to +49 mV at tt, in two groups. Run with
+       a 1 ns step, the same samples gave 18 to 23 mV: trapezoidal
+       integration at the 5 ns step rang on the reset switch's sub-ns
+       edges and left a charge error of up to 1.5 fC on IN.
+     - The pedestal bench integrates with ngspice's gear method, which at
+       the 5 ns step gives 18.2 to 22.7 mV on the same samples, as the
+       1 ns step does. Benches that measure slopes after the release
+       keep the trapezoidal method.
+   * - channel
+     - With the core extracted the start-level step on 50 fF was 38 mV at
+       tt, 51 mV at ss_cold and 34 mV at ff_hot (pedestal bench, gear,
+       no mismatch), 1.7 to 2.6 fC of negative charge on IN when the reset
+       switch opens. Extracting one block at a time at ss_cold gave 7 mV
+       with none, 9 mV with the limiter, 14 mV with the amplifier and
+       38 mV with the bank: the drawn 0.56 fF from RSTS to IN and the
+       switch's channels at ss_cold's slower edges.
+     - Attempt 1, the amplifier's own reset resistor R2: 30 mV at tt.
+       Attempt 2, the limiter's boost on RST, so that it stops while the
+       switch is still closed: 27 mV at tt. Attempt 3, the PMOS injection
+       dummy M92 at 0.6 and 0.42 um: 23 and 18 mV at tt, but 44 and
+       42 mV at ss_cold, since the dummy's channel charge falls with the
+       corner as the switch's does. Attempt 4, kept: a ZTVB plate under
+       IN's metal 5 (IN to ZTVB 1.44 fF) returns charge of the opposite
+       sign that does not move with the corner, sized to balance ss_cold
+       against ff_hot: 3.5, 18.7 and -20.1 mV at tt, ss_cold and ff_hot.
+   * - ctia_buffer
+     - With the reset resistor R2 in place, slope_3u at ff_hot went from
+       1.0 to 6.0% at OUT with the core extracted, while VINT's own error
+       went from 7.0 to 0.6% (slope bench). The row had been met only
+       because VINT ran fast early in the ramp after the old release,
+       which hid the buffer's lag. The sink loop's time constant, about
+       CF / gm of the input device (138 fF over 7.5 uS, 18 ns), is
+       close to the 22 ns at which the window opens.
+     - Attempts 5 to 7, none kept. A smaller sink capacitor CF alone
+       (5.6, 4.5 and 3.8 um): 5.66, 5.42 and 5.31%, margins kept. A
+       900 nA sink stack (0.54 uW more) with CF at 8 or 6.5 um and the
+       GP capacitor at 16 or 20 um: 4.30 and 2.99%, but 36.7 to 38.6 deg
+       of buffer margin at ss_cold. The input device at 400 nA from a
+       200 nA pull-up (no extra power) with CF at 5.6 or 4.5 um: 4.04
+       and 3.16%, but the integrating loop gain crossed again at ss_cold
+       (23 deg), as did a 700 or 800 nA stack and a 12 um sink. The row
+       stands in signoff/pending at 6.04%.

@@ -76,10 +76,13 @@ of the kit's own device value of 50.73 fF, as the table below shows.
      - about 0.95 fF
 
 Every unit carries the same extra capacitance, so the range ratios keep it
-out and the ramp gain loses about 1.9%. In the drawn bank IN to B2 is
-1.45 fF and IN to B3 1.50 fF per unit beyond the devices. The IN to VINT
-capacitance beyond one unit is 0.11 fF. It is positive because C1 has
-active neighbours on all four sides while the outer units face dummies.
+out. In the drawn bank IN to B2 is 1.42 fF and IN to B3 1.46 fF per unit
+beyond the devices, and IN to VINT 1.71 fF beside C1. The units are
+therefore drawn at 4.76 um, 48.2 fF of device, so that with their wiring
+they are 50 fF at tt; at 4.85 um the extracted ramp gain was 3% low on
+every range (Design failures, the bank's entry). The IN to VINT capacitance
+beyond one unit is 0.11 fF. It is positive because C1 has active
+neighbours on all four sides while the outer units face dummies.
 
 The track order puts IN on the top track beside VREF, and RSTS and the
 switch midpoint MID on the bottom tracks next to the switch's NMOS halves,
@@ -89,6 +92,19 @@ tt with the extracted bank, against -0.17 fC on the schematic). The present
 order gives -0.81 fC. IN still meets its landing pad from metal 5 on
 metal 4 beside the array, outside the top-plate outlines, far from VINT.
 
+When the reset switch opens, RSTS falls by VDD across the drawn 0.56 fF
+from RSTS to IN, and the switch's channels and the rest of the drawn core
+add charge of the same sign: with the core extracted the 50 fF start level
+stepped by 38 mV at tt and 51 mV at ss_cold (pedestal bench, no mismatch).
+ZTVB, the drive of the switch's PMOS halves, rises at the same moment. A
+ZTVB plate on metal 4, 4.0 um long, under a widened part of IN's metal 5
+bar above the array, brings IN to ZTVB from 0.17 to 1.33 fF and gives IN
+charge of the opposite sign. It lies clear of the dummies' top-plate
+metal 4, which reaches 0.14 um above their plates, and the schematic
+carries the two drawn couplings as estimated loads. The plate's length
+balances ss_cold against ff_hot: metal capacitance does not move with the
+transistor corners, while the switch's charge does.
+
 3. Amplifier
 ------------
 
@@ -96,9 +112,10 @@ Three NMOS rows with a VSS tap strip under each are followed by two PMOS
 rows under one n-well. The input pair is split into single fingers in ABBA
 order with a dummy at each end, the mirror alternates by finger about a
 common centre, and the two cascodes are identical devices side by side.
-The three MIM capacitors lie in a row above the transistors, and the
-nulling resistor is one generator instance of eight 16.25 um segments in
-series. INP and INN stay in the bottom channel, at least one row and one
+The three MIM capacitors lie in a row above the transistors. The nulling
+resistor R1 is one generator instance of eight 16.25 um segments in series,
+and the reset capacitor's own resistor R2 one of four 10.75 um segments
+beside it. INP and INN stay in the bottom channel, at least one row and one
 channel away from OUT and the Miller capacitor, and the extraction shows no
 capacitance from OUT to either input. M16 is drawn as 9 fingers of
 0.83 um (7.47 um against 7.5 um), since the generator rounds finger widths

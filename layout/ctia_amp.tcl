@@ -235,7 +235,7 @@ set mirror_row {
 # generator keeps a finger width on the 10 nm grid.
 set output_row {
     {xm16  pfet_01v8_lvt 0.83  2    9 PG   {VDD OUT VDD OUT VDD OUT VDD OUT VDD OUT}}
-    {xm18  pfet_01v8_lvt 2     0.35 1 RSTB {ZP ZR}}
+    {xm18  pfet_01v8_lvt 2     0.35 1 RSTB {ZQ ZR}}
     {xm19  pfet_01v8     0.84  0.15 1 RST  {VDD RSTB}}
     {xm24  pfet_01v8_lvt 0.84  2    1 PB1  {VDD VCN}}
     {xm9   pfet_01v8_lvt 0.42  2    1 PB1  {VDD PB1}}
@@ -246,7 +246,8 @@ set output_row {
 
 # ---------------------------------------------------------------- spine columns
 # Metal 4 columns right of the rows join each net's tracks.
-set spine_nets {D1 D2 TAIL VCN NG PB2 XM BOOST PG OUT NB2 RST RSTB ZP ZR}
+# ZP stays in the capacitor channel, between C1 and R1.
+set spine_nets {D1 D2 TAIL VCN NG PB2 XM BOOST PG OUT NB2 RST RSTB ZR ZQ}
 set spine_left 51.0
 set spine {}
 set index 0
@@ -283,7 +284,7 @@ set output_base $y
 set y [row p $y $output_row]
 set well_top [expr {$y + 0.3}]
 rect nwell [expr {$left - 2.3}] $well_bottom [expr {$right + 0.3}] $well_top
-set y [channel [expr {$y + 0.3}] {PB1 PB2 NB2 VCN RST RSTB ZP ZR PG NG OUT}]
+set y [channel [expr {$y + 0.3}] {PB1 PB2 NB2 VCN RST RSTB ZR ZQ PG NG OUT}]
 
 # ---------------------------------------------------------------- supply columns
 set vss_bottom [expr {$input_base - $rail_drop}]
@@ -296,7 +297,7 @@ rect m1 [expr {$left - 2.0}] $vdd_bottom [expr {$left - 1.6}] $vdd_top
 # The MIM generator brings the bottom plate up to metal 4 on a strip at the
 # right. Both plates drop on metal 4 to the channel below the row.
 set cap_channel [expr {$y + 0.6}]
-set cap_nets {OUT ZR ZP PG NG}
+set cap_nets {OUT ZR ZP ZQ PG NG}
 set cap_base [expr {$cap_channel + 0.6 + [llength $cap_nets] * $track_step + 1.0}]
 
 proc mim {name size x top_net bottom_net} {
@@ -348,6 +349,34 @@ set rx_last [expr {$rx_first + ($segments - 1) * 0.83}]
 via1 $rx_last $ry_end
 lappend stubs [list PG $rx_last $ry_end m2]
 
+# R2, the reset capacitor's own 40 kohm, as four segments of 10.75 um
+set segments2 4
+set segment2_length 10.75
+set rx2 [expr {$rx_last + 2.0}]
+box [grid $rx2]um [grid $cap_base]um [grid $rx2]um [grid $cap_base]um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr2 w 0.35 l $segment2_length \
+    nx $segments2 guard 0
+select cell xr2
+set placed [box values]
+set rx2_center [expr {([lindex $placed 0] + [lindex $placed 2]) * 0.0025}]
+set ry2_center [expr {([lindex $placed 1] + [lindex $placed 3]) * 0.0025}]
+select clear
+set rx2_first [expr {$rx2_center - ($segments2 - 1) * 0.83 / 2.0}]
+set ry2_top [expr {$ry2_center + $segment2_length / 2.0 + 1.1}]
+set ry2_bottom [expr {$ry2_center - $segment2_length / 2.0 - 1.1}]
+for {set index 0} {$index < $segments2 - 1} {incr index} {
+    set xa [expr {$rx2_first + $index * 0.83 - 0.125}]
+    set xb [expr {$rx2_first + ($index + 1) * 0.83 + 0.125}]
+    set yj [expr {$index % 2 == 0 ? $ry2_top : $ry2_bottom}]
+    rect m1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
+}
+set ry2_end [expr {$ry2_center - $segment2_length / 2.0 - 1.8}]
+via1 $rx2_first $ry2_end
+lappend stubs [list ZQ $rx2_first $ry2_end m2]
+set rx2_last [expr {$rx2_first + ($segments2 - 1) * 0.83}]
+via1 $rx2_last $ry2_end
+lappend stubs [list PG $rx2_last $ry2_end m2]
+
 # ---------------------------------------------------------------- capacitor channel
 # The stubs come down from the row above, on metal 4 from the plates and on
 # metal 2 from the resistor.
@@ -355,6 +384,7 @@ set index 0
 foreach net $cap_nets {
     set yt [expr {$cap_channel + 0.3 + $index * $track_step}]
     set xmin 1e9
+    set xend -1e9
     foreach stub $stubs {
         lassign $stub stub_net xs ys layer
         if {$stub_net ne $net} continue
@@ -366,9 +396,11 @@ foreach net $cap_nets {
             via3 $xs $yt
         }
         if {$xs < $xmin} {set xmin $xs}
+        if {$xs > $xend} {set xend $xs}
     }
-    set xmax [dict get $spine $net]
-    rect m3 [expr {$xmin - 0.2}] [expr {$yt - 0.2}] [expr {$xmax + 0.2}] [expr {$yt + 0.2}]
+    set xmax [expr {[dict exists $spine $net] ? [dict get $spine $net] : $xend}]
+    set xend [expr {max($xend, $xmax)}]
+    rect m3 [expr {$xmin - 0.2}] [expr {$yt - 0.2}] [expr {$xend + 0.2}] [expr {$yt + 0.2}]
     lappend tracks [list $net $yt [expr {($xmin + $xmax) / 2.0}]]
     incr index
 }

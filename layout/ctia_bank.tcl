@@ -56,10 +56,13 @@ proc pin {name layer x y index} {
 
 # ---------------------------------------------------------------- floorplan
 # Unit pitch keeps every capm 1.34 um from its neighbour's bottom plate.
+# The unit is 4.76 um, 48.2 fF of device: with the 1.5 to 1.75 fF that the
+# drawn top-plate strip and IN on metal 5 add to each unit, it is 50 fF.
 set pitch_x  8.0
 set pitch_y  6.6
-set unit     4.85
+set unit     4.76
 set track0   31.0
+set trim_length 4.0
 set pitch_t  0.6
 set row_x0   47.0
 set gap      0.5
@@ -375,6 +378,22 @@ via3 [expr {$x_in + 1.0}] $track0
 rect metal3 [expr {$x_in + 1.0}] [expr {$track0 - 0.2}] [expr {$x_in + 1.9}] [expr {$track0 + 0.2}]
 via2 [expr {$x_in + 1.9}] $track0
 reach IN [expr {$x_in + 1.9}]
+
+# ---------------------------------------------------------------- injection trim
+# When the reset switch opens, RSTS falls by VDD across the drawn 0.56 fF
+# from RSTS to IN, and the switch's channels add their own charge. ZTVB
+# rises at the same time: a ZTVB plate on metal 4 under a widened part of
+# IN's metal 5 bar, above the array and clear of the dummies' top-plate
+# strips, gives IN charge of the opposite sign. Metal capacitance does not
+# move with the transistor corners, so the trim holds at every corner.
+set x_trim 43.8
+set y_trim [expr {$track0 + 1.7}]
+via2 $x_trim $track_y(ZTVB)
+via3 $x_trim $track_y(ZTVB)
+rect metal4 [expr {$x_trim - 0.25}] $track_y(ZTVB) [expr {$x_trim + 0.25}] [expr {$y_trim + 0.7}]
+rect metal4 [expr {$x_trim + 0.25 - $trim_length}] [expr {$y_trim - 0.7}] [expr {$x_trim + 0.25}] [expr {$y_trim + 0.7}]
+rect metal5 [expr {$x_trim + 0.45 - $trim_length}] [expr {$track0 + 0.8}] [expr {$x_trim + 0.45}] [expr {$y_trim + 0.9}]
+reach ZTVB $x_trim
 
 # ---------------------------------------------------------------- delay capacitor
 # RDS on the top plate, VSS on the bottom plate. The RDS landing stays

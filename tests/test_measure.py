@@ -163,6 +163,10 @@ def test_cds_noise_of_white_noise():
     frequency = np.linspace(0, 10e6, 2000001)
     density = np.full_like(frequency, 1e-6)
     assert measure.cds_noise(frequency, density, 100e-6) == pytest.approx(math.sqrt(2 * 1e-12 * 10e6), rel=1e-3)
+    # a log grid of 40 points a decade, as the noise bench writes it
+    frequency = np.logspace(1, 9, 321)
+    density = np.full_like(frequency, 1e-6)
+    assert measure.cds_noise(frequency, density, 100e-6) == pytest.approx(math.sqrt(2 * 1e-12 * (1e9 - 10)), rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.cds_noise(frequency, -density, 100e-6)
 
@@ -265,17 +269,20 @@ def test_inl_bench_at_vint_and_out(tmp_path, capsys):
 
 
 def test_function_bench_on_known_ramps(tmp_path, capsys):
-    unit = 52e-15
+    unit, device = 52e-15, 50.5e-15
     for rank, units in ((1, 1), (2, 3), (3, 7), (4, 9)):
         table = released_frame(1e-9 / (unit * units) * 0.98, 0.02, stop=520e-6, points=52001)
         table["v(cunit)"] = np.full_like(table["time"], unit)
+        table["v(cdev)"] = np.full_like(table["time"], device)
         write_table(tmp_path / f"function_r{rank}.txt", table)
     table = released_frame(1e-10 / unit * 0.98 * 1.01, -0.01, stop=520e-6, points=52001)
     table["v(cunit)"] = np.full_like(table["time"], unit)
+    table["v(cdev)"] = np.full_like(table["time"], device)
     write_table(tmp_path / "function_low.txt", table)
     measure.bench_function(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["circuit_error_pct"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(printed["device_error_pct"]) == pytest.approx(abs(50.5 / 52 * 0.98 - 1) * 100, abs=1e-3)
     assert float(printed["gain_error_pct"]) == pytest.approx(abs(50 / 52 * 0.98 - 1) * 100, abs=1e-3)
     assert float(printed["error_100pa_pct"]) == pytest.approx(1.0, abs=1e-3)
 
@@ -326,6 +333,21 @@ def test_read_raw_of_a_known_file(tmp_path):
 
 def test_noise_bench_fails_on_a_nan_limiter(tmp_path, capsys):
     (tmp_path / "noise1.raw").write_text(RAW.replace("1.5e-6", "nan"))
+    (tmp_path / "noise_unit.txt").write_text(" v(cunit)\n 5.0e-14\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(tmp_path)
+
+
+def test_noise_bench_converts_with_the_corner_unit(tmp_path, capsys):
+    (tmp_path / "noise1.raw").write_text(RAW)
+    (tmp_path / "noise_unit.txt").write_text(" v(cunit)\n 5.0e-14\n")
+    measure.bench_noise(tmp_path)
+    first = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    (tmp_path / "noise_unit.txt").write_text(" v(cunit)\n 1.0e-13\n")
+    measure.bench_noise(tmp_path)
+    second = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(second["read_noise_e"]) == pytest.approx(2 * float(first["read_noise_e"]), rel=1e-6)
+    (tmp_path / "noise_unit.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_noise(tmp_path)
 

@@ -174,11 +174,16 @@ C {lab_pin.sym} 2650 -530 0 0 {name=l104 lab=ZR}
 C {lab_pin.sym} 2650 -470 0 0 {name=l105 lab=OUT}
 T {810 fF added while RST is high} 2690 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2850 -500 0 0 {name=M18 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2870 -530 0 1 {name=l106 lab=ZP}
+C {lab_pin.sym} 2870 -530 0 1 {name=l106 lab=ZQ}
 C {lab_pin.sym} 2830 -500 0 0 {name=l107 lab=RSTB}
 C {lab_pin.sym} 2870 -470 0 1 {name=l108 lab=ZR}
 C {lab_pin.sym} 2870 -500 0 1 {name=l109 lab=VDD}
 T {switch on the PG side} 2890 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3050 -500 0 0 {name=R2 W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3050 -530 0 0 {name=l140 lab=PG}
+C {lab_pin.sym} 3050 -470 0 0 {name=l141 lab=ZQ}
+C {lab_pin.sym} 3030 -500 0 0 {name=l142 lab=VSS}
+T {40 kohm of its own: with R1 the reset zero sat at 1.4 MHz} 3090 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 -150 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 -180 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 2830 -150 0 0 {name=l111 lab=RST}

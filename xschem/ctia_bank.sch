@@ -17,34 +17,34 @@ C {ipin.sym} -900 -620 0 0 {name=p7 lab=G1}
 C {ipin.sym} -900 -590 0 0 {name=p8 lab=G2}
 C {opin.sym} -900 -560 0 0 {name=p9 lab=RSTS}
 T {feedback units, 50 fF each} 0 -900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -750 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -750 0 0 {name=C1 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -780 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 0 -720 0 0 {name=l2 lab=VINT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -750 0 0 {name=C2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -750 0 0 {name=C2 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -780 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 200 -720 0 0 {name=l4 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -750 0 0 {name=C3 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -750 0 0 {name=C3 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -780 0 0 {name=l5 lab=IN}
 C {lab_pin.sym} 400 -720 0 0 {name=l6 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -750 0 0 {name=C4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -750 0 0 {name=C4 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -780 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 600 -720 0 0 {name=l8 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -750 0 0 {name=C5 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -750 0 0 {name=C5 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -780 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 800 -720 0 0 {name=l10 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -750 0 0 {name=C6 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -750 0 0 {name=C6 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -780 0 0 {name=l11 lab=IN}
 C {lab_pin.sym} 1000 -720 0 0 {name=l12 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -750 0 0 {name=C7 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -750 0 0 {name=C7 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -780 0 0 {name=l13 lab=IN}
 C {lab_pin.sym} 1200 -720 0 0 {name=l14 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -750 0 0 {name=C8 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -750 0 0 {name=C8 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -780 0 0 {name=l15 lab=IN}
 C {lab_pin.sym} 1400 -720 0 0 {name=l16 lab=B3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -750 0 0 {name=C9 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -750 0 0 {name=C9 model=cap_mim_m3_1 W=4.76 L=4.76 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -780 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 1600 -720 0 0 {name=l18 lab=B3}
-T {W = L = 4.85 um, 50.0 fF at tt} 0 -650 0 0 0.2 0.2 {}
+T {W = L = 4.76 um: 48.2 fF of device, 50 fF with the drawn wiring at tt} 0 -650 0 0 0.2 0.2 {}
 T {range 2: G1 or RST, break-before-make, minimum-size logic} 0 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -280 0 1 {name=l19 lab=VDD}
@@ -529,3 +529,11 @@ C {lab_pin.sym} 1600 1630 0 0 {name=l380 lab=VSS}
 C {devices/capa.sym} 1800 1600 0 0 {name=CW3 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1800 1570 0 0 {name=l381 lab=MID}
 C {lab_pin.sym} 1800 1630 0 0 {name=l382 lab=VSS}
+C {devices/capa.sym} 2000 1600 0 0 {name=CW4 value=0.56f lvs_ignore=open}
+C {lab_pin.sym} 2000 1570 0 0 {name=l399 lab=IN}
+C {lab_pin.sym} 2000 1630 0 0 {name=l400 lab=RSTS}
+T {drawn RSTS to IN} 2040 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 1600 0 0 {name=CW5 value=1.33f lvs_ignore=open}
+C {lab_pin.sym} 2200 1570 0 0 {name=l401 lab=IN}
+C {lab_pin.sym} 2200 1630 0 0 {name=l402 lab=ZTVB}
+T {injection trim, a ZTVB plate under IN's metal 5} 2240 1640 0 0 0.2 0.2 {}
