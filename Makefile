@@ -21,7 +21,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 # xschem needs its user folder, and many at once clash on undo files
 XSCHEM := HOME=$${HOME:-/tmp} xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout pictures sim crossings test pytest signoff pending clean
+.PHONY: all netlists layout pictures sim crossings datasheet records test pytest signoff pending clean
 
 all: netlists layout
 
@@ -76,6 +76,28 @@ crossings: netlists layout
 	        >build/crossings/$$bench.txt 2>&1 || { cat build/crossings/$$bench.txt; exit 1; }; \
 	    cat build/crossings/$$bench.txt; \
 	done
+
+# Curves and tables of the datasheet, outside CI; every run is named in the
+# caption line that doc/plots.py prints.
+PLOTS := build/plots
+VENV  := PATH=$(abspath build/venv/bin):$$PATH
+
+datasheet: netlists layout pictures
+	@mkdir -p $(PLOTS)
+	$(VENV) signoff sim $(CONFIG) model --corner tt --out $(PLOTS)/model_tt -j 1
+	$(VENV) signoff sim $(CONFIG) slope_sweep --corner tt,ss_cold,ff_hot --out $(PLOTS)/slope_sweep -j 3
+	$(VENV) signoff sim $(CONFIG) clamp --corner tt --out $(PLOTS)/clamp_tt -j 1
+	$(VENV) signoff sim $(CONFIG) power_blocks --corner tt --out $(PLOTS)/power_blocks -j 1
+	$(VENV) python3 model/records.py $(PLOTS)/model_tt/spec/model/tt $(PLOTS)/records_tt
+	$(VENV) python3 doc/plots.py slope $(PLOTS)/slope_sweep doc/slope_sweep.png
+	$(VENV) python3 doc/plots.py noise $(PLOTS)/model_tt doc/noise_tt.png
+	$(VENV) python3 doc/plots.py ptc $(PLOTS)/model_tt doc/ptc_tt.png --records $(PLOTS)/records_tt
+	$(VENV) python3 doc/plots.py quench $(PLOTS)/clamp_tt doc/quench_tt.png
+
+# long model records (photon transfer at 40 levels, full linearity) at CORNER
+records: netlists layout
+	$(VENV) signoff sim $(CONFIG) model --corner $(CORNER) --out build/records/model_$(CORNER) -j 1
+	$(VENV) python3 model/records.py build/records/model_$(CORNER)/spec/model/$(CORNER) build/records/$(CORNER)
 
 # ---------------------------------------------------------------- tests
 pytest:
