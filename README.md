@@ -33,45 +33,49 @@ holds the summing node once the integrator has saturated.
 
 ## 1 Results
 
-The table below gives each row of the specification, and the project's own rows, on the schematic and with the
-limiter, amplifier and bank extracted.
+The table below gives each row of the specification, and the project's own rows, on the schematic, with the
+limiter, amplifier and bank extracted, and from the model.
 
-| Row | Limit | Schematic, worst (corner) | Extracted core, typical | Extracted core, worst (corner) | Status |
-|---|---|---|---|---|---|
-| function_tt, gain against 1/C nominal | at most 5% | 3.02% (tt only) | 6.05% | (tt only) | missed extracted |
-| function, gain against the corner's own 1/C | at most 5% | 3.52% (ff_hot) | 6.05% | 6.91% (ff_hot) | missed extracted |
-| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.977 to 3.003 | | 2.963 to 2.994 | met |
-| ratio_c3_c1 | 6.79 to 7.21 | 6.932 to 6.993 | | 6.892 to 6.988 | met |
-| ratio_c4_c1 | 8.73 to 9.27 | 8.908 to 8.990 | | 8.858 to 8.982 | met |
-| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.0066% (ss_cold only) | | 0.0149% (ss_cold only) | met |
-| slope_3u, at OUT | at most 5% | 6.54% (ff_hot) | 0.51% | 4.36% (ss_cold) | met extracted |
-| slope_6u (stretch) | at most 5% | 11.2% (ss_cold) | 9.30% | 18.4% (ss_cold) | missed |
-| clamp_vin | at most 1.95 V | 1.530 V (ff_hot) | 1.453 V | 1.513 V (ff_hot) | met |
-| quench_time | at most 5 us | 4.03 us (tt) | 4.07 us | 4.07 us (tt) | met |
-| reset_settle | at most 2 us | 1.49 us (ss_cold) | 1.39 us | 1.48 us (ss_cold) | met |
-| power, 1.8 V, 27 C | at most 13 uW | 11.70 uW (tt only) | 11.69 uW | (tt only) | met |
-| read_noise (stretch), estimated from .noise | at most 150 e | 1312 e (ff_hot) | 990 e | 1167 e (ff_hot) | missed |
-| pm_integrate, 450 fF | at least 45 deg | 48.6 deg (ff_hot) | 52.6 deg | 51.3 deg (ff_hot) | met |
-| pm_reset, worst of four ranges | at least 45 deg | 49.6 deg (ff_hot) | 34.4 deg | 34.0 deg (ff_hot) | missed extracted |
-| pm_buffer, estimated from step overshoot | at least 45 deg | 54.2 deg (ff_hot) | 56.1 deg | 54.2 deg (ff_hot) | met |
-| bias_startup | at most 10 us | 2.35 us (ss_cold) | 1.14 us | 2.35 us (ss_cold) | met |
-| ptc_gain | at most 3% | | | | model not built |
-| model_slope | at most 2% | | | | model not built |
-| pedestal (project), 10 samples a corner | at most 30 mV | 11.9 mV (ss_cold) | 17.2 to 65.2 mV | 65.2 mV (tt) | missed extracted |
-| pm_release (project), worst of four ranges | at least 45 deg | 49.7 deg (ff_hot) | 34.5 deg | 34.1 deg (ff_hot) | missed extracted |
-| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.206% (ff_hot) | 0.114% | 0.215% (ff_hot) | met |
-| first_frame_after_enable (project) | at most 5% | 0.0001% (ff_hot) | 0.010% | 0.031% (ss_cold) | met |
-| frame_after_saturation (project) | at most 5% | 0.0056% (ff_hot) | 0.024% | 0.034% (ff_hot) | met |
+| Row | Limit | Schematic, worst (corner) | Extracted core, worst (corner) | Status |
+|---|---|---|---|---|
+| function_tt, gain against 1/C nominal | at most 5% | 1.40% (tt only) | 2.39% (tt only) | met |
+| function, gain against the corner's own 1/C | at most 5% | 1.40% (tt) | 3.00% (ff_hot) | met |
+| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.977 to 3.006 | 2.948 to 2.993 | met |
+| ratio_c3_c1 | 6.79 to 7.21 | 6.927 to 7.008 | 6.859 to 6.979 | met |
+| ratio_c4_c1 | 8.73 to 9.27 | 8.903 to 9.009 | 8.814 to 8.971 | met |
+| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.010% (ss_cold only) | 0.024% (ss_cold only) | met |
+| slope_3u, at OUT | at most 5% | 5.51% (ss_cold) | 6.04% (ff_hot) | missed, pending |
+| slope_6u (stretch) | at most 5% | 20.8% (ss_cold) | 16.8% (ss_cold) | missed |
+| clamp_vin | at most 1.95 V | 1.531 V (ff_hot) | 1.514 V (ff_hot) | met |
+| quench_time | at most 5 us | 3.98 us (ss_cold) | 4.06 us (tt) | met |
+| reset_settle | at most 2 us | 1.53 us (ss_cold) | 1.50 us (ss_cold) | met |
+| power, 1.8 V, 27 C | at most 13 uW | 11.70 uW (tt only) | 11.68 uW (tt only) | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1094 e (ff_hot) | 987 e at ss_cold, corner's unit | missed |
+| pm_integrate, 450 fF | at least 45 deg | 66.6 deg (ff_hot) | 50.4 deg (ff_hot) | met |
+| pm_reset, worst of four ranges | at least 45 deg | 75.1 deg (ff_hot) | 67.4 deg (ff_hot) | met |
+| pm_buffer, estimated from step overshoot | at least 45 deg | 54.2 deg (ff_hot) | 54.2 deg (ff_hot) | met |
+| bias_startup | at most 10 us | 2.35 us (ss_cold) | 2.35 us (ss_cold) | met |
+| ptc_gain, model | at most 3% | | 0.57% (ss_cold) | met |
+| model_slope, model | at most 2% | | 0.032% (ff_hot) | met |
+| pedestal (project), 10 samples a corner | at most 30 mV | 77.1 mV (ff_hot) | 22.5 mV (ss_cold) | met extracted |
+| pm_release (project), worst of four ranges | at least 45 deg | 68.8 deg (ff_hot) | 61.8 deg (ff_hot) | met |
+| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.210% (ff_hot) | 0.230% (ff_hot) | met |
+| first_frame_after_enable (project) | at most 5% | 0.0% (tt) | 0.009% (ss_cold) | met |
+| frame_after_saturation (project) | at most 5% | 0.007% (ff_hot) | 0.072% (ff_hot) | met |
 
 OUT resets to 1.436 V at tt, 1.657 V at ss_cold and 1.245 V at ff_hot, and its lowest linear level (VINT 0.81 V
 below its reset level) is 0.643, 0.865 and 0.453 V, with a buffer gain of 0.977 to 0.979 (inl bench, extracted).
 
-The schematic column comes from `signoff run` of `signoff/ctia.toml` with its three layout keys taken out, so that
-every cell is simulated from its xschem netlist with junction areas and estimated wire loads (2026-12-23, before the
-Miller capacitor of ctia_amp went from 7 to 8.5 um). The extracted column comes from `signoff run signoff/ctia.toml`
-as `.ci/run` made it in a fresh clone on 2026-12-23, with ctia_limiter, ctia_amp and ctia_bank simulated from Magic's
-extraction (every capacitance kept) and the channel's estimated loads between the blocks, 0.5 fF from IN to VINT
-among them. Rows that are not met stand with their reasons in `signoff/pending`. The model is not built yet.
+The schematic column comes from `signoff run` of a copy of `signoff/ctia.toml` with its three layout keys taken
+out, so that every cell is simulated from its xschem netlist with junction areas and estimated wire loads
+(2026-12-23, 09:11). The extracted column comes from `signoff run signoff/ctia.toml` on 2026-12-23 (08:17), with
+ctia_limiter, ctia_amp and ctia_bank simulated from Magic's extraction (every capacitance kept) and the channel's
+estimated loads between the blocks; the function row at tt and the pedestal row come from `signoff sim` of their
+benches after the bank's injection trim was shortened from 4.8 to 4.0 um (2026-12-23, 09:05), and read_noise from
+the noise bench once it converted at the corner's unit capacitance. The model rows come from the model bench at the
+three corners with the core extracted. On the schematic the pedestal misses, since the drawn injections that the
+bank's trim balances are only partly carried as estimated loads. Rows that are not met stand with their reasons
+in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
 switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
@@ -115,7 +119,7 @@ make test
 `make layout` runs the three Magic scripts into `build/layout/`. `make sim` runs the function bench at the typical
 corner and draws the ramps of the four ranges into `doc/ramp_tt.png`. `make crossings` runs each block's shortest
 bench at the crossings of the operating ranges, outside CI, and the figures are recorded in
-[doc/crossings.rst](doc/crossings.rst). `bash .ci/run` is what CI runs: it installs what it uses and calls
+[doc/crossings.rst](doc/crossings.rst). `make datasheet` makes the datasheet's curves (model, slope sweep, quench, power by block) and `make records` the long model records. `bash .ci/run` is what CI runs: it installs what it uses and calls
 `make test`, which builds the netlists and the layouts, runs the project's own tests (pytest), runs `signoff run` on
 `signoff/ctia.toml` and on the three cell configurations, and prints `signoff/pending`.
 
@@ -125,7 +129,7 @@ The project needs `signoff`, the group's sign-off tool, which is not part of thi
 of the specification on the benches at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs
 for the range ratios and the start-level step. For the drawn cells it requires zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, an LVS match, and simulates their extracted netlists. It re-runs the planted faults:
-a wrong finger count in the bias mirror (caught on the power row) and an IN strap drawn over the VINT bottom plate
+a wrong finger count in the bias mirror (caught on the power row), the buffer's input device with its body on VDD (caught on function_tt, and it moves the model's buffer gain from 0.979 to 0.825), and an IN strap drawn over the VINT bottom plate
 in the bank's layout script (caught on the bank's coupling row). Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items,
 `signoff/pending`.
@@ -142,5 +146,6 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks, the detector model, the measurement script and the ramp plot |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the open items |
 | `crossings/` | the configuration of the crossing runs |
+| `model/` | the Python model of the channel (transfer, noise, photon transfer) and the model bench |
 | `tests/` | pytest tests of the measurements, and the planted faults in `faults/` |
 | `doc/` | design review, design failures, crossings, layout notes, plots |
