@@ -448,28 +448,25 @@ def bench_stability(folder):
     print(f"pm_buffer_deg = {min(figures):.3f}")
 
 
-def bench_power(folder):
-    table = read_table(folder / "power.txt")
+def power_window(table, names):
+    """Averages of these columns over 8 to 28 us after the first fall of v(rst), while integrating."""
     time, fall = column(table, "time"), reset_fall(table)
     window = (time >= fall + 8e-6) & (time <= fall + 28e-6)
     if window.sum() < 10:
         raise MeasureError("too few points in the power window")
-    supply = np.trapezoid(column(table, "pvdd")[window], time[window]) / 20e-6
-    high = np.trapezoid(column(table, "phv")[window], time[window]) / 20e-6
-    current = np.trapezoid(column(table, "i(vhvpin)")[window], time[window]) / 20e-6
+    return [np.trapezoid(column(table, name)[window], time[window]) / 20e-6 for name in names]
+
+
+def bench_power(folder):
+    supply, high, current = power_window(read_table(folder / "power.txt"), ("pvdd", "phv", "i(vhvpin)"))
     print(f"vdd_uw = {supply * 1e6:.4f}")
     print(f"ihv_na = {current * 1e9:.4f}")
     print(f"power_uw = {(supply + high) * 1e6:.4f}")
 
 
 def bench_power_blocks(folder):
-    table = read_table(folder / "power_blocks.txt")
-    time, fall = column(table, "time"), reset_fall(table)
-    window = (time >= fall + 8e-6) & (time <= fall + 28e-6)
-    if window.sum() < 10:
-        raise MeasureError("too few points in the power window")
-    average = {name: np.trapezoid(column(table, name)[window], time[window]) / 20e-6
-               for name in ("pvdd", "phv", "pbias", "plim", "pamp", "pbank", "pbuf")}
+    names = ("pvdd", "phv", "pbias", "plim", "pamp", "pbank", "pbuf")
+    average = dict(zip(names, power_window(read_table(folder / "power_blocks.txt"), names)))
     blocks = sum(average[name] for name in ("pbias", "plim", "pamp", "pbank", "pbuf"))
     if abs(blocks / average["pvdd"] - 1) > 0.01:
         raise MeasureError(f"the blocks draw {blocks * 1e6:.3f} uW from VDD against {average['pvdd'] * 1e6:.3f} uW")
