@@ -84,6 +84,7 @@ VENV  := PATH=$(abspath build/venv/bin):$$PATH
 
 datasheet: netlists layout pictures
 	@mkdir -p $(PLOTS)
+	$(VENV) signoff sim $(CONFIG) function --corner tt --out $(PLOTS)/function_tt -j 1
 	$(VENV) signoff sim $(CONFIG) model --corner tt --out $(PLOTS)/model_tt -j 1
 	$(VENV) signoff sim $(CONFIG) slope_sweep --corner tt,ss_cold,ff_hot --out $(PLOTS)/slope_sweep -j 3
 	$(VENV) signoff sim $(CONFIG) clamp --corner tt --out $(PLOTS)/clamp_tt -j 1
@@ -93,6 +94,7 @@ datasheet: netlists layout pictures
 	$(VENV) python3 doc/plots.py noise $(PLOTS)/model_tt doc/noise_tt.png
 	$(VENV) python3 doc/plots.py ptc $(PLOTS)/model_tt doc/ptc_tt.png --records $(PLOTS)/records_tt
 	$(VENV) python3 doc/plots.py quench $(PLOTS)/clamp_tt doc/quench_tt.png
+	$(VENV) python3 benches/plot_ramp.py $(PLOTS)/function_tt/spec/function/tt doc/ramp_tt.png
 
 # long model records (photon transfer at 40 levels, full linearity) at CORNER
 records: netlists layout

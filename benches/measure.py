@@ -495,20 +495,33 @@ def bench_startup(folder):
     print(f"startup_us = {max(ramp, enable_time) * 1e6:.4f}")
 
 
+def device_noise(spectra, block):
+    """Names of the output noise densities of every device in `block`, each device once."""
+    names = [name for name in spectra if name.startswith("onoise.") and f".{block}." in name]
+    # a device's total; its parts carry one more suffix after . or _
+    return [name for name in names
+            if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names)]
+
+
 def bench_noise(folder):
     spectra = read_raw(folder / "noise1.raw")
     frequency, total = column(spectra, "frequency"), column(spectra, "onoise_spectrum")
-    limiter = [name for name in spectra if name.startswith("onoise") and ".xlim." in name]
-    # a device's total; its parts carry one more suffix after . or _
-    limiter = [name for name in limiter
-               if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in limiter)]
-    if not limiter:
-        raise MeasureError("the noise analysis lists no device of the limiter")
-    own = sum(spectra[name] ** 2 for name in limiter)
     unit = read_value(folder / "noise_unit.txt", "v(cunit)")
     per_volt = unit / ELECTRON
     print(f"unit_ff = {unit * 1e15:.4f}")
-    print(f"limiter_noise_e = {cds_noise(frequency, np.sqrt(own), 100e-6) * per_volt:.3f}")
+
+    # shares of the limiter, the amplifier and of flicker noise
+    for label, block in (("limiter", "xlim"), ("amplifier", "xamp")):
+        names = device_noise(spectra, block)
+        if not names:
+            raise MeasureError(f"the noise analysis lists no device of the {label}")
+        own = sum(spectra[name] ** 2 for name in names)
+        print(f"{label}_noise_e = {cds_noise(frequency, np.sqrt(own), 100e-6) * per_volt:.3f}")
+    flicker = [name for name in spectra if name.startswith("onoise.") and name.endswith(".1overf")]
+    if not flicker:
+        raise MeasureError("the noise analysis lists no flicker noise")
+    own = sum(spectra[name] ** 2 for name in flicker)
+    print(f"flicker_noise_e = {cds_noise(frequency, np.sqrt(own), 100e-6) * per_volt:.3f}")
     print(f"read_noise_e = {cds_noise(frequency, total, 100e-6) * per_volt:.3f}")
 
 

@@ -321,61 +321,40 @@ set x [mim xc2 20 $x ZR OUT]
 set x [mim xc1 8.5 [expr {$x + 1.5}] ZP OUT]
 set x [mim xc3 14 [expr {$x + 1.5}] PG NG]
 
-# R1 as eight series segments of 16.25 um, joined top and bottom on metal 1
-set segments 8
-set segment_length 16.25
-set rx [expr {$x + 2.3}]
-box [grid $rx]um [grid $cap_base]um [grid $rx]um [grid $cap_base]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr1 w 0.35 l $segment_length \
-    nx $segments guard 0
-select cell xr1
-set placed [box values]
-set rx_center [expr {([lindex $placed 0] + [lindex $placed 2]) * 0.0025}]
-set ry_center [expr {([lindex $placed 1] + [lindex $placed 3]) * 0.0025}]
-select clear
-set rx_first [expr {$rx_center - ($segments - 1) * 0.83 / 2.0}]
-set ry_top [expr {$ry_center + $segment_length / 2.0 + 1.1}]
-set ry_bottom [expr {$ry_center - $segment_length / 2.0 - 1.1}]
-for {set index 0} {$index < $segments - 1} {incr index} {
-    set xa [expr {$rx_first + $index * 0.83 - 0.125}]
-    set xb [expr {$rx_first + ($index + 1) * 0.83 + 0.125}]
-    set yj [expr {$index % 2 == 0 ? $ry_top : $ry_bottom}]
-    rect m1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
+# A res_high_po serpentine: segments joined alternately at top and bottom on
+# metal 1, both ends brought down on metal 2 to the capacitor channel.
+proc serpentine {name x segments length first_net last_net} {
+    global cap_base stubs
+    box [grid $x]um [grid $cap_base]um [grid $x]um [grid $cap_base]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length \
+        nx $segments guard 0
+    select cell $name
+    set placed [box values]
+    set x_center [expr {([lindex $placed 0] + [lindex $placed 2]) * 0.0025}]
+    set y_center [expr {([lindex $placed 1] + [lindex $placed 3]) * 0.0025}]
+    select clear
+    set x_first [expr {$x_center - ($segments - 1) * 0.83 / 2.0}]
+    set y_top [expr {$y_center + $length / 2.0 + 1.1}]
+    set y_bottom [expr {$y_center - $length / 2.0 - 1.1}]
+    for {set index 0} {$index < $segments - 1} {incr index} {
+        set xa [expr {$x_first + $index * 0.83 - 0.125}]
+        set xb [expr {$x_first + ($index + 1) * 0.83 + 0.125}]
+        set yj [expr {$index % 2 == 0 ? $y_top : $y_bottom}]
+        rect m1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
+    }
+    set y_end [expr {$y_center - $length / 2.0 - 1.8}]
+    set x_last [expr {$x_first + ($segments - 1) * 0.83}]
+    via1 $x_first $y_end
+    lappend stubs [list $first_net $x_first $y_end m2]
+    via1 $x_last $y_end
+    lappend stubs [list $last_net $x_last $y_end m2]
+    return $x_last
 }
-set ry_end [expr {$ry_center - $segment_length / 2.0 - 1.8}]
-via1 $rx_first $ry_end
-lappend stubs [list ZP $rx_first $ry_end m2]
-set rx_last [expr {$rx_first + ($segments - 1) * 0.83}]
-via1 $rx_last $ry_end
-lappend stubs [list PG $rx_last $ry_end m2]
 
-# R2, the reset capacitor's own 40 kohm, as four segments of 10.75 um
-set segments2 4
-set segment2_length 10.75
-set rx2 [expr {$rx_last + 2.0}]
-box [grid $rx2]um [grid $cap_base]um [grid $rx2]um [grid $cap_base]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr2 w 0.35 l $segment2_length \
-    nx $segments2 guard 0
-select cell xr2
-set placed [box values]
-set rx2_center [expr {([lindex $placed 0] + [lindex $placed 2]) * 0.0025}]
-set ry2_center [expr {([lindex $placed 1] + [lindex $placed 3]) * 0.0025}]
-select clear
-set rx2_first [expr {$rx2_center - ($segments2 - 1) * 0.83 / 2.0}]
-set ry2_top [expr {$ry2_center + $segment2_length / 2.0 + 1.1}]
-set ry2_bottom [expr {$ry2_center - $segment2_length / 2.0 - 1.1}]
-for {set index 0} {$index < $segments2 - 1} {incr index} {
-    set xa [expr {$rx2_first + $index * 0.83 - 0.125}]
-    set xb [expr {$rx2_first + ($index + 1) * 0.83 + 0.125}]
-    set yj [expr {$index % 2 == 0 ? $ry2_top : $ry2_bottom}]
-    rect m1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
-}
-set ry2_end [expr {$ry2_center - $segment2_length / 2.0 - 1.8}]
-via1 $rx2_first $ry2_end
-lappend stubs [list ZQ $rx2_first $ry2_end m2]
-set rx2_last [expr {$rx2_first + ($segments2 - 1) * 0.83}]
-via1 $rx2_last $ry2_end
-lappend stubs [list PG $rx2_last $ry2_end m2]
+# R1 as eight segments of 16.25 um, and R2, the reset capacitor's own
+# 40 kohm, as four of 10.75 um
+set rx_last [serpentine xr1 [expr {$x + 2.3}] 8 16.25 ZP PG]
+serpentine xr2 [expr {$rx_last + 2.0}] 4 10.75 ZQ PG
 
 # ---------------------------------------------------------------- capacitor channel
 # The stubs come down from the row above, on metal 4 from the plates and on

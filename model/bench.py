@@ -116,28 +116,44 @@ def own_nets(inner, *needed):
         raise ModelError(f"the channel has no inner net {', '.join(missing)}")
 
 
+def sources(ramped):
+    """Supplies, references and controls: ramped up from zero with RST high until trst, or at DC integrating."""
+    if ramped:
+        title = "* supplies, references and controls as in the channel bench"
+        level = {"vdd": "PWL(0 0 {tup} {vdd})", "vhv": "PWL(0 0 {tup} {vhv})", "vref": "PWL(0 0 {tup} 1.1)",
+                 "rst": "PWL(0 0 {tup} {vdd} {trst} {vdd} {trst+1n} 0)", "g1": "PWL(0 0 {tup} {g1*vdd})",
+                 "g2": "PWL(0 0 {tup} {g2*vdd})", "en": "PWL(0 0 {tup} {vdd})"}
+    else:
+        title = "* supplies, references and controls, integrating"
+        level = {"vdd": "{vdd}", "vhv": "{vhv}", "vref": "1.1 ac 1", "rst": "0", "g1": "{g1*vdd}", "g2": "{g2*vdd}",
+                 "en": "{vdd}"}
+    return [
+        title,
+        f"Vdd    vdd      0     {level['vdd']}",
+        f"Vhvs   hvs      0     {level['vhv']}",
+        "Rhv    hvs      vhv   1k",
+        "Rcath  hvs      cath  1k",
+        f"Vrefs  refs     0     {level['vref']}",
+        "Rref   refs     vref  1k",
+        f"Vrst   src_rst  0     {level['rst']}",
+        "Rrst   src_rst  rst   50",
+        f"Vg1    src_g1   0     {level['g1']}",
+        "Rg1    src_g1   g1    50",
+        f"Vg2    src_g2   0     {level['g2']}",
+        "Rg2    src_g2   g2    50",
+        f"Ven    src_en   0     {level['en']}",
+        "Ren    src_en   en    50",
+        "Vtrig  trig     0     0",
+    ]
+
+
 def integrator_deck(header, netlist, body, inner):
     own_nets(inner, "in", "vint", "rsts")
     lines = head("model_integrator: the channel's blocks, OUT without the ADC load", header, netlist, DETECTOR)
     lines += [
         f".param iph={CURRENT:g} g1={RUNS[1][0]} g2={RUNS[1][1]} tup=1u trst=10u",
         "",
-        "* supplies, references and controls as in the channel bench",
-        "Vdd    vdd      0     PWL(0 0 {tup} {vdd})",
-        "Vhvs   hvs      0     PWL(0 0 {tup} {vhv})",
-        "Rhv    hvs      vhv   1k",
-        "Rcath  hvs      cath  1k",
-        "Vrefs  refs     0     PWL(0 0 {tup} 1.1)",
-        "Rref   refs     vref  1k",
-        "Vrst   src_rst  0     PWL(0 0 {tup} {vdd} {trst} {vdd} {trst+1n} 0)",
-        "Rrst   src_rst  rst   50",
-        "Vg1    src_g1   0     PWL(0 0 {tup} {g1*vdd})",
-        "Rg1    src_g1   g1    50",
-        "Vg2    src_g2   0     PWL(0 0 {tup} {g2*vdd})",
-        "Rg2    src_g2   g2    50",
-        "Ven    src_en   0     PWL(0 0 {tup} {vdd})",
-        "Ren    src_en   en    50",
-        "Vtrig  trig     0     0",
+        *sources(ramped=True),
         "",
         "* detector and blocks",
         "Xdet   cath     det   trig  detector iph={iph}",
@@ -198,22 +214,7 @@ def noise_deck(header, netlist, body, inner):
     lines += [
         f".param g1={RUNS[1][0]} g2={RUNS[1][1]}",
         "",
-        "* supplies, references and controls, integrating",
-        "Vdd    vdd      0     {vdd}",
-        "Vhvs   hvs      0     {vhv}",
-        "Rhv    hvs      vhv   1k",
-        "Rcath  hvs      cath  1k",
-        "Vrefs  refs     0     1.1 ac 1",
-        "Rref   refs     vref  1k",
-        "Vrst   src_rst  0     0",
-        "Rrst   src_rst  rst   50",
-        "Vg1    src_g1   0     {g1*vdd}",
-        "Rg1    src_g1   g1    50",
-        "Vg2    src_g2   0     {g2*vdd}",
-        "Rg2    src_g2   g2    50",
-        "Ven    src_en   0     {vdd}",
-        "Ren    src_en   en    50",
-        "Vtrig  trig     0     0",
+        *sources(ramped=False),
         "",
         "* dark detector, blocks and ADC load; 100 Gohm without noise gives the loop its DC point",
         "Xdet   cath     det   trig  detector iph=0 cdet=0.5p",

@@ -298,23 +298,29 @@ RAW = """Title: test
 Date: today
 Plotname: Noise Spectral Density Curves
 Flags: real
-No. Variables: 4
+No. Variables: 6
 No. Points: 2
 Variables:
 	0	frequency	frequency
 	1	onoise_spectrum	voltage
 	2	onoise.m.xlim.xm1.msky130	voltage
 	3	onoise.m.xlim.xm1.msky130.id	voltage
+	4	onoise.m.xamp.xm2.msky130	voltage
+	5	onoise.m.xamp.xm2.msky130.1overf	voltage
 Values:
  0	1.0e3
 	2.0e-6
 	1.0e-6
 	0.5e-6
+	1.2e-6
+	0.8e-6
 
  1	2.0e3
 	3.0e-6
 	1.5e-6
 	0.7e-6
+	1.8e-6
+	1.2e-6
 """
 
 
@@ -324,7 +330,7 @@ def test_read_raw_of_a_known_file(tmp_path):
     vectors = measure.read_raw(path)
     assert list(vectors["frequency"]) == [1e3, 2e3]
     assert list(vectors["onoise.m.xlim.xm1.msky130"]) == [1e-6, 1.5e-6]
-    path.write_text(RAW.replace("\t1.5e-6", ""))
+    path.write_text(RAW.replace("\t1.5e-6\n", ""))
     with pytest.raises(measure.MeasureError):
         measure.read_raw(path)
     with pytest.raises(measure.MeasureError):
@@ -348,6 +354,27 @@ def test_noise_bench_converts_with_the_corner_unit(tmp_path, capsys):
     second = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(second["read_noise_e"]) == pytest.approx(2 * float(first["read_noise_e"]), rel=1e-6)
     (tmp_path / "noise_unit.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(tmp_path)
+
+
+def test_noise_bench_shares_of_known_spectra(tmp_path, capsys):
+    # limiter, amplifier and flicker densities at 0.5, 0.6 and 0.4 of the total
+    (tmp_path / "noise1.raw").write_text(RAW)
+    (tmp_path / "noise_unit.txt").write_text(" v(cunit)\n 5.0e-14\n")
+    measure.bench_noise(tmp_path)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["limiter_noise_e"] == pytest.approx(0.5 * figures["read_noise_e"], rel=1e-6)
+    assert figures["amplifier_noise_e"] == pytest.approx(0.6 * figures["read_noise_e"], rel=1e-6)
+    assert figures["flicker_noise_e"] == pytest.approx(0.4 * figures["read_noise_e"], rel=1e-6)
+
+
+def test_noise_bench_fails_without_an_amplifier_or_flicker(tmp_path):
+    (tmp_path / "noise_unit.txt").write_text(" v(cunit)\n 5.0e-14\n")
+    (tmp_path / "noise1.raw").write_text(RAW.replace("xamp.xm2", "xbuf.xm2"))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(tmp_path)
+    (tmp_path / "noise1.raw").write_text(RAW.replace(".1overf", ".id"))
     with pytest.raises(measure.MeasureError):
         measure.bench_noise(tmp_path)
 
