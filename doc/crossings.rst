@@ -74,7 +74,9 @@ buffer from their schematics.
      - low
      - 3.3 V
 
-Every case was run by ``make crossings`` on 2026-12-23, which calls
+Every case was run by ``make crossings`` on 2026-12-23, with the
+amplifier's reset resistor R2 and the bank's injection trim in place, which
+calls
 ``signoff sim crossings/ctia_crossings.toml BENCH --corner`` with all eight
 cases for each of the benches bias_block, limiter_block, amp_block,
 bank_block, buffer_block, limiter_capacity, startup and pedestal. The
@@ -125,13 +127,13 @@ order of the first table.
      - 81.4, 82.4, 75.6, 81.0, 82.9, 75.9, 82.9, 75.9 dB
    * - amplifier margin, integrating stand-in (amp_block, pm_deg)
      - 45 deg
-     - 57.3, 57.9, 50.7, 63.8, 46.0, 58.1, 51.7, 52.7 deg
+     - 56.2, 59.7, 48.6, 61.9, **43.9**, 58.7, 51.9, 50.6 deg
    * - reset switch, both gates (bank_block)
      - 17 kohm
      - 4.10, 4.22, 3.72, 3.48, 5.30, 1.91, 5.30, 1.91 kohm
    * - charge into IN at the release (bank_block)
      - none set
-     - -0.81, -2.50, 1.02, -1.42, -1.77, -0.33, -1.57, -0.42 fC
+     - 1.21, -0.50, 3.07, 0.77, 0.22, 1.69, 0.19, 1.89 fC
    * - release delay (bank_block)
      - longer than the loop's settling
      - 317, 284, 320, 385, 300, 331, 367, 270 ns
@@ -150,7 +152,7 @@ order of the first table.
      - 0.13, 0.12, 0.13, 0.13, 0.15, 0.11, 0.02, 0.02 V
    * - start-level step on 50 fF, nominal (pedestal)
      - 30 mV
-     - **41.7**, 21.0, 13.1, **40.9**, **69.7**, 6.5, **47.3**, 23.2 mV
+     - -2.2, 25.1, **-43.6**, 6.5, **32.9**, -11.0, 21.8, -14.0 mV
 
 Figures in bold miss their budget. Note that the amp_block bench's reset
 stand-ins (a 17 or 4 kohm resistor in place of the bank) are not listed,
@@ -167,12 +169,21 @@ The blocks keep working at every case. The misses are listed in
   alone (capacity at IN = VREF with DET at 3 V) holds 27.1 uA there.
 - The clamp holds IN at 1.47 to 1.52 V at fast or hot cases, above the
   1.45 V budget of the plan and below the specification's 1.95 V. It is
-  1.53 V at the ff_hot sign-off corner too, where clamp_vin is met.
+  1.51 V at the ff_hot sign-off corner too, where clamp_vin is met.
 - The buffer gain misses its 0.99 budget at every case, as at the sign-off
   corners.
 - The start-level step on 50 fF with the core extracted misses its 30 mV
-  at five cases (up to 69.7 mV at slow transistors with low passives), as
-  it does at the sign-off corners.
+  at two cases: -43.6 mV at fast transistors, 85 C and 1.7 V, and 32.9 mV
+  at slow transistors with low passives. The bank's trim is a fixed metal
+  capacitance sized to balance the switch's charge between ss_cold and
+  ff_hot, while the charge that the switch leaves on IN moves with VDD
+  and the process, so it holds at the sign-off corners (22.5 mV worst over
+  10 samples) but not at these crossings.
+- The amplifier's integrating stand-in (450 fF of feedback, a fixed input
+  capacitance and a 200 nA bias current in place of the bank, the detector
+  and the bias block) has 43.9 deg at slow transistors with low
+  passives, against 45 deg. The channel's own integrating margin is the
+  stability bench's, which that case does not run.
 - At VHV = 3.3 V the servo lifts VGL to 2.19 to 2.42 V from a cold start
   and the channel ramps normally. The detector's bias is then below its
   7 V breakdown, so the limiter bench's clamp and quench cases read the

@@ -106,7 +106,8 @@ The table below lists each finding, its fix and the run that covers it.
    * - R12
      - An avalanche that starts in reset is not quenched until reset ends.
      - medium
-     - Reset is short while the detector is biased above breakdown.
+     - Reset is short while the detector is biased above breakdown, at
+       most 3 us (datasheet, section 5).
      - clamp bench, trigger at the start of a 3 us reset
    * - R13
      - VHV up before VDD left the limiter on.
@@ -204,7 +205,8 @@ The table below lists each finding, its fix and the run that covers it.
      - medium
      - OUT's reset level, its lowest linear level, the buffer gain and
        INL at OUT are printed at every corner, and INL at OUT has a row.
-     - inl bench (out_reset_v, out_low_v, buffer_gain, row ramp_inl_out)
+     - inl bench (out_reset_v, out_low_v, buffer_gain, row ramp_inl_out);
+       the window at each corner in the datasheet, section 6.2
    * - D5
      - Every channel bench reached its operating point only by ngspice's
        transient fallback at ss_cold.

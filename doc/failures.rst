@@ -361,3 +361,14 @@ cause and the fix.
        and 3.16%, but the integrating loop gain crossed again at ss_cold
        (23 deg), as did a 700 or 800 nA stack and a 12 um sink. The row
        stands in signoff/pending at 6.04%.
+   * - channel
+     - At the crossings, with the bank's trim in place, the 50 fF
+       start-level step reads -43.6 mV at fast transistors, 85 C and
+       1.7 V, and 32.9 mV at slow transistors with low passives (make
+       crossings, nominal), against 30 mV. The trim's metal capacitance is
+       fixed, while the charge that the reset switch leaves on IN moves
+       with VDD and the process: fast and hot reads 11.6 to 22.3 mV at
+       1.95 V (10 samples) and -43.6 mV at 1.7 V.
+     - None yet. A trim that tracks the switch, such as a dummy switch
+       driven by ZTVB, is the next attempt. The case stands in
+       signoff/pending.

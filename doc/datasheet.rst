@@ -1,0 +1,1010 @@
+.. ===========================================================================
+.. datasheet.rst           gomflamectia CTIA readout channel datasheet
+.. ===========================================================================
+
+gomflamectia CTIA readout channel
+=================================
+
+1. Description
+--------------
+
+gomflamectia is a capacitive transimpedance amplifier (CTIA) readout channel
+in SKY130 for a solar-blind UV photodiode or avalanche photodiode in a
+burner-safety chip. It integrates the detector current on one of four
+feedback capacitances (50, 150, 350 and 450 fF) and drives a 2 pF ADC load,
+on 11.7 uW from 1.8 V. It runs from 1.7 to 1.95 V over -40 to 85 C with the
+detector biased at up to 9 V.
+
+The detector anode drives a drain-extended NMOS limiter in common gate,
+whose source is the integrator's summing node IN. The limiter's gate sits
+above VDD, held by a replica servo powered from the detector-bias pin VHV,
+so the limiter carries the same current at every corner. The integrator
+output VINT resets to VREF (1.1 V) and ramps down by up to 0.8 V. When it
+saturates, IN rises, the limiter turns off and the detector current charges
+the anode upwards, so an avalanche is quenched once the reverse bias falls
+below breakdown. A clamp input of the servo then holds IN at VREF plus
+0.15 V for as long as the channel stays saturated. The approach follows the
+high-voltage limiter of "A Hybrid Readout Solution for GaN-Based Detectors
+Using CMOS Technology" (Section 3.1.1), here with a servoed gate and a
+class-AB integrator and buffer that follow input currents far above their
+quiescent bias.
+
+The figures in this datasheet come from ngspice on the kit's device models.
+Each names the run that made it and whether it comes from the schematic,
+from the channel with its core extracted, or from the model. "Extracted
+core" means that the limiter, the amplifier and the feedback bank are
+simulated from Magic's extraction of their drawn layout (every capacitance
+kept), while the bias and the buffer are simulated from their schematics
+with estimated wire loads. The runs are listed in section 13.
+
+2. Block diagram
+----------------
+
+The channel is five leaf cells, each an xschem schematic, joined in one
+SPICE subcircuit (``netlist/ctia_channel.spice``).
+
+::
+
+              VHV (detector bias, up to 9 V)
+               |                 |
+           [detector]      +-----+------------------------+
+               | DET       | ctia_limiter                 |
+               +---------->| MLIM (drain-extended) --> IN |
+                           | replica + error amp: VGL     |
+                           +-----+------------------------+
+                                 | IN (summing node, 1.1 V)
+                     +-----------+-----------+
+                     | ctia_bank: 1, 2, 6    |   G1, G2, RST
+                     | units, T-switch reset |
+                     +--+-----------------+--+
+                        |                 |
+                   IN --+--[-] ctia_amp --+-- VINT --> ctia_buffer --> OUT
+              VREF -------[+] class AB                                 2 pF
+             ctia_bias (beta multiplier, res_high_po) -> IBAMP, IBBUF, IBLIM, EN
+
+The blocks are described in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Cell
+     - Function
+   * - ctia_bias
+     - Constant-gm beta multiplier on res_high_po with a start-up circuit
+       and one output mirror for each block. EN low switches it off.
+   * - ctia_limiter
+     - MLIM, an nfet_g5v0d10v5 in common gate between DET and IN. Its gate
+       VGL is set by a replica MREP whose source an error amplifier holds
+       at VREF, pulling VGL down against a pfet_g5v0d10v5 source from VHV.
+       A clamp input pulls VGL down once IN rises 0.15 V above VREF, a
+       pull-down powered from VHV holds VGL at VSS without VDD or EN, and
+       a reset boost recharges VGL while the reset switch is closed.
+   * - ctia_amp
+     - NMOS input pair with an lvt PMOS mirror load, a class-AB push-pull
+       second stage with a floating translinear control, Miller
+       compensation with a nulling resistor, and a reset capacitor with its
+       own resistor switched in while the reset switch is closed.
+   * - ctia_bank
+     - Nine cap_mim_m3_1 units of 50 fF in a common centroid, switched as
+       1, 2 and 6 units. Every range gate closes during reset, the
+       deselected groups return to VREF before the T-switch reset opens,
+       and the switch opens 270 to 385 ns after RST falls.
+   * - ctia_buffer
+     - Class-AB flipped voltage follower into the 2 pF ADC load, its input
+       device in its own well with the body on its source and its shunt
+       gate level-shifted from the input device's drain.
+
+3. Pins
+-------
+
+The channel has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 18 54
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.95 V
+     - core supply
+   * - VHV
+     - supply
+     - 3.3 to 9 V
+     - limiter gate servo, 33 nA at 9 V while integrating (tt)
+   * - DET
+     - analog input
+     - 0 to VHV
+     - detector anode, limiter drain
+   * - VREF
+     - analog input
+     - 1.1 V
+     - integrator reference, drives gates and switch midpoints only
+   * - RST
+     - digital input
+     - CMOS, VDD
+     - high resets the integrator to VREF
+   * - G1, G2
+     - digital input
+     - CMOS, VDD
+     - range, C = 50 + 100 G1 + 300 G2 fF, changed only in reset
+   * - EN
+     - digital input
+     - CMOS, VDD
+     - low powers every block down and turns the limiter off
+   * - OUT
+     - analog output
+     - 0.8 V span
+     - buffer output into the 2 pF ADC load
+
+4. Operating conditions
+-----------------------
+
+The channel is specified and simulated under the conditions below. The
+benches feed VREF through 1 kohm, VHV and the detector cathode from one
+source through 1 kohm each, and the digital inputs through 50 ohm with
+1 ns edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 44
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.7 to 1.95 V
+     - 1.8 V at the typical corner
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Detector bias VHV
+     - 3.3 to 9 V
+     - 9 V at every sign-off corner, and the servo lifts VGL from 3.3 V
+   * - Reference VREF
+     - 1.1 V
+     - sets IN and VINT's reset level
+   * - Detector capacitance
+     - 0.5 pF
+     - at DET, bench model
+   * - Detector current, proportional
+     - 100 to 200 pA
+     - slope rows up to 3 uA, stretch to 6 uA
+   * - Avalanche current
+     - 5 uA above 7 V breakdown
+     - bench model, quenched by the limiter
+   * - ADC load at OUT
+     - 2 pF
+     -
+
+The sign-off corners pair the process with supply, temperature and the
+passives as follows. Crossings of these pairings were run once on each
+block's shortest bench and are recorded in the crossings notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 20 20
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors, capacitors
+     - VHV
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - 9 V
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - -40 C
+     - high
+     - 9 V
+   * - ff_hot
+     - ff
+     - 1.95 V
+     - 85 C
+     - low
+     - 9 V
+
+5. Timing
+---------
+
+5.1 Frame
+~~~~~~~~~
+
+A frame is a reset followed by an integration. While RST is high every
+range gate is closed, so the whole 450 fF bridges the reset switch on every
+range, and the amplifier drives VINT to VREF plus its offset. When RST
+falls, the deselected groups return to VREF while the switch is still
+closed, and the switch opens after the bank's release delay. The range
+bits G1 and G2 must change only while RST is high. The integration then
+runs until the next reset or until VINT reaches its bottom rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 22 30
+
+   * - Parameter
+     - Value
+     - Source
+   * - RST high (reset length)
+     - 2 to 3 us
+     - 3 us at most while the detector is biased above breakdown
+   * - Reset settling, VINT within 2 mV after 0.8 V of integration
+     - 1.24 to 1.50 us
+     - settle bench, extracted core
+   * - Release delay, RST falling to the switch opening
+     - 270 to 385 ns
+     - bank_block bench at the crossings, extracted bank
+   * - G1, G2 change
+     - while RST is high
+     - settled before RST falls
+   * - Start-level step at the release
+     - 2.0 to 22.5 mV
+     - pedestal bench, 10 samples a corner, extracted core
+
+The frame window used by the benches opens 50 mV below the reset level, so
+the start-level step and the release transient are kept out of the slope.
+
+5.2 Enable sequence
+~~~~~~~~~~~~~~~~~~~
+
+EN low powers every block down, and a pull-down powered from VHV holds the
+limiter's gate at VSS, so the detector is isolated whatever the order in
+which VDD, VHV and VREF come up. The bias starts within 0.59 to 2.35 us of
+VDD or EN (startup bench). While EN is low the anode charges towards VHV,
+about 4 pC on 0.5 pF, so RST must be high from before EN rises, and after
+EN rises four reset pulses of 2.5 us with 0.5 us gaps discharge the anode.
+The frame that follows them is the first one that counts, and its gain is
+within 0.0072% of a steady frame's (enable bench, extracted core). A single
+long reset would also discharge the anode, but an avalanche that starts in
+it would run for the whole reset, so the reset is pulsed.
+
+5.3 Saturation and quench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When VINT reaches its bottom rail, IN rises until the servo's clamp input holds
+it. The detector current then charges the anode upwards until the reverse bias
+falls below breakdown, and the current falls below 10 nA. An avalanche that
+starts during a reset flows through the reset switch until the switch opens,
+which is why a reset is at most 3 us long while the detector is above
+breakdown. The next reset pulls IN back to VREF and recharges VGL, so the frame
+after a saturation has its normal gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 22 26
+
+   * - Parameter (5 uA avalanche at 9 V)
+     - Value
+     - Corner
+   * - Quench, avalanche in a frame
+     - 0.72 to 0.78 us
+     - every corner
+   * - Quench, avalanche at the start of a 3 us reset
+     - 3.97 to 4.09 us
+     - every corner
+   * - IN while saturated, held 2.5 ms
+     - 1.39 to 1.51 V
+     - ss_cold to ff_hot
+   * - Detector current at the end of 2.5 ms
+     - below 0.002 nA
+     - every corner
+   * - Gain of the frame after a saturation
+     - within 0.071%
+     - ff_hot worst
+
+These come from the clamp and saturation benches with the core extracted.
+
+6. Transfer
+-----------
+
+6.1 Gain and full scale
+~~~~~~~~~~~~~~~~~~~~~~~
+
+VINT falls at I/C while integrating, and OUT follows VINT with the buffer's
+gain of 0.977 to 0.979. The table below gives the effective feedback
+capacitance, the conversion gain at OUT and the full scale of each range.
+The capacitance moves with the kit's MIM corners (high at ss_cold, low at
+ff_hot), so the gain of each range is calibrated by the system, as is usual
+for a CTIA. The figures are the model's, from its block runs with the core
+extracted (model bench in the CI run, section 13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Range
+     - C, tt / ss_cold / ff_hot
+     - Gain at OUT, tt / ss_cold / ff_hot
+     - Full scale at tt (0.8 V at VINT)
+     - Offset of VINT at tt
+   * - G2 G1 = 00
+     - 50.1 / 57.9 / 43.2 fF
+     - 3.128 / 2.707 / 3.632 uV/e
+     - 250 ke (40 fC)
+     - -21.3 mV
+   * - 01
+     - 149.7 / 172.6 / 129.0 fF
+     - 1.048 / 0.908 / 1.216 uV/e
+     - 747 ke (120 fC)
+     - -10.1 mV
+   * - 10
+     - 348.6 / 402.1 / 300.2 fF
+     - 0.450 / 0.390 / 0.522 uV/e
+     - 1.74 Me (279 fC)
+     - -6.5 mV
+   * - 11
+     - 447.9 / 516.7 / 385.7 fF
+     - 0.350 / 0.303 / 0.406 uV/e
+     - 2.24 Me (358 fC)
+     - -5.8 mV
+
+The offset is VINT's start level at the release, from the fit of the ramp,
+against VREF. It holds the amplifier's offset, the drop of the input current
+across the reset switch and the start-level step. The range ratios under
+mismatch are given in section 7. Against the capacitance that the kit gives the
+drawn bank at each corner, the 1 nA ramp gain at OUT is within 3.04% on every
+range and corner (row function), and 2.39% against the nominal capacitance at
+tt (row function_tt). Most of that is the buffer's gain of 0.978.
+
+6.2 Output window
+~~~~~~~~~~~~~~~~~
+
+OUT sits above VINT by the buffer's level shift, which falls with
+temperature and the fast corner. The table gives OUT's reset level and its
+lowest linear level (VINT 0.81 V below its reset level) on 450 fF with a
+1 nA ramp, from the inl bench with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - OUT at reset
+     - OUT lowest linear
+     - Buffer gain
+     - INL at OUT over 0.8 V
+   * - tt, 1.8 V
+     - 1.436 V
+     - 0.643 V
+     - 0.979
+     - 0.123%
+   * - ss_cold, 1.7 V
+     - 1.657 V
+     - 0.865 V
+     - 0.979
+     - 0.107%
+   * - ff_hot, 1.95 V
+     - 1.245 V
+     - 0.453 V
+     - 0.977
+     - 0.228%
+
+At ss_cold and 1.7 V OUT resets 43 mV below VDD, so the ADC's input range
+must reach VDD there. VINT's own INL over 0.8 V is 0.023 to 0.069%, so most
+of the INL at OUT is the buffer's.
+
+6.3 Slope against input current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slope of the ramp at OUT on 450 fF, over the central 0.5 V, is compared
+with the 1 nA slope from 100 pA to 6 uA with the light held through reset
+(slope_sweep bench, section 13). The table gives the difference in percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 27 27
+
+   * - Current
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 pA*
+     - -0.005
+     - -0.003
+     - -0.737
+   * - 300 pA*
+     - -0.004
+     - -0.017
+     - -0.194
+   * - 1 nA
+     - 0 (reference)
+     - 0 (reference)
+     - 0 (reference)
+   * - 3 nA
+     - 0.002
+     - -0.002
+     - 0.056
+   * - 10 nA
+     - 0.035
+     - 0.011
+     - 0.120
+   * - 30 nA
+     - 0.078
+     - 0.021
+     - 0.203
+   * - 100 nA
+     - 0.549
+     - 0.434
+     - 0.678
+   * - 300 nA
+     - -0.435
+     - -0.478
+     - -0.443
+   * - 1 uA
+     - -1.60
+     - -2.91
+     - -0.80
+   * - 3 uA
+     - 3.08
+     - -2.74
+     - 6.06
+   * - 6 uA
+     - -4.96
+     - -16.8
+     - -2.05
+
+The two lowest currents (marked \*) are taken over 0.05 to 0.25 V below the
+reset level, since a full 0.5 V window would take milliseconds, and are
+compared with 1 nA over the same window.
+
+Up to 1 uA the slope holds within 3% at every corner. At 3 uA OUT lags VINT
+at the start of the ramp by the buffer's sink loop, which misses the 5% of
+the slope_3u row at ff_hot (section 14). At 6 uA the amplifier slews at
+ss_cold.
+
+7. Electrical characteristics
+-----------------------------
+
+7.1 Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of the specification is listed below with its worst corner and
+its margin, with the core extracted (CI run) and on the schematic
+(schematic run). Margin is the distance of the worst figure from the
+limit, negative where the row is missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 17 11 17 20
+
+   * - Row
+     - Limit
+     - Extracted core, worst (corner)
+     - Margin
+     - Schematic, worst (corner)
+     - Status
+   * - function_tt, 1 nA gain against nominal 1/C, four ranges
+     - 5%
+     - 2.39% (tt)
+     - 2.61%
+     - 1.40% (tt)
+     - met
+   * - function, against the corner's own 1/C
+     - 5%
+     - 3.04% (ff_hot)
+     - 1.96%
+     - 1.40% (tt)
+     - met
+   * - ratio_c2_c1, 10 mismatch samples a corner
+     - 2.91 to 3.09
+     - 2.950 to 2.994 (ff_hot)
+     - 0.040
+     - 2.980 to 3.007 (ff_hot)
+     - met
+   * - ratio_c3_c1
+     - 6.79 to 7.21
+     - 6.877 to 6.981 (ff_hot)
+     - 0.087
+     - 6.934 to 7.010 (ff_hot)
+     - met
+   * - ratio_c4_c1
+     - 8.73 to 9.27
+     - 8.838 to 8.972 (ff_hot)
+     - 0.108
+     - 8.912 to 9.012 (ff_hot)
+     - met
+   * - ramp_inl, 450 fF over 0.8 V at VINT, 1.7 V, slow and cold
+     - 0.5%
+     - 0.023% (ss_cold)
+     - 0.477%
+     - 0.009% (ss_cold)
+     - met
+   * - slope_3u, 450 fF, central 0.5 V at OUT
+     - 5%
+     - 6.06% (ff_hot)
+     - -1.06%
+     - 5.50% (ss_cold)
+     - missed, open
+   * - clamp_vin, 5 uA avalanche at 9 V
+     - 1.95 V
+     - 1.514 V (ff_hot)
+     - 0.436 V
+     - 1.531 V (ff_hot)
+     - met
+   * - quench_time, detector below 10 nA
+     - 5 us
+     - 4.09 us (tt)
+     - 0.91 us
+     - 3.98 us (ss_cold)
+     - met
+   * - reset_settle, within 2 mV after 0.8 V
+     - 2 us
+     - 1.50 us (ss_cold)
+     - 0.50 us
+     - 1.53 us (ss_cold)
+     - met
+   * - power, 1.8 V, 27 C, tt
+     - 13 uW
+     - 11.68 uW (tt)
+     - 1.32 uW
+     - 11.68 uW (tt)
+     - met
+   * - ptc_gain, model against transistor ramp gain
+     - 3%
+     - 0.57% (ss_cold)
+     - 2.43%
+     - 0.58% (tt)
+     - met (model)
+   * - model_slope, model against transistors, 1 nA on 450 fF
+     - 2%
+     - 0.032% (ff_hot)
+     - 1.97%
+     - 0.033% (ff_hot)
+     - met (model)
+   * - pm_integrate, 450 fF
+     - 45 deg
+     - 50.4 deg (ff_hot)
+     - 5.4 deg
+     - 66.6 deg (ff_hot)
+     - met
+   * - pm_reset, worst of four ranges
+     - 45 deg
+     - 67.4 deg (ff_hot)
+     - 22.4 deg
+     - 75.1 deg (ff_hot)
+     - met
+   * - pm_buffer, into 2 pF
+     - 45 deg
+     - 54.2 deg (ff_hot)
+     - 9.2 deg
+     - 54.2 deg (ff_hot)
+     - met
+   * - bias_startup, to 90% of final current
+     - 10 us
+     - 2.35 us (ss_cold)
+     - 7.65 us
+     - 2.35 us (ss_cold)
+     - met
+
+The two stretch rows of the specification are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 20 19 20
+
+   * - Stretch row
+     - Limit
+     - Extracted core, worst (corner)
+     - Schematic, worst (corner)
+     - Status
+   * - read_noise, 50 fF, CDS pair, estimated from .noise
+     - 150 e
+     - 1072 e (ff_hot)
+     - 1094 e (ff_hot)
+     - missed
+   * - slope_6u, 450 fF
+     - 5%
+     - 16.8% (ss_cold)
+     - 20.8% (ss_cold)
+     - missed
+
+7.2 Rows of the project
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The project holds the channel to five rows of its own, which guard the
+reset release, the buffer and the enable and saturation sequences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 20 11 16 12
+
+   * - Row
+     - Limit
+     - Extracted core, worst (corner)
+     - Margin
+     - Schematic, worst (corner)
+     - Status
+   * - pedestal, start-level step at the release, 10 samples a corner
+     - 30 mV
+     - 22.5 mV (ss_cold)
+     - 7.5 mV
+     - 63.1 mV (ff_hot)
+     - met extracted
+   * - pm_release, RST low with the switch closed
+     - 45 deg
+     - 61.8 deg (ff_hot)
+     - 16.8 deg
+     - 68.8 deg (ff_hot)
+     - met
+   * - ramp_inl_out, INL at OUT over VINT's 0.8 V
+     - 0.5%
+     - 0.228% (ff_hot)
+     - 0.272%
+     - 0.209% (ff_hot)
+     - met
+   * - first_frame_after_enable
+     - 5%
+     - 0.0072% (ss_cold)
+     - 4.99%
+     - 0.0% (tt)
+     - met
+   * - frame_after_saturation
+     - 5%
+     - 0.071% (ff_hot)
+     - 4.93%
+     - 0.0066% (ff_hot)
+     - met
+
+On the schematic the pedestal row misses, because the drawn couplings that
+the bank's injection trim balances are carried there only in part, as
+estimated loads. It is met with the core extracted, which is the channel as
+built.
+
+7.3 Drawn cells
+~~~~~~~~~~~~~~~
+
+Each drawn cell is signed off alone with DRC in the kit's KLayout deck and
+in Magic's full rules, LVS against its schematic, and one row on the block
+alone, extracted. The figures come from the cell configurations in the CI
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 36 30
+
+   * - Cell
+     - Size
+     - Block row
+     - Extracted (tt, ss_cold, ff_hot)
+   * - ctia_limiter
+     - 134.1 x 76.0 um
+     - capacity at IN = VREF, at least 20 uA
+     - 48.7, 52.3, 46.9 uA
+   * - ctia_amp
+     - 67.5 x 77.2 um
+     - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
+     - 80.9, 82.4, 75.2 dB
+   * - ctia_bank
+     - 203.2 x 45.9 um
+     - IN to VINT beyond one unit, at most 0.5 fF
+     - 0.113, 0.119, 0.109 fF
+
+8. Power
+--------
+
+The quiescent power at 1.8 V, 27 C and tt is 11.68 uW, of which 0.30 uW is
+drawn from VHV at 9 V (33 nA). The table below splits it by block, from the
+power_blocks bench with the core extracted, which puts a 0 V source in each
+block's VDD and averages over the same 20 us of idle integration as the
+power row. The bias block's share is its own branches, and the current that it
+mirrors into a block is counted in that block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Block
+     - Power at tt
+     - Note
+   * - ctia_amp
+     - 7.94 uW
+     - 68%, the input pair's tail, the class-AB loop and output stage
+   * - ctia_buffer
+     - 1.93 uW
+     - 17%, the class-AB follower and its level shift
+   * - ctia_bias
+     - 1.40 uW
+     - 12%, the beta multiplier and its reference branches
+   * - ctia_limiter, from VDD
+     - 0.11 uW
+     - the servo's error amplifiers
+   * - ctia_limiter, from VHV at 9 V
+     - 0.30 uW
+     - 33 nA, the servo's current source and divider
+   * - ctia_bank
+     - 0.005 uW
+     - leakage of the switches and their logic
+   * - channel
+     - 11.68 uW
+     - the power row's 11.68 uW within 0.01 uW
+
+9. Noise
+--------
+
+The read noise is the rms of a correlated double-sampling pair 100 us apart at
+OUT, referred to electrons at the integrator, with reset kT/C excluded. ngspice
+has no periodic noise analysis and its devices are silent in transient, so the
+figure is an estimate from .noise in the integrating state: the output spectrum
+is weighted by the CDS pair's transfer ``|2 sin(pi f T)|^2`` and integrated
+cell by cell over the grid. The table gives the noise bench's figure on 50 fF
+with the 0.5 pF detector, and the limiter's own share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Read noise, 50 fF
+     - At OUT
+     - Limiter's share
+   * - tt
+     - 1056 e
+     - 3.3 mV rms
+     - 52 e
+   * - ss_cold
+     - 987 e
+     - 2.7 mV rms
+     - 42 e
+   * - ff_hot
+     - 1072 e
+     - 3.9 mV rms
+     - 59 e
+
+The amplifier gives 955 to 1038 e of the read noise and flicker noise
+706 to 753 e (noise bench, which sums the output spectra of each block's
+devices and of every flicker source), so about half of the pair's noise
+power is flicker noise that a 100 us interval does not remove. The
+amplifier's noise reaches OUT with the noise gain (Cin + C)/C, about 21 on
+50 fF, where Cin holds the 0.5 pF detector and the 0.4 pF of deselected
+units. The model's spectra give 1081, 1587, 2307 and 2661 e on the four
+ranges at tt, that is 3.4, 1.7, 1.0 and 0.93 mV rms at OUT. The stretch row
+of 150 e is missed by a factor of 7.
+
+10. Curves
+----------
+
+The curves are drawn by committed scripts: ``doc/plots.py`` for the slope
+sweep, the noise spectrum, the photon transfer and the quench, and
+``benches/plot_ramp.py`` for the ramps. ``make datasheet`` runs every bench
+behind them and draws them again.
+
+.. figure:: ramp_tt.png
+
+   1 nA ramps at OUT on the four ranges at tt, extracted core (function
+   bench in the datasheet run).
+
+.. figure:: slope_sweep.png
+
+   Slope on 450 fF against the 1 nA slope, 100 pA to 6 uA, at the three
+   corners, extracted core (slope_sweep bench in the datasheet run).
+
+.. figure:: ptc_tt.png
+
+   Photon transfer of the model at tt on the four ranges, variance against
+   mean of CDS frames, with the line of the transistor ramp gain, from the
+   model's block runs on the extracted core (model bench and the records in
+   the datasheet run).
+
+.. figure:: noise_tt.png
+
+   Output noise density at OUT on the four ranges at tt, from the model's
+   .noise block runs on the extracted core (model bench in the datasheet
+   run).
+
+.. figure:: quench_tt.png
+
+   Quench of a 5 uA avalanche at 9 V at tt, extracted core, triggered in a
+   frame and at the start of a 3 us reset: the avalanche current and IN
+   (clamp bench in the datasheet run).
+
+11. Layout
+----------
+
+The limiter, the amplifier and the feedback bank are drawn by Magic Tcl
+scripts and extracted by the sign-off, with zero DRC errors in both decks
+and an LVS match. The bias and the buffer are not drawn yet. The drawing
+is described in the layout notes.
+
+.. figure:: layout_ctia_limiter.png
+
+   ctia_limiter, 134.1 x 76.0 um.
+
+.. figure:: layout_ctia_amp.png
+
+   ctia_amp, 67.5 x 77.2 um.
+
+.. figure:: layout_ctia_bank.png
+
+   ctia_bank, 203.2 x 45.9 um.
+
+12. Model
+---------
+
+12.1 Equations
+~~~~~~~~~~~~~~
+
+The Python model (``model/``) composes the blocks that the model bench
+simulates at the corner, through the sign-off's netlist, so the drawn
+blocks are extracted. For range k with effective capacitance C_k, offset
+V_k and buffer gain A with shift V_s, a charge Q gives::
+
+    x    = Q / C_k
+    VINT = VREF + V_k - (x + k2 x^2 + k3 x^3)
+    OUT  = A VINT + V_s
+
+C_k and V_k come from the integrator (limiter, amplifier and bank) on each
+range, the cubic from VINT against integrated charge on 450 fF over 0.8 V,
+and A and V_s from the buffer alone. The read noise of each range is the
+CDS variance of its .noise output spectrum. The photon transfer draws
+4 000 000 frames of Poisson photo-electrons at each of eight levels from
+dark to 0.9 of full scale, adds the read noise, differences each frame
+against its first sample and fits variance against mean. The slope of the
+line is the conversion gain, as in "A Hybrid Readout Solution for GaN-Based
+Detectors Using CMOS Technology" (Section 4.3), and the seeds are fixed.
+
+12.2 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the model's rows at each corner (model bench in the
+CI run, extracted core). ptc_gain compares the photon-transfer gain with
+the transistor ramp gain of the same range, and model_slope compares the
+composed blocks' 1 nA slope on 450 fF with the whole channel's, simulated
+again inside the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - ptc_gain, worst of four ranges
+     - Model slope against channel
+     - model_slope
+   * - tt
+     - 0.47%
+     - 2.1857 against 2.1858 mV/us
+     - 0.0011%
+   * - ss_cold
+     - 0.57%
+     - 1.8941 against 1.8944 mV/us
+     - 0.019%
+   * - ff_hot
+     - 0.42%
+     - 2.5366 against 2.5358 mV/us
+     - 0.032%
+
+The worst range is 150 fF at every corner, at +0.42 to +0.57%, which is 1.1
+to 2.4 standard errors of the fitted slope (0.24 to 0.38%). Each range
+draws its frames from the same seed at every corner, so its statistical
+error repeats from corner to corner. The records at 40 levels read -0.04%
+on that range (section 12.3).
+
+12.3 Records
+~~~~~~~~~~~~
+
+The long records run the model outside CI (``make records`` at a corner,
+``make datasheet`` at tt): photon transfer at 40 levels from dark to 0.95
+of full scale on every range, and the linearity of VINT and OUT over 200
+points. At tt (datasheet run) the photon transfer gives 3.142,
+1.047, 0.451 and 0.350 uV/e on the four ranges against transistor ramp
+gains of 3.128, 1.048, 0.450 and 0.350 uV/e, that is +0.43, -0.04, +0.20
+and +0.04% with standard errors of 0.20, 0.15, 0.14 and 0.14%. The
+transistor ramps at 1 nA depart from the line through their ends by 0.29,
+0.22, 0.068 and 0.054% over 0.8 V on 50, 150, 350 and 450 fF, while the
+model's cubic, fitted on 450 fF, gives 0.002% on each, so the model's VINT
+is within 2.1, 1.3, 0.6 and 0.5 mV of the transistors'. The curvature of the
+two small ranges is an open item (section 14).
+
+13. Runs
+--------
+
+Every figure above comes from one of the runs in the table below, made on
+2026-12-23 on this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 46 34
+
+   * - Run
+     - Command
+     - Netlist
+   * - CI run
+     - ``.ci/run`` in a fresh clone with an empty HOME, which runs
+       ``signoff run`` on ``signoff/ctia.toml`` and on the three cell
+       configurations, on commit fef433c
+     - extracted core, and the model rows from the model bench
+   * - schematic run
+     - ``signoff run`` on a copy of ``signoff/ctia.toml`` without its three
+       layout keys and without its planted faults
+     - schematic with estimated wire loads
+   * - datasheet run
+     - ``make datasheet``: function, model, slope_sweep, clamp and
+       power_blocks benches at their corners, the model's records at tt,
+       and the curves
+     - extracted core
+   * - crossing runs
+     - ``make crossings`` and the pedestal bench at the crossings
+     - extracted core
+
+14. Limits of the design and open items
+---------------------------------------
+
+The channel is delivered with these limits. The bias and the buffer are
+not drawn, so they are simulated from their schematics with estimated wire
+loads, and the nets between the cells carry estimated loads, since the
+level above the cells is not drawn. Antenna and density rules are not
+checked. The read noise is an estimate from .noise, since ngspice has no
+periodic noise analysis. Mismatch is run on the range ratios and the
+start-level step only, with 10 fixed-seed samples a corner.
+
+The items below are open, and each stands in ``signoff/pending`` with its
+figure and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - Figure and reason
+   * - slope_3u
+     - 6.06% at ff_hot against 5%, extracted. OUT lags VINT at the start of the
+       3 uA ramp by the buffer's sink-loop time constant (about 18 ns), while
+       VINT is within 0.6%. Seven attempts are recorded in the design failures,
+       and the best that kept every margin read 5.31%.
+   * - read_noise (stretch)
+     - 987 to 1072 e against 150 e, set by the amplifier, with about half of
+       the noise power in flicker noise (section 9).
+   * - slope_6u (stretch)
+     - 2.05 to 16.8% against 5%, since the amplifier slews at ss_cold.
+   * - buffer gain
+     - 0.977 to 0.979 against the budget of 0.99, since the buffer's input
+       device is at L = 1 for the slope rows. It lowers every range's gain by
+       2.1%, which the calibration of the range gain takes out.
+   * - OUT headroom
+     - At ss_cold and 1.7 V OUT resets 43 mV below VDD, so a positive
+       start-level step on 50 fF holds OUT at VDD for the first microseconds of
+       a frame.
+   * - operating point
+     - The stability bench at ss_cold reaches 16 of its 19 operating points by
+       ngspice's transient fallback. The transient benches power up from zero
+       and need none.
+   * - class-AB headroom
+     - At ss_cold the amplifier's PMOS bias stack PB2 sits at 68 mV, so the
+       sink of M7 is in triode and the floating class-AB control runs off its
+       designed bias.
+   * - schematic binning
+     - ngspice bins a device of several fingers by its total width while the
+       extraction gives one device a finger, so schematic figures of
+       multi-finger devices differ from the drawn ones (the limiter's capacity
+       by up to 20% at ss_cold, the amplifier's gain by 0.56 dB at ff_hot).
+   * - limiter operating point
+     - An operating-point analysis alone of the limiter's schematic stops at
+       ss_cold, while the transient benches run.
+   * - amplifier gain sweep
+     - The lowest point of the amplifier's gain sweep lands at OUT = 0.296 V,
+       just under the 0.3 V of the block row.
+   * - crossings
+     - Run once outside CI at eight crossings of process, supply,
+       temperature, passives and VHV. The 50 fF start-level step reads
+       -43.6 mV at ff, 85 C, 1.7 V and 32.9 mV at ss, -40 C, 1.7 V with
+       low passives, against 30 mV, since the bank's trim is a fixed metal
+       capacitance. The amplifier's integrating stand-in has 43.9 deg at
+       the second case, the limiter's peak current is 19.3 uA at ss, 85 C,
+       1.95 V against its 20 uA budget, and the clamp holds IN at 1.47 to
+       1.52 V against the plan's 1.45 V budget (the specification's limit
+       is 1.95 V).
+   * - small-range curvature
+     - On 50 and 150 fF the 1 nA ramp departs from a line by 0.29 and 0.22%
+       over 0.8 V, which neither a row nor the model covers (section 12.3).
+   * - IN landing
+     - IN comes down from metal 5 to its track on a metal 4 pad beside the
+       bank's array, outside the top-plate outlines.

@@ -34,59 +34,55 @@ holds the summing node once the integrator has saturated.
 ## 1 Results
 
 The table below gives each row of the specification, and the project's own rows, on the schematic, with the
-limiter, amplifier and bank extracted, and from the model.
+limiter, amplifier and bank extracted, and from the model. The [datasheet](doc/datasheet.rst)
+gives the pins, operating conditions, timing, margins, power by block, noise, curves and open items.
 
 | Row | Limit | Schematic, worst (corner) | Extracted core, worst (corner) | Status |
 |---|---|---|---|---|
 | function_tt, gain against 1/C nominal | at most 5% | 1.40% (tt only) | 2.39% (tt only) | met |
-| function, gain against the corner's own 1/C | at most 5% | 1.40% (tt) | 3.00% (ff_hot) | met |
-| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.977 to 3.006 | 2.948 to 2.993 | met |
-| ratio_c3_c1 | 6.79 to 7.21 | 6.927 to 7.008 | 6.859 to 6.979 | met |
-| ratio_c4_c1 | 8.73 to 9.27 | 8.903 to 9.009 | 8.814 to 8.971 | met |
-| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.010% (ss_cold only) | 0.024% (ss_cold only) | met |
-| slope_3u, at OUT | at most 5% | 5.51% (ss_cold) | 6.04% (ff_hot) | missed, pending |
+| function, gain against the corner's own 1/C | at most 5% | 1.40% (tt) | 3.04% (ff_hot) | met |
+| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.980 to 3.007 | 2.950 to 2.994 | met |
+| ratio_c3_c1 | 6.79 to 7.21 | 6.934 to 7.010 | 6.877 to 6.981 | met |
+| ratio_c4_c1 | 8.73 to 9.27 | 8.912 to 9.012 | 8.838 to 8.972 | met |
+| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.009% (ss_cold only) | 0.023% (ss_cold only) | met |
+| slope_3u, at OUT | at most 5% | 5.50% (ss_cold) | 6.06% (ff_hot) | missed, pending |
 | slope_6u (stretch) | at most 5% | 20.8% (ss_cold) | 16.8% (ss_cold) | missed |
 | clamp_vin | at most 1.95 V | 1.531 V (ff_hot) | 1.514 V (ff_hot) | met |
-| quench_time | at most 5 us | 3.98 us (ss_cold) | 4.06 us (tt) | met |
+| quench_time | at most 5 us | 3.98 us (ss_cold) | 4.09 us (tt) | met |
 | reset_settle | at most 2 us | 1.53 us (ss_cold) | 1.50 us (ss_cold) | met |
-| power, 1.8 V, 27 C | at most 13 uW | 11.70 uW (tt only) | 11.68 uW (tt only) | met |
-| read_noise (stretch), estimated from .noise | at most 150 e | 1094 e (ff_hot) | 987 e at ss_cold, corner's unit | missed |
+| power, 1.8 V, 27 C | at most 13 uW | 11.68 uW (tt only) | 11.68 uW (tt only) | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1094 e (ff_hot) | 1072 e (ff_hot) | missed |
 | pm_integrate, 450 fF | at least 45 deg | 66.6 deg (ff_hot) | 50.4 deg (ff_hot) | met |
 | pm_reset, worst of four ranges | at least 45 deg | 75.1 deg (ff_hot) | 67.4 deg (ff_hot) | met |
 | pm_buffer, estimated from step overshoot | at least 45 deg | 54.2 deg (ff_hot) | 54.2 deg (ff_hot) | met |
 | bias_startup | at most 10 us | 2.35 us (ss_cold) | 2.35 us (ss_cold) | met |
-| ptc_gain, model | at most 3% | | 0.57% (ss_cold) | met |
-| model_slope, model | at most 2% | | 0.032% (ff_hot) | met |
-| pedestal (project), 10 samples a corner | at most 30 mV | 77.1 mV (ff_hot) | 22.5 mV (ss_cold) | met extracted |
+| ptc_gain, model | at most 3% | 0.58% (tt) | 0.57% (ss_cold) | met |
+| model_slope, model | at most 2% | 0.033% (ff_hot) | 0.032% (ff_hot) | met |
+| pedestal (project), 10 samples a corner | at most 30 mV | 63.1 mV (ff_hot) | 22.5 mV (ss_cold) | met extracted |
 | pm_release (project), worst of four ranges | at least 45 deg | 68.8 deg (ff_hot) | 61.8 deg (ff_hot) | met |
-| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.210% (ff_hot) | 0.230% (ff_hot) | met |
-| first_frame_after_enable (project) | at most 5% | 0.0% (tt) | 0.009% (ss_cold) | met |
-| frame_after_saturation (project) | at most 5% | 0.007% (ff_hot) | 0.072% (ff_hot) | met |
+| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.209% (ff_hot) | 0.228% (ff_hot) | met |
+| first_frame_after_enable (project) | at most 5% | 0.0% (tt) | 0.0072% (ss_cold) | met |
+| frame_after_saturation (project) | at most 5% | 0.0066% (ff_hot) | 0.071% (ff_hot) | met |
 
-OUT resets to 1.436 V at tt, 1.657 V at ss_cold and 1.245 V at ff_hot, and its lowest linear level (VINT 0.81 V
-below its reset level) is 0.643, 0.865 and 0.453 V, with a buffer gain of 0.977 to 0.979 (inl bench, extracted).
-
-The schematic column comes from `signoff run` of a copy of `signoff/ctia.toml` with its three layout keys taken
-out, so that every cell is simulated from its xschem netlist with junction areas and estimated wire loads
-(2026-12-23, 09:11). The extracted column comes from `signoff run signoff/ctia.toml` on 2026-12-23 (08:17), with
-ctia_limiter, ctia_amp and ctia_bank simulated from Magic's extraction (every capacitance kept) and the channel's
-estimated loads between the blocks; the function row at tt and the pedestal row come from `signoff sim` of their
-benches after the bank's injection trim was shortened from 4.8 to 4.0 um (2026-12-23, 09:05), and read_noise from
-the noise bench once it converted at the corner's unit capacitance. The model rows come from the model bench at the
-three corners with the core extracted. On the schematic the pedestal misses, since the drawn injections that the
-bank's trim balances are only partly carried as estimated loads. Rows that are not met stand with their reasons
-in `signoff/pending`.
+The extracted column comes from `signoff run signoff/ctia.toml` in the `.ci/run` of 2026-12-23 on commit fef433c, with
+ctia_limiter, ctia_amp and ctia_bank simulated from Magic's extraction (every capacitance kept) and the bias, the
+buffer and the nets between the cells with estimated loads. The model rows come from the model bench in the same
+run. The schematic column comes from `signoff run` of a copy of `signoff/ctia.toml` without its three layout keys
+and its planted faults, so that every cell is simulated from its xschem netlist with junction areas and estimated
+wire loads (2026-12-23, 12:48; its model rows from `signoff sim` of the model bench on the same copy). On the
+schematic the pedestal misses, since the drawn couplings that the bank's injection trim balances are carried there
+only in part. Rows that are not met stand with their reasons in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
 switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
 RST low with the reset switch still closed), `ramp_inl_out` (INL at OUT), `first_frame_after_enable` and
 `frame_after_saturation`. Each drawn cell also has a row on the block alone in its own configuration, described in
-[doc/layout.rst](doc/layout.rst).
+the [layout notes](doc/layout.rst).
 
 ![1 nA ramps at OUT on the four ranges, typical corner](doc/ramp_tt.png)
 
-The plot is drawn by `benches/plot_ramp.py` from the function bench at tt with the core extracted, in the `.ci/run`
-of 2026-12-23 (`make sim` draws it again). Each ramp starts after the power-up and the first reset.
+The plot is drawn by `benches/plot_ramp.py` from the function bench at tt with the core extracted, in the
+`make datasheet` run of 2026-12-23.
 
 ![ctia_bank as drawn](doc/layout_ctia_bank.png)
 
@@ -94,18 +90,7 @@ The pictures of the three drawn cells are made by `make pictures` from their GDS
 
 ## 2 Pins
 
-The channel (`netlist/ctia_channel.spice`) has the following pins.
-
-| Pin | Type | Range | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.7 to 1.95 V | core supply |
-| VHV | supply | 3.3 to 9 V | limiter gate servo, at most 50 nA while integrating |
-| DET | analog input | 0 to VHV | detector anode, limiter drain |
-| VREF | analog input | 1.1 V | integrator reference, drives gates and switch midpoints only |
-| RST | digital input | CMOS, VDD | high resets the integrator to VREF |
-| G1, G2 | digital input | CMOS, VDD | range: C = 50 + 100 G1 + 300 G2 fF, changed only in reset |
-| EN | digital input | CMOS, VDD | low powers every block down and turns the limiter off |
-| OUT | analog output | 0.8 V span | buffer output into the 2 pF ADC load |
+The pins, their ranges and the enable and reset timing are given in sections 3 and 5 of the datasheet.
 
 ## 3 Set-up
 
@@ -118,10 +103,12 @@ make test
 
 `make layout` runs the three Magic scripts into `build/layout/`. `make sim` runs the function bench at the typical
 corner and draws the ramps of the four ranges into `doc/ramp_tt.png`. `make crossings` runs each block's shortest
-bench at the crossings of the operating ranges, outside CI, and the figures are recorded in
-[doc/crossings.rst](doc/crossings.rst). `make datasheet` makes the datasheet's curves (model, slope sweep, quench, power by block) and `make records` the long model records. `bash .ci/run` is what CI runs: it installs what it uses and calls
-`make test`, which builds the netlists and the layouts, runs the project's own tests (pytest), runs `signoff run` on
-`signoff/ctia.toml` and on the three cell configurations, and prints `signoff/pending`.
+bench at the crossings of the operating ranges, outside CI, and the figures are recorded in the [crossings
+notes](doc/crossings.rst). `make datasheet` runs the benches behind the datasheet's curves and tables (ramps,
+model, slope sweep, quench, power by block) and draws the curves, and `make records` writes the long model records
+at `CORNER`. `bash .ci/run` is what CI runs: it installs what it uses and calls `make test`, which builds the
+netlists and the layouts, runs the project's own tests (pytest), runs `signoff run` on `signoff/ctia.toml` and on
+the three cell configurations, and prints `signoff/pending`.
 
 ## 4 Sign-off
 
@@ -148,4 +135,4 @@ The repository is laid out as follows.
 | `crossings/` | the configuration of the crossing runs |
 | `model/` | the Python model of the channel (transfer, noise, photon transfer) and the model bench |
 | `tests/` | pytest tests of the measurements, and the planted faults in `faults/` |
-| `doc/` | design review, design failures, crossings, layout notes, plots |
+| `doc/` | the datasheet, design review, design failures, crossings, layout notes, curves and their script |
