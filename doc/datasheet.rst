@@ -920,7 +920,7 @@ Every figure above comes from one of the runs in the table below, made on
    * - CI run
      - ``.ci/run`` in a fresh clone with an empty HOME, which runs
        ``signoff run`` on ``signoff/ctia.toml`` and on the three cell
-       configurations, on commit fef433c
+       configurations, on commit 3e673b1 (the same figures as on fef433c)
      - extracted core, and the model rows from the model bench
    * - schematic run
      - ``signoff run`` on a copy of ``signoff/ctia.toml`` without its three
@@ -932,8 +932,9 @@ Every figure above comes from one of the runs in the table below, made on
        and the curves
      - extracted core
    * - crossing runs
-     - ``make crossings`` and the pedestal bench at the crossings
-     - extracted core
+     - ``make crossings``: each block's shortest bench at eight crossings of
+       the operating ranges, outside CI
+     - limiter, amplifier and bank extracted
 
 14. Limits of the design and open items
 ---------------------------------------

@@ -64,7 +64,7 @@ gives the pins, operating conditions, timing, margins, power by block, noise, cu
 | first_frame_after_enable (project) | at most 5% | 0.0% (tt) | 0.0072% (ss_cold) | met |
 | frame_after_saturation (project) | at most 5% | 0.0066% (ff_hot) | 0.071% (ff_hot) | met |
 
-The extracted column comes from `signoff run signoff/ctia.toml` in the `.ci/run` of 2026-12-23 on commit fef433c, with
+The extracted column comes from `signoff run signoff/ctia.toml` in the `.ci/run` of 2026-12-23 on commit 3e673b1, with
 ctia_limiter, ctia_amp and ctia_bank simulated from Magic's extraction (every capacitance kept) and the bias, the
 buffer and the nets between the cells with estimated loads. The model rows come from the model bench in the same
 run. The schematic column comes from `signoff run` of a copy of `signoff/ctia.toml` without its three layout keys
