@@ -17,8 +17,10 @@ from pathlib import Path
 
 import numpy as np
 
-ELECTRON = 1.602176634e-19
-UNITS = {1: 50e-15, 2: 150e-15, 3: 350e-15, 4: 450e-15}
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.noise import cds_variance  # noqa: E402
+from model.transfer import ELECTRON, RANGES, ModelError  # noqa: E402
 
 # the reset release has settled this long after the switch opens
 SETTLE = 0.3e-6
@@ -227,21 +229,11 @@ def step_overshoot(time, value, start, rising=True):
 
 
 def cds_noise(frequency, density, interval):
-    """RMS of the difference of two samples `interval` apart of a noise with this output density (V/rtHz).
-
-    Above a few 100 kHz one cell of the log grid spans many periods of the
-    CDS transfer 4 sin^2(pi f T), so the transfer is integrated exactly over
-    each cell with the cell's mean power rather than sampled at its ends.
-    """
-    if np.any(~np.isfinite(density)) or np.any(density < 0):
-        raise MeasureError("the noise density is negative or not a number")
-    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("the noise spectrum's frequencies do not rise")
-    low, high = frequency[:-1], frequency[1:]
-    power = (density[:-1] ** 2 + density[1:] ** 2) / 2
-    phase = 2 * np.pi * interval
-    transfer = 2 * (high - low) - (np.sin(phase * high) - np.sin(phase * low)) / (np.pi * interval)
-    return float(math.sqrt(np.sum(power * transfer)))
+    """RMS of the difference of two samples `interval` apart of a noise with this output density (V/rtHz)."""
+    try:
+        return math.sqrt(cds_variance(frequency, density, interval))
+    except ModelError as error:
+        raise MeasureError(str(error)) from None
 
 
 # ---------------------------------------------------------------- benches
@@ -309,11 +301,11 @@ def bench_function(folder):
         release = release_time(table)
         time, out, level = ramp_after_reset(table)
         slopes[rank] = settled_slope(time, out, level, release, 0.05, 0.75)
-        ideal = current / UNITS[rank]
-        corner = current / (unit * UNITS[rank] / UNITS[1])
+        ideal = current / RANGES[rank]
+        corner = current / (unit * RANGES[rank] / RANGES[1])
         nominal.append((slopes[rank] / ideal - 1) * 100)
         circuit.append((slopes[rank] / corner - 1) * 100)
-        devices.append((slopes[rank] / (current / (device * UNITS[rank] / UNITS[1])) - 1) * 100)
+        devices.append((slopes[rank] / (current / (device * RANGES[rank] / RANGES[1])) - 1) * 100)
         time, inner, level = ramp_after_reset(table, "v(xdut.vint)")
         vint.append((settled_slope(time, inner, level, release, 0.05, 0.75) / corner - 1) * 100)
         print(f"range{rank}_error_pct = {nominal[-1]:.4f}")
