@@ -375,7 +375,7 @@ def bench_inl(folder):
 
 
 def bench_slope(folder):
-    slopes = {"out": {}, "vint": {}}
+    slopes, shifts = {"out": {}, "vint": {}}, {}
     for name in ("1n", "3u", "6u"):
         table = read_table(folder / f"slope_{name}.txt")
         fall = reset_fall(table)
@@ -384,10 +384,20 @@ def bench_slope(folder):
             slopes[node][name] = ramp_slope(time, value, level, 0.15, 0.65, after=fall)
             if node == "out":
                 print(f"reset_{name}_v = {level:.4f}")
+                first = crossing(time, value, level - 0.15, after=fall)
+                last = crossing(time, value, level - 0.65, after=first)
+        shift = column(table, "v(out)") - column(table, "v(xdut.vint)")
+        shifts[name] = (sample(time, shift, last) - sample(time, shift, first)) * 1e3
+    errors = {}
     for node, suffix in (("vint", "_vint"), ("out", "")):
         for name, ratio in (("3u", 3000), ("6u", 6000)):
-            error = abs(slopes[node][name] / slopes[node]["1n"] / ratio - 1) * 100
-            print(f"error_{name}{suffix}_pct = {error:.4f}")
+            errors[node, name] = (slopes[node][name] / slopes[node]["1n"] / ratio - 1) * 100
+            print(f"error_{name}{suffix}_pct = {abs(errors[node, name]):.4f}")
+
+    # the buffer's share: OUT's error less VINT's, each over its own window
+    for name in ("3u", "6u"):
+        print(f"buffer_{name}_pct = {abs(errors['out', name] - errors['vint', name]):.4f}")
+        print(f"shift_change_{name}_mv = {shifts[name]:.3f}")
 
 
 def bench_clamp(folder):
@@ -438,6 +448,23 @@ def bench_stability(folder):
     print(f"pm_reset_deg = {min(margins[case] for case in margins if case.startswith('reset')):.3f}")
     print(f"pm_release_deg = {min(margins[case] for case in margins if case.startswith('release')):.3f}")
     print(f"pm_buffer_deg = {min(figures):.3f}")
+
+
+def bench_buffer_block(folder):
+    base = read_table(folder / "ramp_base.txt")
+    time = column(base, "time")
+    margins = []
+    for name, rising in (("ramp_up", True), ("ramp_down", False)):
+        table = read_table(folder / f"{name}.txt")
+        other = column(table, "time")
+        if other[0] > time[0] or other[-1] < time[-1]:
+            raise MeasureError(f"{name} does not span the time of ramp_base")
+        step = np.interp(time, other, column(table, "v(rin)")) - column(base, "v(rin)")
+        response = np.interp(time, other, column(table, "v(rout)")) - column(base, "v(rout)")
+        start = crossing(time, step, step[-1] / 2, falling=not rising)
+        margins.append(margin_from_overshoot(step_overshoot(time, response, start, rising)))
+        print(f"pm_{name}_deg = {margins[-1]:.3f}")
+    print(f"pm_ramp_deg = {min(margins):.3f}")
 
 
 def power_window(table, names):

@@ -40,7 +40,7 @@ Xamp   vdd 0 vref in vinta rsts ibamp             ctia_amp
 Vprb   vinta vint  dc 0 ac {vac}
 Iprb   0     vint  dc 0 ac {iac}
 Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
-Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
+Xbuf   vdd 0 vint out ibbuf en                    ctia_buffer
 Cadc   out   0     2p
 Rdc    in    vint  1G noisy=0
 Rhold  rsts  vdd   {hold ? 100 : 1e18} noisy=0
@@ -66,7 +66,7 @@ Rb2amp b2amp 0     1meg
 Rb2lim b2lim 0     1meg
 Vbin   bins  0     PULSE({b0} {b1} 1u 1n 1n 10u 20u)
 Rbin   bins  bin   1k
-Xbuf2  vdd 0 bin bout b2buf                       ctia_buffer
+Xbuf2  vdd 0 bin bout b2buf en                    ctia_buffer
 Cadc2  bout  0     2p
 
 .control

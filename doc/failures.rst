@@ -372,3 +372,37 @@ cause and the fix.
      - None yet. A trim that tracks the switch, such as a dummy switch
        driven by ZTVB, is the next attempt. The case stands in
        signoff/pending.
+   * - ctia_buffer
+     - Attempt 8 of the slope row. The first buffer was driven alone by
+       the VINT waveform of the channel's 3 uA slope run, which gives the
+       buffer's own share of the error (OUT's slope over its own window
+       against VINT's over its own, over the buffer's DC gain): +5.4% at
+       ff_hot, +2.5% at tt, -0.5% at ss_cold. On the ramp the input
+       device M1 carries 1.3 to 1.9 uA against its 0.3 uA bias (MBOT's
+       whole 0.6 uA once MCN cuts off, plus the Miller current through CF)
+       and OUT rings at about 25 MHz. An ideal 0.15 V level shift between
+       GN and the sink's gate moved the share by 0.15 points, so M1's
+       headroom was not the limit. Because M1 then carries CF times the
+       slope, the sink loop crosses over near S / (n Vt), where the sink's
+       own pole also lies, and it rings. A series resistor at M1's source
+       (50 and 100 kohm) was tried first and gave 14 and 16%, since the
+       level shift then grows with M1's ramp current.
+     - Dropped. The next attempts damp the sink loop on the ramp instead.
+   * - ctia_buffer
+     - Attempt 9. A 40/2 input device (follower gain 0.990) with a short
+       sink, a nulling resistor on CF and a larger GP capacitor gave a
+       share within 1.1% in the stand-alone run, but in the channel the
+       80 um2 gate loaded VINT: slope_3u read 6.98% at ss_cold with VINT
+       itself 3.36% off, and OUT reset 16 mV below VDD at ss_cold.
+     - Input device back to 20/1.
+   * - ctia_buffer
+     - Attempt 10. With 20/1 at the input, a 16/0.25 sink and CF of 6 um
+       behind 200 kohm, slope_3u was 0.44, 0.78 and 3.44% at ff_hot, tt
+       and ss_cold in the channel (core extracted), but a 5 mV step on a
+       steady ramp overshot by 25 to 32% (38 to 43 deg as a second-order
+       equivalent), so the sink loop was still underdamped in the ramp's
+       own operating point.
+     - Kept the sink, and moved the Miller zero: CF 10 um (0.21 pF) behind
+       67 kohm gives 64 to 69 deg on the ramp and 63 to 68 deg at rest,
+       with a stand-alone share of +1.2, -0.5 and -1.2% at ff_hot, tt and
+       ss_cold.

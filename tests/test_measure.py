@@ -390,6 +390,25 @@ def test_slope_bench_on_known_ramps(tmp_path, capsys):
     assert float(printed["error_3u_pct"]) == pytest.approx(4.0, abs=0.01)
     assert float(printed["error_6u_pct"]) == pytest.approx(10.0, abs=0.01)
     assert float(printed["error_3u_vint_pct"]) == pytest.approx(4.0, abs=0.01)
+    assert float(printed["buffer_3u_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert float(printed["shift_change_3u_mv"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_slope_bench_buffer_share_in_both_senses(tmp_path, capsys):
+    # OUT 2% fast against a VINT 1% slow on 3 uA, and 3% slow against 1% fast on 6 uA
+    base = 1e-9 / 450e-15
+    for name, current, out_error, vint_error in (("1n", 1, 1.0, 1.0), ("3u", 3000, 1.02, 0.99), ("6u", 6000, 0.97, 1.01)):
+        stop = 1.2 / (base * current * min(out_error, vint_error)) + 3e-6
+        time, out, reset = frame(slope=base * current * out_error, stop=stop, points=200001)
+        _, vint, _ = frame(start=0.73, slope=base * current * vint_error, stop=stop, points=200001)
+        write_table(tmp_path / f"slope_{name}.txt", {"time": time, "v(out)": out, "v(xdut.vint)": vint, "v(rst)": reset})
+    measure.bench_slope(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["buffer_3u_pct"]) == pytest.approx(3.0, abs=0.01)
+    assert float(printed["buffer_6u_pct"]) == pytest.approx(4.0, abs=0.01)
+    # OUT outruns VINT on 3 uA, so OUT - VINT falls across the window
+    assert float(printed["shift_change_3u_mv"]) < -5
+    assert float(printed["shift_change_6u_mv"]) > 5
 
 
 def test_slope_bench_skips_the_power_up(tmp_path, capsys):
@@ -407,3 +426,43 @@ def test_slope_bench_skips_the_power_up(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_3u_pct"]) == pytest.approx(4.0, abs=0.01)
     assert float(printed["error_6u_pct"]) == pytest.approx(10.0, abs=0.01)
+
+
+def step_on_ramp(tmp_path, overshoot_up, overshoot_down, start=3.05e-6):
+    """Ramp runs with 5 mV steps either way whose responses overshoot by the given fractions."""
+    time = np.linspace(2.9e-6, 3.1e-6, 4001)
+    ramp = 1.1 - 6.7e6 * (time - 2.9e-6)
+    write_table(tmp_path / "ramp_base.txt", {"time": time, "v(rin)": ramp, "v(rout)": ramp + 0.15})
+    for name, sign, overshoot in (("ramp_up", 1, overshoot_up), ("ramp_down", -1, overshoot_down)):
+        zeta = -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
+        omega = 2 * math.pi * 40e6
+        after = np.clip(time - start, 0, None)
+        damped = omega * math.sqrt(1 - zeta ** 2)
+        response = 1 - np.exp(-zeta * omega * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * after))
+        step = sign * 5e-3 * (time >= start)
+        # the step run is on a grid of its own
+        other = np.linspace(2.9e-6, 3.1e-6, 3001)
+        write_table(tmp_path / f"{name}.txt", {"time": other, "v(rin)": np.interp(other, time, ramp + step),
+                                              "v(rout)": np.interp(other, time, ramp + 0.15 + sign * 5e-3 * response)})
+
+
+def test_buffer_block_ramp_margin_takes_the_lower_sense(tmp_path, capsys):
+    for up, down in ((0.05, 0.20), (0.20, 0.05)):
+        step_on_ramp(tmp_path, up, down)
+        measure.bench_buffer_block(tmp_path)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["pm_ramp_up_deg"]) == pytest.approx(measure.margin_from_overshoot(up), abs=1.0)
+        assert float(printed["pm_ramp_down_deg"]) == pytest.approx(measure.margin_from_overshoot(down), abs=1.0)
+        # 20% overshoot is about 48 deg, 5% about 65 deg
+        assert float(printed["pm_ramp_deg"]) == pytest.approx(48, abs=2)
+
+
+def test_buffer_block_ramp_margin_needs_both_runs(tmp_path):
+    step_on_ramp(tmp_path, 0.05, 0.05)
+    (tmp_path / "ramp_down.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_buffer_block(tmp_path)
+    step_on_ramp(tmp_path, 0.05, 0.05)
+    (tmp_path / "ramp_up.txt").write_text("time v(rin) v(rout)\n3.0e-6 1.0 1.1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_buffer_block(tmp_path)
