@@ -14,13 +14,15 @@ Vrstl  rstl0 0     0
 Rrstl  rstl0 rstl  50
 Vrsth  rsth0 0     {vdd}
 Rrsth  rsth0 rsth  50
+Ven    ens   0     {vdd}
+Ren    ens   en    50
 
 * ---------------------------------------------------------------- open loop
 * The inductor closes the loop at DC only, and the shift source sets OUT.
 Vref2  ref2s 0     {vref}
 Rref2  ref2s ref2  1k
 Ib2    vdd   ib2   200n
-X2     vdd 0 ref2 inn2 out2 rstl ib2 ctia_amp
+X2     vdd 0 ref2 inn2 out2 rstl ib2 en ctia_amp
 Lfb2   out2  fb2   1e12
 Vsh2   inn2  fb2   0.4
 Cac2   inn2  ac2   1
@@ -36,7 +38,7 @@ Vref3  ref3s 0     {vref}
 Rref3  ref3s ref3  1k
 Ib3    vdd   ib3   200n
 Vm3    vdd   vdd3  0
-X3     vdd3 0 ref3 in3 outa3 rstl ib3 ctia_amp
+X3     vdd3 0 ref3 in3 outa3 rstl ib3 en ctia_amp
 Vi3    outb3 outa3 dc 0 ac 1
 Ii3    0     outa3 dc 0 ac 0
 Cf3    in3   outb3 {cf}
@@ -49,7 +51,7 @@ Iph3   0     in3   0.4n
 Vref4  ref4s 0     {vref}
 Rref4  ref4s ref4  1k
 Ib4    vdd   ib4   200n
-X4     vdd 0 ref4 in4 outa4 rsth ib4 ctia_amp
+X4     vdd 0 ref4 in4 outa4 rsth ib4 en ctia_amp
 Vi4    outb4 outa4 dc 0 ac 1
 Ii4    0     outa4 dc 0 ac 0
 Cf4    in4   outb4 {cf}
@@ -61,7 +63,7 @@ Cbuf4  outb4 0     {cbuf}
 Vref5  ref5s 0     {vref}
 Rref5  ref5s ref5  1k
 Ib5    vdd   ib5   200n
-X5     vdd 0 ref5 in5 outa5 rsth ib5 ctia_amp
+X5     vdd 0 ref5 in5 outa5 rsth ib5 en ctia_amp
 Vi5    outb5 outa5 dc 0 ac 1
 Ii5    0     outa5 dc 0 ac 0
 Cf5    in5   outb5 {cf}
@@ -76,7 +78,7 @@ Rref6  ref6s ref6  1k
 Vin6   in6s  0     {vref+0.1}
 Rin6   in6s  in6   1k
 Ib6    vdd   ib6   200n
-X6     vdd 0 ref6 in6 out6 rstl ib6 ctia_amp
+X6     vdd 0 ref6 in6 out6 rstl ib6 en ctia_amp
 Vout6  out6  0     0.3
 
 * ---------------------------------------------------------------- slew
@@ -86,7 +88,7 @@ Vout6  out6  0     0.3
 Vref7  ref7s 0     {vref}
 Rref7  ref7s ref7  1k
 Ib7    vdd   ib7   200n
-X7     vdd 0 ref7 in7 out7 rstl ib7 ctia_amp
+X7     vdd 0 ref7 in7 out7 rstl ib7 en ctia_amp
 Cf7    in7   out7  {cf}
 Rdc7   in7   out7  1g
 Cin7   in7   0     {cin}

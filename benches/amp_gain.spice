@@ -15,11 +15,13 @@ Rrst   rst0  rst   50
 Vref   refs  0     {vref}
 Rref   refs  ref   1k
 Ib     vdd   ib    200n
+Ven    ens   0     {vdd}
+Ren    ens   en    50
 
 * ---------------------------------------------------------------- open loop
 * The inductor closes the loop at DC only, and the shift source sets OUT
 * to VREF less the shift.
-X1     vdd   0     ref inn out rst ib ctia_amp
+X1     vdd   0     ref inn out rst ib en ctia_amp
 Lfb    out   fb    1e12
 Vsh    inn   fb    0.4
 Cac    inn   ac    1

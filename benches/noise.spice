@@ -28,7 +28,7 @@ Vtrig  trig  0     0
 Xdet   cath  det   trig  detector iph=0 cdet=0.5p
 Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
 Xlim   vdd 0 vhv en rsts vref det in iblim        ctia_limiter
-Xamp   vdd 0 vref in vint rsts ibamp             ctia_amp
+Xamp   vdd 0 vref in vint rsts ibamp en          ctia_amp
 Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
 Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
 Cadc   out   0     2p

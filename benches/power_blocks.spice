@@ -15,7 +15,7 @@ Vbank  VDD pbank  0
 Vbuf   VDD pbuf   0
 Xbias  pbias VSS EN IBAMP IBBUF IBLIM              ctia_bias
 Xlim   plim  VSS VHV EN RSTS VREF DET IN IBLIM     ctia_limiter
-Xamp   pamp  VSS VREF IN VINT RSTS IBAMP           ctia_amp
+Xamp   pamp  VSS VREF IN VINT RSTS IBAMP EN        ctia_amp
 Xbank  pbank VSS IN VINT VREF RST G1 G2 RSTS       ctia_bank
 Xbuf   pbuf  VSS VINT OUT IBBUF                    ctia_buffer
 Cw_in    IN    VSS  30f

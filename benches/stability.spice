@@ -36,7 +36,7 @@ Vtrig  trig  0     0
 Xdet   cath  det   trig  detector iph=0
 Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
 Xlim   vdd 0 vhv en rsts vref det in iblim        ctia_limiter
-Xamp   vdd 0 vref in vinta rsts ibamp             ctia_amp
+Xamp   vdd 0 vref in vinta rsts ibamp en          ctia_amp
 Vprb   vinta vint  dc 0 ac {vac}
 Iprb   0     vint  dc 0 ac {iac}
 Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank

@@ -31,7 +31,7 @@ Vdetm  detm  det   0
 Xbias  vdd 0 en ibampb ibbuf iblim                ctia_bias
 Vibamp ibampb ibamp 0
 Xlim   vdd 0 vhv en rsts vref det in iblim        ctia_limiter
-Xamp   vdd 0 vref in vint rsts ibamp             ctia_amp
+Xamp   vdd 0 vref in vint rsts ibamp en          ctia_amp
 Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
 Xbuf   vdd 0 vint out ibbuf                       ctia_buffer
 Cadc   out   0     2p

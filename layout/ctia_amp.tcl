@@ -171,7 +171,9 @@ proc channel {ybottom nets} {
             if {$xs > $xmax} {set xmax $xs}
         }
         if {[dict exists $spine $net]} {
-            set xmax [dict get $spine $net]
+            set xspine [dict get $spine $net]
+            set xmin [expr {min($xmin, $xspine)}]
+            set xmax [expr {max($xmax, $xspine)}]
         }
         if {$xmin > $xmax} {
             puts stderr "track $net has nothing to join"
@@ -191,7 +193,7 @@ proc channel {ybottom nets} {
 
 # ---------------------------------------------------------------- device tables
 # name model w l nf gate {strip nets, left to right}
-# ABBA pair between dummies
+# ABBA pair between dummies, standby inverter and bias pull-downs at the far end
 set input_row {
     {xd1   nfet_01v8 2    1  1 VSS  {VSS VSS}}
     {xm1a  nfet_01v8 2    1  1 INN  {D1 TAIL}}
@@ -200,6 +202,9 @@ set input_row {
     {xm1b  nfet_01v8 2    1  1 INN  {TAIL D1}}
     {xd2   nfet_01v8 2    1  1 VSS  {VSS VSS}}
     {xm23  nfet_01v8 0.42 16 1 VCN  {TAIL VCN}}
+    {xm29  nfet_01v8 0.42 0.15 1 EN  {VSS ENB}}
+    {xm35  nfet_01v8 0.42 0.35 1 ENB {VSS NB2}}
+    {xm36  nfet_01v8 0.42 0.35 1 ENB {VSS VCN}}
 }
 set bias_row {
     {xm6   nfet_01v8 1    2  12 IBAMP {VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS}}
@@ -217,8 +222,10 @@ set cascode_row {
     {xm12  nfet_01v8 0.5  0.5  1  NB2   {NB1 NB2}}
     {xm15  nfet_01v8 0.5  0.5  1  NB2   {NG PG}}
     {xm20  nfet_01v8 0.42 0.15 1  RST   {VSS RSTB}}
+    {xm34  nfet_01v8 0.42 0.35 1  ENB   {VSS NG}}
+    {xm37  nfet_01v8 0.42 0.35 1  ENB   {VSS BOOST}}
 }
-# M4 and M3 alternate, both centred on xm3b
+# M4 and M3 alternate, both centred on xm3b; standby pull-ups after xd4
 set mirror_row {
     {xd3   pfet_01v8_lvt 1 2 1 VDD {VDD VDD}}
     {xm4a  pfet_01v8_lvt 1 2 1 XM  {VDD PG}}
@@ -230,6 +237,10 @@ set mirror_row {
     {xm4d  pfet_01v8_lvt 1 2 1 XM  {PG VDD}}
     {xm25  pfet_01v8_lvt 1 2 1 XM  {VDD BOOST}}
     {xd4   pfet_01v8_lvt 1 2 1 VDD {VDD VDD}}
+    {xm30  pfet_01v8 0.42 0.35 1 EN {VDD PG}}
+    {xm31  pfet_01v8 0.42 0.35 1 EN {VDD XM}}
+    {xm33  pfet_01v8 0.42 0.35 1 EN {VDD PB2}}
+    {xm28  pfet_01v8 0.84 0.35 1 EN {VDD ENB}}
 }
 # M16 is drawn as 9 fingers of 0.83 um (7.47 um against 7.5 um), since the
 # generator keeps a finger width on the 10 nm grid.
@@ -242,12 +253,14 @@ set output_row {
     {xm10  pfet_01v8_lvt 0.42  2    1 PB2  {PB1 PB2}}
     {xm11  pfet_01v8_lvt 0.42  2    1 PB1  {VDD NB2}}
     {xm14  pfet_01v8_lvt 0.42  2    1 PB2  {PG NG}}
+    {xm32  pfet_01v8     0.42  0.35 1 EN   {VDD PB1}}
+    {xm38  pfet_01v8_lvt 0.42  0.35 1 EN   {INP OUT}}
 }
 
 # ---------------------------------------------------------------- spine columns
-# Metal 4 columns right of the rows join each net's tracks.
+# Metal 4 columns right of the rows join each net's tracks, except INP.
 # ZP stays in the capacitor channel, between C1 and R1.
-set spine_nets {D1 D2 TAIL VCN NG PB2 XM BOOST PG OUT NB2 RST RSTB ZR ZQ}
+set spine_nets {D1 D2 TAIL VCN NG PB2 XM BOOST PG OUT NB2 RST RSTB ZR ZQ EN ENB INP}
 set spine_left 51.0
 set spine {}
 set index 0
@@ -256,11 +269,15 @@ foreach net $spine_nets {
     incr index
 }
 
+# The INP column rises from the middle of the pair's INP track to the park
+# switch's track, so that no long INP track runs beside D1 in the input channel.
+dict set spine INP 6.7
+
 # ---------------------------------------------------------------- rows and channels
 set y 1.0
 set input_base $y
 set y [row n $y $input_row]
-set y [channel [expr {$y + 0.3}] {INN INP D1 D2 TAIL VCN}]
+set y [channel [expr {$y + 0.3}] {INN INP D1 D2 TAIL VCN NB2 EN ENB}]
 
 set y [expr {$y + 1.0}]
 set y [row n $y $bias_row]
@@ -269,7 +286,7 @@ set y [channel [expr {$y + 0.3}] {IBAMP TAIL PB2 NG}]
 set y [expr {$y + 1.0}]
 set cascode_base $y
 set y [row n $y $cascode_row]
-set y [channel [expr {$y + 0.3}] {VCN XM PG D1 D2 TAIL BOOST NB1 NB2 NG OUT RST RSTB}]
+set y [channel [expr {$y + 0.3}] {VCN XM PG D1 D2 TAIL BOOST NB1 NB2 NG OUT RST RSTB ENB}]
 set vss_top [expr {$cascode_base - $rail_drop}]
 
 # n-well rows
@@ -277,14 +294,14 @@ set y [expr {$y + 1.6}]
 set well_bottom [expr {$y - $rail_drop - 0.55}]
 set mirror_base $y
 set y [row p $y $mirror_row]
-set y [channel [expr {$y + 0.3}] {XM PG BOOST}]
+set y [channel [expr {$y + 0.3}] {XM PG BOOST PB2 EN ENB}]
 
 set y [expr {$y + 1.2}]
 set output_base $y
 set y [row p $y $output_row]
 set well_top [expr {$y + 0.3}]
 rect nwell [expr {$left - 2.3}] $well_bottom [expr {$right + 0.3}] $well_top
-set y [channel [expr {$y + 0.3}] {PB1 PB2 NB2 VCN RST RSTB ZR ZQ PG NG OUT}]
+set y [channel [expr {$y + 0.3}] {INP EN PB1 PB2 NB2 VCN RST RSTB ZR ZQ PG NG OUT}]
 
 # ---------------------------------------------------------------- supply columns
 set vss_bottom [expr {$input_base - $rail_drop}]
@@ -421,6 +438,7 @@ pin INN   m3 [track_middle INN] [track_y INN 0] 4
 pin OUT   m4 [dict get $spine OUT] [expr {[track_y OUT 0] + 1.0}] 5
 pin RST   m4 [dict get $spine RST] [expr {[track_y RST 0] + 1.0}] 6
 pin IBAMP m3 [track_middle IBAMP] [track_y IBAMP 0] 7
+pin EN    m4 [dict get $spine EN] [expr {[track_y EN 0] + 1.0}] 8
 
 foreach net {PG NG XM TAIL D1 D2} {
     inner $net m4 [dict get $spine $net] [expr {[track_y $net 0] + 0.5}]

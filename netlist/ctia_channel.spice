@@ -10,7 +10,7 @@
 * the reset switch has opened.
 Xbias  VDD VSS EN IBAMP IBBUF IBLIM                ctia_bias
 Xlim   VDD VSS VHV EN RSTS VREF DET IN IBLIM       ctia_limiter
-Xamp   VDD VSS VREF IN VINT RSTS IBAMP             ctia_amp
+Xamp   VDD VSS VREF IN VINT RSTS IBAMP EN          ctia_amp
 Xbank  VDD VSS IN VINT VREF RST G1 G2 RSTS         ctia_bank
 Xbuf   VDD VSS VINT OUT IBBUF                      ctia_buffer
 

@@ -11,6 +11,7 @@ C {ipin.sym} -900 -510 0 0 {name=p4 lab=INN}
 C {opin.sym} -900 -480 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -900 -450 0 0 {name=p6 lab=RST}
 C {ipin.sym} -900 -420 0 0 {name=p7 lab=IBAMP}
+C {ipin.sym} -900 -390 0 0 {name=p8 lab=EN}
 T {input stage} -40 -670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=M3 L=2 W=3 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=VDD}
@@ -208,3 +209,63 @@ C {lab_pin.sym} 3550 -220 0 0 {name=l123 lab=VSS}
 C {devices/capa.sym} 3750 -250 0 0 {name=CW4 value=5f lvs_ignore=open}
 C {lab_pin.sym} 3750 -280 0 0 {name=l124 lab=OUT}
 C {lab_pin.sym} 3750 -220 0 0 {name=l125 lab=VSS}
+T {standby: EN low parks every loop and the output} -40 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M28 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} -20 900 0 0 {name=l202 lab=EN}
+C {lab_pin.sym} 20 930 0 1 {name=l203 lab=ENB}
+C {lab_pin.sym} 20 900 0 1 {name=l204 lab=VDD}
+T {EN inverter} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 1 {name=l205 lab=ENB}
+C {lab_pin.sym} -20 1150 0 0 {name=l206 lab=EN}
+C {lab_pin.sym} 20 1180 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 20 1150 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 250 900 0 0 {name=M30 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 870 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 230 900 0 0 {name=l210 lab=EN}
+C {lab_pin.sym} 270 930 0 1 {name=l211 lab=PG}
+C {lab_pin.sym} 270 900 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=M31 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 870 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 480 900 0 0 {name=l214 lab=EN}
+C {lab_pin.sym} 520 930 0 1 {name=l215 lab=XM}
+C {lab_pin.sym} 520 900 0 1 {name=l216 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 750 900 0 0 {name=M32 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 870 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 730 900 0 0 {name=l218 lab=EN}
+C {lab_pin.sym} 770 930 0 1 {name=l219 lab=PB1}
+C {lab_pin.sym} 770 900 0 1 {name=l220 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=M33 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l221 lab=VDD}
+C {lab_pin.sym} 980 900 0 0 {name=l222 lab=EN}
+C {lab_pin.sym} 1020 930 0 1 {name=l223 lab=PB2}
+C {lab_pin.sym} 1020 900 0 1 {name=l224 lab=VDD}
+T {pull-ups, output PMOS, mirror and PMOS loop off} 290 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1150 0 0 {name=M34 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 1120 0 1 {name=l225 lab=NG}
+C {lab_pin.sym} 230 1150 0 0 {name=l226 lab=ENB}
+C {lab_pin.sym} 270 1180 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 270 1150 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1150 0 0 {name=M35 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1120 0 1 {name=l229 lab=NB2}
+C {lab_pin.sym} 480 1150 0 0 {name=l230 lab=ENB}
+C {lab_pin.sym} 520 1180 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 520 1150 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 750 1150 0 0 {name=M36 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 1120 0 1 {name=l233 lab=VCN}
+C {lab_pin.sym} 730 1150 0 0 {name=l234 lab=ENB}
+C {lab_pin.sym} 770 1180 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 770 1150 0 1 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1150 0 0 {name=M37 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1120 0 1 {name=l237 lab=BOOST}
+C {lab_pin.sym} 980 1150 0 0 {name=l238 lab=ENB}
+C {lab_pin.sym} 1020 1180 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 1020 1150 0 1 {name=l240 lab=VSS}
+T {pull-downs, sink, NMOS loop, cascodes and adaptive tail off} 290 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 900 0 0 {name=M38 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 870 0 1 {name=l241 lab=INP}
+C {lab_pin.sym} 1280 900 0 0 {name=l242 lab=EN}
+C {lab_pin.sym} 1320 930 0 1 {name=l243 lab=OUT}
+C {lab_pin.sym} 1320 900 0 1 {name=l244 lab=VDD}
+T {parks OUT at VREF while disabled} 1340 840 0 0 0.2 0.2 {}
