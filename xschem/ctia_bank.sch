@@ -45,8 +45,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -750 0 0 {name=C9 model=cap_mim_m3_1 W=4.
 C {lab_pin.sym} 1600 -780 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 1600 -720 0 0 {name=l18 lab=B3}
 T {W = L = 4.76 um: 48.2 fF of device, 50 fF with the drawn wiring at tt} 0 -650 0 0 0.2 0.2 {}
-T {range 2: G1 or RST, break-before-make, minimum-size logic} 0 -350 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {range 2: G1 or RST, break-before-make, logic PMOS at L 0.2, 0.15 leaks 35 nA at ff_hot} 0 -350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=M1 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -280 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} -420 -250 0 0 {name=l20 lab=RST}
 C {lab_pin.sym} -380 -220 0 1 {name=l21 lab=RSTB}
@@ -56,12 +56,12 @@ C {lab_pin.sym} -380 -80 0 1 {name=l23 lab=RSTB}
 C {lab_pin.sym} -420 -50 0 0 {name=l24 lab=RST}
 C {lab_pin.sym} -380 -20 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -380 -50 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=M3 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} -20 -250 0 0 {name=l28 lab=G1}
 C {lab_pin.sym} 20 -220 0 1 {name=l29 lab=N2E}
 C {lab_pin.sym} 20 -250 0 1 {name=l30 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=M4 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=M4 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l31 lab=N2E}
 C {lab_pin.sym} 180 -250 0 0 {name=l32 lab=RST}
 C {lab_pin.sym} 220 -220 0 1 {name=l33 lab=E2B}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 220 -80 0 1 {name=l39 lab=E2B}
 C {lab_pin.sym} 180 -50 0 0 {name=l40 lab=RST}
 C {lab_pin.sym} 220 -20 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 220 -50 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=M7 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 380 -250 0 0 {name=l44 lab=E2B}
 C {lab_pin.sym} 420 -220 0 1 {name=l45 lab=E2}
@@ -86,12 +86,12 @@ C {lab_pin.sym} 420 -80 0 1 {name=l47 lab=E2}
 C {lab_pin.sym} 380 -50 0 0 {name=l48 lab=E2B}
 C {lab_pin.sym} 420 -20 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 420 -50 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M9 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M9 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 580 -250 0 0 {name=l52 lab=E2B}
 C {lab_pin.sym} 620 -220 0 1 {name=l53 lab=N2V}
 C {lab_pin.sym} 620 -250 0 1 {name=l54 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M10 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M10 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 1 {name=l55 lab=N2V}
 C {lab_pin.sym} 780 -250 0 0 {name=l56 lab=D2R}
 C {lab_pin.sym} 820 -220 0 1 {name=l57 lab=Z2V}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 820 -80 0 1 {name=l63 lab=Z2V}
 C {lab_pin.sym} 780 -50 0 0 {name=l64 lab=D2R}
 C {lab_pin.sym} 820 -20 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 820 -50 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=M13 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=M13 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 980 -250 0 0 {name=l68 lab=E2}
 C {lab_pin.sym} 1020 -220 0 1 {name=l69 lab=N2R}
 C {lab_pin.sym} 1020 -250 0 1 {name=l70 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=M14 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=M14 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l71 lab=N2R}
 C {lab_pin.sym} 1180 -250 0 0 {name=l72 lab=D2V}
 C {lab_pin.sym} 1220 -220 0 1 {name=l73 lab=Z2R}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1220 -80 0 1 {name=l79 lab=Z2R}
 C {lab_pin.sym} 1180 -50 0 0 {name=l80 lab=D2V}
 C {lab_pin.sym} 1220 -20 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1220 -50 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 0 {name=M17 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -280 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1380 -250 0 0 {name=l84 lab=Z2V}
 C {lab_pin.sym} 1420 -220 0 1 {name=l85 lab=Z2VB}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1420 -80 0 1 {name=l87 lab=Z2VB}
 C {lab_pin.sym} 1380 -50 0 0 {name=l88 lab=Z2V}
 C {lab_pin.sym} 1420 -20 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1420 -50 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=M19 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -280 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1580 -250 0 0 {name=l92 lab=Z2VB}
 C {lab_pin.sym} 1620 -220 0 1 {name=l93 lab=D2V}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1620 -80 0 1 {name=l95 lab=D2V}
 C {lab_pin.sym} 1580 -50 0 0 {name=l96 lab=Z2VB}
 C {lab_pin.sym} 1620 -20 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1620 -50 0 1 {name=l98 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -250 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -250 0 0 {name=M21 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -280 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1780 -250 0 0 {name=l100 lab=Z2R}
 C {lab_pin.sym} 1820 -220 0 1 {name=l101 lab=Z2RB}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1820 -80 0 1 {name=l103 lab=Z2RB}
 C {lab_pin.sym} 1780 -50 0 0 {name=l104 lab=Z2R}
 C {lab_pin.sym} 1820 -20 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1820 -50 0 1 {name=l106 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -250 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -250 0 0 {name=M23 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -280 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1980 -250 0 0 {name=l108 lab=Z2RB}
 C {lab_pin.sym} 2020 -220 0 1 {name=l109 lab=D2R}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 2780 -250 0 0 {name=l128 lab=Z2RB}
 C {lab_pin.sym} 2820 -220 0 1 {name=l129 lab=VREF}
 C {lab_pin.sym} 2820 -250 0 1 {name=l130 lab=VDD}
 T {range 3: G2 or RST, break-before-make} 0 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M29 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M29 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} -20 250 0 0 {name=l132 lab=G2}
 C {lab_pin.sym} 20 280 0 1 {name=l133 lab=N3E}
 C {lab_pin.sym} 20 250 0 1 {name=l134 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=M30 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=M30 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 220 0 1 {name=l135 lab=N3E}
 C {lab_pin.sym} 180 250 0 0 {name=l136 lab=RST}
 C {lab_pin.sym} 220 280 0 1 {name=l137 lab=E3B}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 220 420 0 1 {name=l143 lab=E3B}
 C {lab_pin.sym} 180 450 0 0 {name=l144 lab=RST}
 C {lab_pin.sym} 220 480 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 220 450 0 1 {name=l146 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=M33 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 380 250 0 0 {name=l148 lab=E3B}
 C {lab_pin.sym} 420 280 0 1 {name=l149 lab=E3}
@@ -218,12 +218,12 @@ C {lab_pin.sym} 420 420 0 1 {name=l151 lab=E3}
 C {lab_pin.sym} 380 450 0 0 {name=l152 lab=E3B}
 C {lab_pin.sym} 420 480 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 420 450 0 1 {name=l154 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M35 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M35 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 580 250 0 0 {name=l156 lab=E3B}
 C {lab_pin.sym} 620 280 0 1 {name=l157 lab=N3V}
 C {lab_pin.sym} 620 250 0 1 {name=l158 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=M36 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=M36 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l159 lab=N3V}
 C {lab_pin.sym} 780 250 0 0 {name=l160 lab=D3R}
 C {lab_pin.sym} 820 280 0 1 {name=l161 lab=Z3V}
@@ -238,12 +238,12 @@ C {lab_pin.sym} 820 420 0 1 {name=l167 lab=Z3V}
 C {lab_pin.sym} 780 450 0 0 {name=l168 lab=D3R}
 C {lab_pin.sym} 820 480 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 820 450 0 1 {name=l170 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=M39 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=M39 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 1 {name=l171 lab=VDD}
 C {lab_pin.sym} 980 250 0 0 {name=l172 lab=E3}
 C {lab_pin.sym} 1020 280 0 1 {name=l173 lab=N3R}
 C {lab_pin.sym} 1020 250 0 1 {name=l174 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M40 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M40 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l175 lab=N3R}
 C {lab_pin.sym} 1180 250 0 0 {name=l176 lab=D3V}
 C {lab_pin.sym} 1220 280 0 1 {name=l177 lab=Z3R}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 1220 420 0 1 {name=l183 lab=Z3R}
 C {lab_pin.sym} 1180 450 0 0 {name=l184 lab=D3V}
 C {lab_pin.sym} 1220 480 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 1220 450 0 1 {name=l186 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 250 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 250 0 0 {name=M43 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 1 {name=l187 lab=VDD}
 C {lab_pin.sym} 1380 250 0 0 {name=l188 lab=Z3V}
 C {lab_pin.sym} 1420 280 0 1 {name=l189 lab=Z3VB}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 1420 420 0 1 {name=l191 lab=Z3VB}
 C {lab_pin.sym} 1380 450 0 0 {name=l192 lab=Z3V}
 C {lab_pin.sym} 1420 480 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 1420 450 0 1 {name=l194 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=M45 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 1580 250 0 0 {name=l196 lab=Z3VB}
 C {lab_pin.sym} 1620 280 0 1 {name=l197 lab=D3V}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1620 420 0 1 {name=l199 lab=D3V}
 C {lab_pin.sym} 1580 450 0 0 {name=l200 lab=Z3VB}
 C {lab_pin.sym} 1620 480 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 1620 450 0 1 {name=l202 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M47 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M47 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 220 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} 1780 250 0 0 {name=l204 lab=Z3R}
 C {lab_pin.sym} 1820 280 0 1 {name=l205 lab=Z3RB}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 1820 420 0 1 {name=l207 lab=Z3RB}
 C {lab_pin.sym} 1780 450 0 0 {name=l208 lab=Z3R}
 C {lab_pin.sym} 1820 480 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 1820 450 0 1 {name=l210 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=M49 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 220 0 1 {name=l211 lab=VDD}
 C {lab_pin.sym} 1980 250 0 0 {name=l212 lab=Z3RB}
 C {lab_pin.sym} 2020 280 0 1 {name=l213 lab=D3R}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2780 250 0 0 {name=l232 lab=Z3RB}
 C {lab_pin.sym} 2820 280 0 1 {name=l233 lab=VREF}
 C {lab_pin.sym} 2820 250 0 1 {name=l234 lab=VDD}
 T {reset release delay, 240 to 330 ns} 0 650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M55 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l235 lab=VDD}
 C {lab_pin.sym} -20 750 0 0 {name=l236 lab=RSTB}
 C {lab_pin.sym} 20 780 0 1 {name=l237 lab=RDS}
@@ -348,7 +348,7 @@ C {lab_pin.sym} -230 1150 0 1 {name=l390 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 750 0 0 {name=C10 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 720 0 0 {name=l247 lab=RDS}
 C {lab_pin.sym} 250 780 0 0 {name=l248 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 450 750 0 0 {name=M58 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 450 750 0 0 {name=M58 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 720 0 1 {name=l249 lab=VDD}
 C {lab_pin.sym} 430 750 0 0 {name=l250 lab=RDS}
 C {lab_pin.sym} 470 780 0 1 {name=l251 lab=RDSB}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 470 920 0 1 {name=l253 lab=RDSB}
 C {lab_pin.sym} 430 950 0 0 {name=l254 lab=RDS}
 C {lab_pin.sym} 470 980 0 1 {name=l255 lab=VSS}
 C {lab_pin.sym} 470 950 0 1 {name=l256 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 650 750 0 0 {name=M60 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 650 750 0 0 {name=M60 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 720 0 1 {name=l257 lab=VDD}
 C {lab_pin.sym} 630 750 0 0 {name=l258 lab=RDSB}
 C {lab_pin.sym} 670 780 0 1 {name=l259 lab=RSTD}
@@ -368,12 +368,12 @@ C {lab_pin.sym} 670 920 0 1 {name=l261 lab=RSTD}
 C {lab_pin.sym} 630 950 0 0 {name=l262 lab=RDSB}
 C {lab_pin.sym} 670 980 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 670 950 0 1 {name=l264 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 850 750 0 0 {name=M62 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 750 0 0 {name=M62 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 720 0 1 {name=l265 lab=VDD}
 C {lab_pin.sym} 830 750 0 0 {name=l266 lab=RST}
 C {lab_pin.sym} 870 780 0 1 {name=l267 lab=NTE}
 C {lab_pin.sym} 870 750 0 1 {name=l268 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 750 0 0 {name=M63 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 750 0 0 {name=M63 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 720 0 1 {name=l269 lab=NTE}
 C {lab_pin.sym} 1030 750 0 0 {name=l270 lab=RSTD}
 C {lab_pin.sym} 1070 780 0 1 {name=l271 lab=ETB}
@@ -388,7 +388,7 @@ C {lab_pin.sym} 1070 920 0 1 {name=l277 lab=ETB}
 C {lab_pin.sym} 1030 950 0 0 {name=l278 lab=RSTD}
 C {lab_pin.sym} 1070 980 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 1070 950 0 1 {name=l280 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 750 0 0 {name=M66 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 750 0 0 {name=M66 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 720 0 1 {name=l281 lab=VDD}
 C {lab_pin.sym} 1230 750 0 0 {name=l282 lab=ETB}
 C {lab_pin.sym} 1270 780 0 1 {name=l283 lab=ET}
@@ -398,12 +398,12 @@ C {lab_pin.sym} 1270 920 0 1 {name=l285 lab=ET}
 C {lab_pin.sym} 1230 950 0 0 {name=l286 lab=ETB}
 C {lab_pin.sym} 1270 980 0 1 {name=l287 lab=VSS}
 C {lab_pin.sym} 1270 950 0 1 {name=l288 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 750 0 0 {name=M68 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 750 0 0 {name=M68 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1470 720 0 1 {name=l289 lab=VDD}
 C {lab_pin.sym} 1430 750 0 0 {name=l290 lab=ETB}
 C {lab_pin.sym} 1470 780 0 1 {name=l291 lab=NTV}
 C {lab_pin.sym} 1470 750 0 1 {name=l292 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 750 0 0 {name=M69 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 750 0 0 {name=M69 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 720 0 1 {name=l293 lab=NTV}
 C {lab_pin.sym} 1630 750 0 0 {name=l294 lab=DTR}
 C {lab_pin.sym} 1670 780 0 1 {name=l295 lab=RSTS}
@@ -418,12 +418,12 @@ C {lab_pin.sym} 1670 920 0 1 {name=l301 lab=RSTS}
 C {lab_pin.sym} 1630 950 0 0 {name=l302 lab=DTR}
 C {lab_pin.sym} 1670 980 0 1 {name=l303 lab=VSS}
 C {lab_pin.sym} 1670 950 0 1 {name=l304 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 750 0 0 {name=M72 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 750 0 0 {name=M72 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1870 720 0 1 {name=l305 lab=VDD}
 C {lab_pin.sym} 1830 750 0 0 {name=l306 lab=ET}
 C {lab_pin.sym} 1870 780 0 1 {name=l307 lab=NTR}
 C {lab_pin.sym} 1870 750 0 1 {name=l308 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 750 0 0 {name=M73 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 750 0 0 {name=M73 L=0.2 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2070 720 0 1 {name=l309 lab=NTR}
 C {lab_pin.sym} 2030 750 0 0 {name=l310 lab=DTV}
 C {lab_pin.sym} 2070 780 0 1 {name=l311 lab=ZTR}
@@ -438,7 +438,7 @@ C {lab_pin.sym} 2070 920 0 1 {name=l317 lab=ZTR}
 C {lab_pin.sym} 2030 950 0 0 {name=l318 lab=DTV}
 C {lab_pin.sym} 2070 980 0 1 {name=l319 lab=VSS}
 C {lab_pin.sym} 2070 950 0 1 {name=l320 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 750 0 0 {name=M76 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 750 0 0 {name=M76 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 720 0 1 {name=l321 lab=VDD}
 C {lab_pin.sym} 2230 750 0 0 {name=l322 lab=RSTS}
 C {lab_pin.sym} 2270 780 0 1 {name=l323 lab=ZTVB}
@@ -448,7 +448,7 @@ C {lab_pin.sym} 2270 920 0 1 {name=l325 lab=ZTVB}
 C {lab_pin.sym} 2230 950 0 0 {name=l326 lab=RSTS}
 C {lab_pin.sym} 2270 980 0 1 {name=l327 lab=VSS}
 C {lab_pin.sym} 2270 950 0 1 {name=l328 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2450 750 0 0 {name=M78 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2450 750 0 0 {name=M78 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2470 720 0 1 {name=l329 lab=VDD}
 C {lab_pin.sym} 2430 750 0 0 {name=l330 lab=ZTVB}
 C {lab_pin.sym} 2470 780 0 1 {name=l331 lab=DTV}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 2470 920 0 1 {name=l333 lab=DTV}
 C {lab_pin.sym} 2430 950 0 0 {name=l334 lab=ZTVB}
 C {lab_pin.sym} 2470 980 0 1 {name=l335 lab=VSS}
 C {lab_pin.sym} 2470 950 0 1 {name=l336 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2650 750 0 0 {name=M80 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2650 750 0 0 {name=M80 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2670 720 0 1 {name=l337 lab=VDD}
 C {lab_pin.sym} 2630 750 0 0 {name=l338 lab=ZTR}
 C {lab_pin.sym} 2670 780 0 1 {name=l339 lab=ZTRB}
@@ -468,7 +468,7 @@ C {lab_pin.sym} 2670 920 0 1 {name=l341 lab=ZTRB}
 C {lab_pin.sym} 2630 950 0 0 {name=l342 lab=ZTR}
 C {lab_pin.sym} 2670 980 0 1 {name=l343 lab=VSS}
 C {lab_pin.sym} 2670 950 0 1 {name=l344 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 750 0 0 {name=M82 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 750 0 0 {name=M82 L=0.2 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 720 0 1 {name=l345 lab=VDD}
 C {lab_pin.sym} 2830 750 0 0 {name=l346 lab=ZTRB}
 C {lab_pin.sym} 2870 780 0 1 {name=l347 lab=DTR}
