@@ -468,6 +468,37 @@ def bench_power_blocks(folder):
     print(f"power_uw = {(average['pvdd'] + average['phv']) * 1e6:.4f}")
 
 
+def standby_window(table, names, length=50e-6, stop=200e-6):
+    """Averages of these columns over the last `length` of a run that reaches `stop` with EN low throughout."""
+    time, enable = column(table, "time"), column(table, "v(en)")
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.0f} us")
+    if enable.max() > 0.1:
+        raise MeasureError(f"EN reaches {enable.max():.3f} V, so the run is not in standby")
+    window = time >= stop - length
+    if window.sum() < 10:
+        raise MeasureError("too few points in the standby window")
+    return [np.trapezoid(column(table, name)[window], time[window]) / (time[window][-1] - time[window][0]) for name in names]
+
+
+def bench_standby(folder):
+    supply, high = standby_window(read_table(folder / "standby.txt"), ("idd", "ihv"))
+    print(f"idd_na = {supply * 1e9:.4f}")
+    print(f"ihv_na = {high * 1e9:.4f}")
+
+
+def bench_standby_blocks(folder):
+    blocks = ("ibias", "ilim", "iamp", "ibank", "ibuf")
+    average = dict(zip(("idd", "ihv") + blocks, standby_window(read_table(folder / "standby_blocks.txt"), ("idd", "ihv") + blocks)))
+    total = sum(average[name] for name in blocks)
+    if abs(total - average["idd"]) > max(0.01 * abs(average["idd"]), 0.1e-9):
+        raise MeasureError(f"the blocks draw {total * 1e9:.3f} nA from VDD against {average['idd'] * 1e9:.3f} nA")
+    for name in blocks:
+        print(f"{name[1:]}_na = {average[name] * 1e9:.4f}")
+    print(f"idd_na = {average['idd'] * 1e9:.4f}")
+    print(f"ihv_na = {average['ihv'] * 1e9:.4f}")
+
+
 def bench_startup(folder):
     table = read_table(folder / "startup_ramp.txt")
     time, current = column(table, "time"), np.abs(column(table, "i(vibamp)"))

@@ -407,3 +407,52 @@ def test_slope_bench_skips_the_power_up(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_3u_pct"]) == pytest.approx(4.0, abs=0.01)
     assert float(printed["error_6u_pct"]) == pytest.approx(10.0, abs=0.01)
+
+
+def standby_run(stop=200e-6, points=4001, enable=0.0):
+    """A standby run: a power-up surge in the first 20 us, then 40 nA from VDD and 2 nA from VHV."""
+    time = np.linspace(0, stop, points)
+    surge = np.where(time < 20e-6, 30e-6, 0.0)
+    return {"time": time, "idd": 40e-9 + surge + 5e-9 * np.sin(2 * np.pi * time / 10e-6), "ihv": np.full_like(time, 2e-9) + surge,
+            "v(en)": np.full_like(time, enable), "v(rst)": np.where(time < 10e-6, 1.8, 0.0)}
+
+
+def test_standby_bench_averages_the_end_of_the_run(tmp_path, capsys):
+    write_table(tmp_path / "standby.txt", standby_run())
+    measure.bench_standby(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["idd_na"]) == pytest.approx(40.0, abs=0.05)
+    assert float(printed["ihv_na"]) == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("run", [dict(stop=150e-6), dict(enable=1.8)])
+def test_standby_bench_fails_on_a_short_or_enabled_run(tmp_path, run):
+    write_table(tmp_path / "standby.txt", standby_run(**run))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_standby(tmp_path)
+
+
+def test_standby_bench_fails_on_missing_or_garbled_tables(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_standby(tmp_path)
+    table = standby_run()
+    del table["ihv"]
+    write_table(tmp_path / "standby.txt", table)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_standby(tmp_path)
+
+
+def test_standby_blocks_add_up_to_the_channel(tmp_path, capsys):
+    table = standby_run()
+    shares = {"ibias": 0.05, "ilim": 0.1, "iamp": 0.25, "ibank": 0.5, "ibuf": 0.1}
+    for name, share in shares.items():
+        table[name] = table["idd"] * share
+    write_table(tmp_path / "standby_blocks.txt", table)
+    measure.bench_standby_blocks(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["bank_na"]) == pytest.approx(20.0, abs=0.05)
+    assert float(printed["amp_na"]) == pytest.approx(10.0, abs=0.05)
+    table["ibank"] = table["ibank"] * 2
+    write_table(tmp_path / "standby_blocks.txt", table)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_standby_blocks(tmp_path)
