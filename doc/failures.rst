@@ -372,3 +372,48 @@ cause and the fix.
      - None yet. A trim that tracks the switch, such as a dummy switch
        driven by ZTVB, is the next attempt. The case stands in
        signoff/pending.
+   * - ctia_amp
+     - With EN low and the supplies on, the channel drew 33.3 uA from VDD
+       at tt and 36.4 uA at ff_hot 150 to 200 us after power-up (71 uA
+       at ff_hot in the first microseconds), nearly all of it in the
+       amplifier (standby_blocks bench). EN only removed IBAMP, so the
+       tail and the bias mirrors stopped, while PG and NG floated and M16
+       and M17 conducted together, with VINT at 0.7 to 0.8 V at tt and
+       drifting to VSS at ff_hot. The PMOS loop, the NMOS loop and the
+       adaptive tail had no switch of their own.
+     - An EN pin and a local inverter. PMOS pull-ups put PG, XM, PB1 and
+       PB2 at VDD and NMOS pull-downs put NG, NB2, VCN and BOOST at VSS,
+       so both output devices and every self-biased loop are off, and an
+       lvt PMOS parks OUT at INP (VREF). The amplifier draws 0.03 nA at tt
+       and 10.8 nA at ff_hot, most of it the off leakage of the lvt
+       output PMOS.
+   * - ctia_bank
+     - With the amplifier switched off, the bank drew 385 nA at ff_hot
+       with RST low, with EN low and while integrating alike
+       (standby_blocks and power_blocks benches). Each
+       logic gate leaks about 35 nA through its off pfet_01v8 at
+       L = 0.15 um, the shortest length of the kit, while the same device
+       at 0.2 um leaks 0.16 nA and at 0.25 um a few pA (ff, 85 C, 1.95 V).
+     - Every logic PMOS of the bank at L = 0.2 um with its width kept. The
+       bank draws 1.8 nA at ff_hot. The RST inverter of the amplifier
+       (M19) keeps 0.15 um, see below.
+   * - ctia_amp (layout)
+     - The first drawing of the standby switches lowered pm_integrate at
+       tt from 52.1 to 51.0 deg (stability bench, extracted). The park
+       switch's INP track ran the length of the input channel beside D1
+       (4.3 fF from D1 to INP), and the NG and BOOST pull-downs brought
+       new tracks into the input channel (7.6 and 7.5 fF more on NG and
+       BOOST).
+     - INP is joined by its own metal 4 column from the middle of the
+       pair's INP track, and the NG and BOOST pull-downs sit in the
+       cascode row on the existing tracks. D1 and D2 gain 1.0 and 1.1 fF,
+       NG 3.1 fF and BOOST 2.6 fF, and pm_integrate is 51.4 deg at tt.
+   * - ctia_amp
+     - M19, the PMOS of the amplifier's RST inverter, leaks 35 nA at
+       ff_hot while RSTS is high. At L = 0.25 um it slowed the rise of
+       RSTB, so the reset compensation left later at the release, and
+       the 3 uA slope error at VINT read 2.80% against 2.39% with 0.15 um
+       at tt (slope bench, schematic).
+     - M19 stays at 0.15 um. Its leakage flows in standby only while RST
+       is held high, and the standby bench run with RST high throughout
+       reads 56.1 nA at ff_hot against 13.3 nA with RST low.
