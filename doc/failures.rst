@@ -395,8 +395,12 @@ cause and the fix.
        L = 0.15 um, the shortest length of the kit, while the same device
        at 0.2 um leaks 0.16 nA and at 0.25 um a few pA (ff, 85 C, 1.95 V).
      - Every logic PMOS of the bank at L = 0.2 um with its width kept. The
-       bank draws 1.8 nA at ff_hot. The RST inverter of the amplifier
-       (M19) keeps 0.15 um, see below.
+       bank draws 1.8 nA at ff_hot. The slower switch drive moves the
+       50 fF start-level step at ss_cold from 21.6 to 24.2 mV and at
+       ff_hot to -21.4 mV (pedestal bench, nominal, no mismatch samples),
+       so the drivers of the reset switch may need their width raised by
+       the length ratio. The RST inverter of the amplifier (M19) keeps
+       0.15 um, see below.
    * - ctia_amp (layout)
      - The first drawing of the standby switches lowered pm_integrate at
        tt from 52.1 to 51.0 deg (stability bench, extracted). The park
