@@ -49,6 +49,12 @@ Rhold  rsts  vdd   {hold ? 100 : 1e18} noisy=0
 * its top rail in reset at ss_cold, so both get a starting point.
 .nodeset v(det)=1.1 v(xbuf.gn)=0.43 v(xbuf.gp)=0.73
 
+* gmin is raised to 1e-12 S here alone: with 1e-15 Newton's method fails at
+* ss_cold and the transient fallback left the limiter's servo off and the
+* buffer at VDD, a state the channel never has. At the loop's frequencies
+* 1 Tohm on each junction is negligible.
+.option gmin=1e-12
+
 * wire loads as in the channel netlist
 Cw_in    in    0  30f
 Cw_vint  vint  0  20f

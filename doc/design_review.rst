@@ -14,7 +14,13 @@ by calculation from the kit's model cards, and one limiter case was simulated
 with a stand-alone sizing that is not part of this project. A second review
 of the plan, by reading alone, added S1 to S3. The landed first circuit was
 then reviewed with its benches run at the three corners (D1 to D5), and the
-plan of the drawn core was read against it (L1 to L3). Severity is high where a row
+plan of the drawn core was read against it (L1 to L3). The channel with its
+core drawn was reviewed in the same way (E1 and E2 here, the others with the
+supply work), and the plan that followed was read against its figures (F1,
+F2). The second buffer's plan was reviewed before it was built (B1 to B5) by
+a reviewer who had only the specification and the plan, by calculation and
+with small simulations of single devices and of a reduced sink loop of its
+own, which are not part of this project. Severity is high where a row
 of the specification fails at some corner, medium where a budget or margin is
 lost, and low where only a measurement is at risk.
 
@@ -196,8 +202,8 @@ The table below lists each finding, its fix and the run that covers it.
        the row read 0.5 to 4.4% at OUT, but only because VINT ran 7% fast
        early in the ramp. Once the amplifier's reset compensation was
        repaired (R2), VINT is within 0.6% and OUT reads 6.0% at ff_hot.
-       Attempts 5 to 7 are recorded, and the row stands open in
-       signoff/pending.
+       Attempts 5 to 7 are recorded. The second buffer (E1) closes the
+       row.
      - slope bench at every corner
    * - D4
      - OUT sits 0.15 V (ff_hot) to 0.56 V (ss_cold) above VINT, so at
@@ -242,3 +248,88 @@ The table below lists each finding, its fix and the run that covers it.
      - The channel netlist adds 0.5 fF from IN to VINT beside its
        estimated wire loads.
      - ratio rows with the bank extracted and the estimate in place
+   * - E1
+     - On the 3 uA ramp at ff_hot OUT starts about 30 ns late, overshoots
+       to -13 V/us and rings at about 18 MHz. OUT - VINT moves from 313
+       to 278 mV inside the window, which is the 7% at OUT against 0.6%
+       at VINT.
+     - high
+     - The second buffer (Design failures, attempts 8 to 10 of the slope
+       row): a Miller zero behind CF, a short sink and a larger GP
+       network. The slope bench prints the buffer's share and the change
+       of OUT - VINT inside OUT's window, and the share has a row.
+     - slope bench at every corner (rows slope_3u and slope_buffer)
+   * - E2
+     - EN low left the amplifier's class-AB output stage and adaptive tail
+       on, so the channel drew 31.7 uA at tt and 69 uA at ff_hot.
+     - high
+     - EN switches off the output devices and self-biased loops of the
+       amplifier and the buffer, the amplifier parks VINT at VREF, and the
+       bank's logic PMOS are drawn at L = 0.2 um to cut their leakage at
+       ff_hot.
+     - standby bench at every corner (row standby, VHV printed);
+       standby_blocks bench for the split by block; enable bench (row
+       first_frame_after_enable)
+   * - F1
+     - A budget on OUT - VINT at the same instant fails any follower, since
+       a 10 mV bar on a ramp whose slope builds from 6.5 to 8.6 V/us needs
+       a 4.8 ns delay.
+     - medium
+     - The buffer is held to its share of the slope error, OUT's error
+       over its own window less VINT's over its own.
+     - slope bench (row slope_buffer)
+   * - F2
+     - The input device's extra current explains only 40 mV of the 131 mV
+       rise of OUT - VINT; the rest was read as headroom.
+     - medium
+     - Measured before a structure was chosen: an ideal 0.15 V level shift
+       at the sink's gate moved the share by 0.15 points, while damping
+       the sink loop moved it from 5.4 to 1.6% (stand-alone buffer on the
+       channel's VINT). The second buffer damps the loop and keeps the
+       input device in saturation (0.11 V or more at the window's end,
+       ff_hot).
+     - slope bench at ff_hot; Design failures, attempt 8
+   * - B1
+     - With the ramp's operating point held (MCN and MP off, 1.3 uA in the
+       input device, 13.7 uA in the sink), the sink loop of the planned
+       buffer had 22 deg at ff_hot and 23 deg at ss_cold in the
+       reviewer's reduced loop, and the planned margins came only from
+       steps at rest.
+     - high
+     - Confirmed on the real buffer: 5 mV steps on a steady ramp overshot
+       by 25 to 32%. CF grew to 10 um behind 56 kohm, and the margin on
+       the ramp has its own row.
+     - buffer_block bench (row pm_buffer_ramp, 6.7 V/us, both senses)
+   * - B2
+     - The planned 40/2 input device has 158 to 177 fF of gate against 40
+       to 44 fF for 20/1, and a negative input conductance on the ramp
+       near the integrator's crossover.
+     - high
+     - Seen in the channel too (slope_3u 6.98% at ss_cold). The input
+       device stays 20/1.
+     - slope and stability benches at every corner
+   * - B3
+     - With 40/2 at ss_cold and 1.7 V, OUT would reset 4 mV below VDD, and
+       the source device would work in triode over the window's top.
+     - high
+     - Gone with 20/1. The 41 mV that OUT keeps below VDD at ss_cold stays
+       an open item (out_headroom).
+     - inl bench (out_reset_v)
+   * - B4
+     - The input device does not stay near its bias on the ramp, and the
+       fold device MCN stays on its drain node.
+     - medium
+     - Not fixed. Once the sink's gate rises MCN is off, so the input
+       device carries MBOT's whole current and the Miller current, 1.8 to
+       2.5 uA against 0.24 to 0.31 uA at rest. The Miller current is what
+       damps the loop on the ramp, and a drain node without MCN needs an
+       open-loop bias of the source device, which the 41 mV headroom at
+       ss_cold does not allow. Stands in signoff/pending.
+     - slope bench; signoff/pending (buffer_input_current)
+   * - B5
+     - The buffer's margin is an estimate from step overshoot, which reads
+       a loop with a zero only approximately.
+     - low
+     - The estimate is kept for pm_buffer, as the buffer's loop has no
+       place for a probe, and the same estimate is taken on the ramp.
+     - stability bench (pm_buffer); buffer_block bench (pm_buffer_ramp)

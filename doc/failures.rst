@@ -403,9 +403,15 @@ cause and the fix.
        equivalent), so the sink loop was still underdamped in the ramp's
        own operating point.
      - Kept the sink, and moved the Miller zero: CF 10 um (0.21 pF) behind
-       67 kohm gives 64 to 69 deg on the ramp and 63 to 68 deg at rest,
-       with a stand-alone share of +1.2, -0.5 and -1.2% at ff_hot, tt and
-       ss_cold.
+       67 kohm gave 64 to 72 deg on the ramp. The larger CF slowed the
+       0.8 V reset step, since OUT's rise pushes charge back into GN
+       through CF, and reset_settle read 1.64 to 1.88 us in the channel
+       against its 2 us. With 56 kohm and the GP network at 13.5 um and
+       6 x 120 um the stand-alone buffer has 64 to 73 deg on the ramp and
+       60 to 64 deg at rest, and the channel gives slope_3u of 2.01, 0.53
+       and 2.62% at ff_hot, tt and ss_cold, a buffer share of 1.45, 0.53
+       and 0.15%, and reset_settle of 1.53 to 1.73 us (slope and settle
+       benches, core extracted).
    * - ctia_amp
      - With EN low and the supplies on, the channel drew 33.3 uA from VDD
        at tt and 36.4 uA at ff_hot 150 to 200 us after power-up (71 uA
