@@ -84,16 +84,22 @@ The blocks are described in the table below.
      - NMOS input pair with an lvt PMOS mirror load, a class-AB push-pull
        second stage with a floating translinear control, Miller
        compensation with a nulling resistor, and a reset capacitor with its
-       own resistor switched in while the reset switch is closed.
+       own resistor switched in while the reset switch is closed. EN low
+       switches off its output devices and loops and parks VINT at VREF.
    * - ctia_bank
      - Nine cap_mim_m3_1 units of 50 fF in a common centroid, switched as
        1, 2 and 6 units. Every range gate closes during reset, the
        deselected groups return to VREF before the T-switch reset opens,
        and the switch opens 270 to 385 ns after RST falls.
    * - ctia_buffer
-     - Class-AB flipped voltage follower into the 2 pF ADC load, its input
-       device in its own well with the body on its source and its shunt
-       gate level-shifted from the input device's drain.
+     - Class-AB flipped voltage follower into the 2 pF ADC load. The lvt
+       PMOS input device (20/1) sits in its own well with the body on its
+       source. Its drain drives a short lvt sink (16/0.25) and, through a
+       folding device, the source device's gate, which has an RC dominant
+       pole to VDD. A 0.21 pF Miller capacitor behind 56 kohm damps the
+       sink loop on a fast ramp, where the input device carries the Miller
+       current. EN low switches both output devices off and leaves OUT at
+       high impedance.
 
 3. Pins
 -------
@@ -239,7 +245,7 @@ runs until the next reset or until VINT reaches its bottom rail.
      - 2 to 3 us
      - 3 us at most while the detector is biased above breakdown
    * - Reset settling, VINT within 2 mV after 0.8 V of integration
-     - 1.24 to 1.50 us
+     - 1.53 to 1.72 us
      - settle bench, extracted core
    * - Release delay, RST falling to the switch opening
      - 270 to 385 ns
@@ -248,7 +254,7 @@ runs until the next reset or until VINT reaches its bottom rail.
      - while RST is high
      - settled before RST falls
    * - Start-level step at the release
-     - 2.0 to 22.5 mV
+     - 2.1 to 27.8 mV
      - pedestal bench, 10 samples a corner, extracted core
 
 The frame window used by the benches opens 50 mV below the reset level, so
@@ -264,7 +270,8 @@ VDD or EN (startup bench). While EN is low the anode charges towards VHV,
 about 4 pC on 0.5 pF, so RST must be high from before EN rises, and after
 EN rises four reset pulses of 2.5 us with 0.5 us gaps discharge the anode.
 The frame that follows them is the first one that counts, and its gain is
-within 0.0072% of a steady frame's (enable bench, extracted core). A single
+within 0.009% of a steady frame's (enable bench, extracted core). With EN
+low the channel draws 13 nA or less from VDD (section 8). A single
 long reset would also discharge the anode, but an avalanche that starts in
 it would run for the whole reset, so the reset is pulsed.
 
@@ -311,12 +318,12 @@ These come from the clamp and saturation benches with the core extracted.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 VINT falls at I/C while integrating, and OUT follows VINT with the buffer's
-gain of 0.977 to 0.979. The table below gives the effective feedback
+gain of 0.976 to 0.979. The table below gives the effective feedback
 capacitance, the conversion gain at OUT and the full scale of each range.
 The capacitance moves with the kit's MIM corners (high at ss_cold, low at
 ff_hot), so the gain of each range is calibrated by the system, as is usual
 for a CTIA. The figures are the model's, from its block runs with the core
-extracted (model bench in the CI run, section 13).
+extracted (model bench in the sign-off run, section 13).
 
 .. list-table::
    :header-rows: 1
@@ -329,19 +336,19 @@ extracted (model bench in the CI run, section 13).
      - Offset of VINT at tt
    * - G2 G1 = 00
      - 50.1 / 57.9 / 43.2 fF
-     - 3.128 / 2.707 / 3.632 uV/e
+     - 3.127 / 2.706 / 3.630 uV/e
      - 250 ke (40 fC)
-     - -21.3 mV
+     - -22.3 mV
    * - 01
      - 149.7 / 172.6 / 129.0 fF
-     - 1.048 / 0.908 / 1.216 uV/e
+     - 1.048 / 0.908 / 1.215 uV/e
      - 747 ke (120 fC)
-     - -10.1 mV
+     - -10.5 mV
    * - 10
      - 348.6 / 402.1 / 300.2 fF
      - 0.450 / 0.390 / 0.522 uV/e
      - 1.74 Me (279 fC)
-     - -6.5 mV
+     - -6.4 mV
    * - 11
      - 447.9 / 516.7 / 385.7 fF
      - 0.350 / 0.303 / 0.406 uV/e
@@ -352,8 +359,8 @@ The offset is VINT's start level at the release, from the fit of the ramp,
 against VREF. It holds the amplifier's offset, the drop of the input current
 across the reset switch and the start-level step. The range ratios under
 mismatch are given in section 7. Against the capacitance that the kit gives the
-drawn bank at each corner, the 1 nA ramp gain at OUT is within 3.04% on every
-range and corner (row function), and 2.39% against the nominal capacitance at
+drawn bank at each corner, the 1 nA ramp gain at OUT is within 3.11% on every
+range and corner (row function), and 2.42% against the nominal capacitance at
 tt (row function_tt). Most of that is the buffer's gain of 0.978.
 
 6.2 Output window
@@ -374,23 +381,23 @@ lowest linear level (VINT 0.81 V below its reset level) on 450 fF with a
      - Buffer gain
      - INL at OUT over 0.8 V
    * - tt, 1.8 V
-     - 1.436 V
-     - 0.643 V
+     - 1.437 V
+     - 0.645 V
      - 0.979
-     - 0.123%
+     - 0.133%
    * - ss_cold, 1.7 V
-     - 1.657 V
-     - 0.865 V
-     - 0.979
-     - 0.107%
+     - 1.659 V
+     - 0.866 V
+     - 0.978
+     - 0.111%
    * - ff_hot, 1.95 V
-     - 1.245 V
-     - 0.453 V
-     - 0.977
-     - 0.228%
+     - 1.246 V
+     - 0.456 V
+     - 0.976
+     - 0.285%
 
-At ss_cold and 1.7 V OUT resets 43 mV below VDD, so the ADC's input range
-must reach VDD there. VINT's own INL over 0.8 V is 0.023 to 0.069%, so most
+At ss_cold and 1.7 V OUT resets 41 mV below VDD, so the ADC's input range
+must reach VDD there. VINT's own INL over 0.8 V is 0.023 to 0.070%, so most
 of the INL at OUT is the buffer's.
 
 6.3 Slope against input current
@@ -409,58 +416,57 @@ with the 1 nA slope from 100 pA to 6 uA with the light held through reset
      - ss_cold
      - ff_hot
    * - 100 pA*
-     - -0.005
      - -0.003
-     - -0.737
+     - -0.004
+     - -0.741
    * - 300 pA*
      - -0.004
-     - -0.017
-     - -0.194
+     - -0.005
+     - -0.192
    * - 1 nA
      - 0 (reference)
      - 0 (reference)
      - 0 (reference)
    * - 3 nA
-     - 0.002
+     - -0.000
      - -0.002
-     - 0.056
+     - 0.059
    * - 10 nA
      - 0.035
      - 0.011
-     - 0.120
+     - 0.124
    * - 30 nA
      - 0.078
-     - 0.021
-     - 0.203
+     - 0.029
+     - 0.209
    * - 100 nA
-     - 0.549
-     - 0.434
-     - 0.678
+     - 0.513
+     - 0.417
+     - 0.650
    * - 300 nA
-     - -0.435
-     - -0.478
-     - -0.443
+     - -0.460
+     - -0.541
+     - -0.606
    * - 1 uA
-     - -1.60
-     - -2.91
-     - -0.80
+     - -0.16
+     - -0.90
+     - 0.28
    * - 3 uA
-     - 3.08
-     - -2.74
-     - 6.06
+     - 0.73
+     - -2.42
+     - 2.09
    * - 6 uA
-     - -4.96
-     - -16.8
-     - -2.05
+     - -9.85
+     - -18.5
+     - -9.09
 
 The two lowest currents (marked \*) are taken over 0.05 to 0.25 V below the
 reset level, since a full 0.5 V window would take milliseconds, and are
 compared with 1 nA over the same window.
 
-Up to 1 uA the slope holds within 3% at every corner. At 3 uA OUT lags VINT
-at the start of the ramp by the buffer's sink loop, which misses the 5% of
-the slope_3u row at ff_hot (section 14). At 6 uA the amplifier slews at
-ss_cold.
+Up to 1 uA the slope holds within 1% at every corner, and at 3 uA within
+2.5% (row slope_3u), of which the buffer's share is 0.13 to 1.74%. At 6 uA
+the amplifier slews, so VINT itself is 14 to 20% off (stretch row slope_6u).
 
 7. Electrical characteristics
 -----------------------------
@@ -469,204 +475,192 @@ ss_cold.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every row of the specification is listed below with its worst corner and
-its margin, with the core extracted (CI run) and on the schematic
-(schematic run). Margin is the distance of the worst figure from the
-limit, negative where the row is missed.
+its margin, with the core extracted (section 13). Margin is the distance of
+the worst figure from the limit, negative where the row is missed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 11 17 11 17 20
+   :widths: 30 14 24 14 18
 
    * - Row
      - Limit
      - Extracted core, worst (corner)
      - Margin
-     - Schematic, worst (corner)
      - Status
    * - function_tt, 1 nA gain against nominal 1/C, four ranges
      - 5%
-     - 2.39% (tt)
-     - 2.61%
-     - 1.40% (tt)
+     - 2.42% (tt)
+     - 2.58%
      - met
    * - function, against the corner's own 1/C
      - 5%
-     - 3.04% (ff_hot)
-     - 1.96%
-     - 1.40% (tt)
+     - 3.11% (ff_hot)
+     - 1.89%
      - met
    * - ratio_c2_c1, 10 mismatch samples a corner
      - 2.91 to 3.09
-     - 2.950 to 2.994 (ff_hot)
-     - 0.040
-     - 2.980 to 3.007 (ff_hot)
+     - 2.948 to 2.991 (ff_hot)
+     - 0.038
      - met
    * - ratio_c3_c1
      - 6.79 to 7.21
-     - 6.877 to 6.981 (ff_hot)
-     - 0.087
-     - 6.934 to 7.010 (ff_hot)
+     - 6.862 to 6.979 (ff_hot)
+     - 0.072
      - met
    * - ratio_c4_c1
      - 8.73 to 9.27
-     - 8.838 to 8.972 (ff_hot)
-     - 0.108
-     - 8.912 to 9.012 (ff_hot)
+     - 8.819 to 8.970 (ff_hot)
+     - 0.089
      - met
    * - ramp_inl, 450 fF over 0.8 V at VINT, 1.7 V, slow and cold
      - 0.5%
      - 0.023% (ss_cold)
      - 0.477%
-     - 0.009% (ss_cold)
      - met
    * - slope_3u, 450 fF, central 0.5 V at OUT
      - 5%
-     - 6.06% (ff_hot)
-     - -1.06%
-     - 5.50% (ss_cold)
-     - missed, open
+     - 2.42% (ss_cold)
+     - 2.58%
+     - met
    * - clamp_vin, 5 uA avalanche at 9 V
      - 1.95 V
      - 1.514 V (ff_hot)
      - 0.436 V
-     - 1.531 V (ff_hot)
      - met
    * - quench_time, detector below 10 nA
      - 5 us
-     - 4.09 us (tt)
-     - 0.91 us
-     - 3.98 us (ss_cold)
+     - 4.07 us (ss_cold)
+     - 0.93 us
      - met
    * - reset_settle, within 2 mV after 0.8 V
      - 2 us
-     - 1.50 us (ss_cold)
-     - 0.50 us
-     - 1.53 us (ss_cold)
+     - 1.72 us (tt)
+     - 0.28 us
      - met
    * - power, 1.8 V, 27 C, tt
      - 13 uW
-     - 11.68 uW (tt)
-     - 1.32 uW
-     - 11.68 uW (tt)
+     - 11.74 uW (tt)
+     - 1.26 uW
      - met
    * - ptc_gain, model against transistor ramp gain
      - 3%
-     - 0.57% (ss_cold)
-     - 2.43%
-     - 0.58% (tt)
+     - 0.47% (tt)
+     - 2.53%
      - met (model)
    * - model_slope, model against transistors, 1 nA on 450 fF
      - 2%
-     - 0.032% (ff_hot)
-     - 1.97%
-     - 0.033% (ff_hot)
+     - 0.042% (ff_hot)
+     - 1.96%
      - met (model)
    * - pm_integrate, 450 fF
      - 45 deg
-     - 50.4 deg (ff_hot)
-     - 5.4 deg
-     - 66.6 deg (ff_hot)
+     - 49.7 deg (ff_hot)
+     - 4.7 deg
      - met
    * - pm_reset, worst of four ranges
      - 45 deg
-     - 67.4 deg (ff_hot)
-     - 22.4 deg
-     - 75.1 deg (ff_hot)
+     - 67.2 deg (ff_hot)
+     - 22.2 deg
      - met
    * - pm_buffer, into 2 pF
      - 45 deg
-     - 54.2 deg (ff_hot)
-     - 9.2 deg
-     - 54.2 deg (ff_hot)
+     - 60.3 deg (ff_hot)
+     - 15.3 deg
      - met
    * - bias_startup, to 90% of final current
      - 10 us
-     - 2.35 us (ss_cold)
-     - 7.65 us
-     - 2.35 us (ss_cold)
+     - 2.36 us (ss_cold)
+     - 7.64 us
      - met
 
 The two stretch rows of the specification are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 11 20 19 20
+   :widths: 40 14 26 20
 
    * - Stretch row
      - Limit
      - Extracted core, worst (corner)
-     - Schematic, worst (corner)
      - Status
    * - read_noise, 50 fF, CDS pair, estimated from .noise
      - 150 e
-     - 1072 e (ff_hot)
-     - 1094 e (ff_hot)
+     - 1033 e (ff_hot)
      - missed
    * - slope_6u, 450 fF
      - 5%
-     - 16.8% (ss_cold)
-     - 20.8% (ss_cold)
+     - 18.5% (ss_cold)
      - missed
 
 7.2 Rows of the project
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The project holds the channel to five rows of its own, which guard the
-reset release, the buffer and the enable and saturation sequences.
+The project holds the channel to eight rows of its own, which guard the
+reset release, the buffer on the fast ramp, the enable and saturation
+sequences and the standby current.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 11 20 11 16 12
+   :widths: 36 12 22 12 18
 
    * - Row
      - Limit
      - Extracted core, worst (corner)
      - Margin
-     - Schematic, worst (corner)
      - Status
    * - pedestal, start-level step at the release, 10 samples a corner
      - 30 mV
-     - 22.5 mV (ss_cold)
-     - 7.5 mV
-     - 63.1 mV (ff_hot)
-     - met extracted
+     - 27.8 mV (ss_cold)
+     - 2.2 mV
+     - met
    * - pm_release, RST low with the switch closed
      - 45 deg
-     - 61.8 deg (ff_hot)
-     - 16.8 deg
-     - 68.8 deg (ff_hot)
+     - 61.6 deg (ff_hot)
+     - 16.6 deg
      - met
    * - ramp_inl_out, INL at OUT over VINT's 0.8 V
      - 0.5%
-     - 0.228% (ff_hot)
-     - 0.272%
-     - 0.209% (ff_hot)
+     - 0.285% (ff_hot)
+     - 0.215%
+     - met
+   * - slope_buffer, buffer's share of the 3 uA slope error
+     - 2%
+     - 1.74% (ff_hot)
+     - 0.26%
+     - met
+   * - pm_buffer_ramp, 5 mV steps on a 6.7 V/us fall into 2 pF
+     - 60 deg
+     - 66.3 deg (ss_cold)
+     - 6.3 deg
      - met
    * - first_frame_after_enable
      - 5%
-     - 0.0072% (ss_cold)
+     - 0.009% (tt)
      - 4.99%
-     - 0.0% (tt)
      - met
    * - frame_after_saturation
      - 5%
-     - 0.071% (ff_hot)
-     - 4.93%
-     - 0.0066% (ff_hot)
+     - 0.125% (ff_hot)
+     - 4.88%
+     - met
+   * - standby, VDD current with EN low
+     - 100 nA
+     - 13.0 nA (ff_hot)
+     - 87 nA
      - met
 
-On the schematic the pedestal row misses, because the drawn couplings that
-the bank's injection trim balances are carried there only in part, as
-estimated loads. It is met with the core extracted, which is the channel as
-built.
+The start-level step on 50 fF takes 27.8 mV of its 30 mV at ss_cold (sample
+9), against 22.5 mV before the power-down. Without mismatch it moved from
+21.6 to 24.2 mV at ss_cold, about 3 mV of it from the bank's logic PMOS at
+L = 0.2 um, which the standby current needs. The buffer's share of the 3 uA slope error is 1.74% at
+ff_hot, 0.71% at tt and 0.13% at ss_cold.
 
 7.3 Drawn cells
 ~~~~~~~~~~~~~~~
 
 Each drawn cell is signed off alone with DRC in the kit's KLayout deck and
 in Magic's full rules, LVS against its schematic, and one row on the block
-alone, extracted. The figures come from the cell configurations in the CI
-run.
+alone, extracted. The figures come from the cell runs (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -681,23 +675,24 @@ run.
      - capacity at IN = VREF, at least 20 uA
      - 48.7, 52.3, 46.9 uA
    * - ctia_amp
-     - 67.5 x 77.2 um
+     - 69.5 x 84.9 um
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
      - 80.9, 82.4, 75.2 dB
    * - ctia_bank
      - 203.2 x 45.9 um
      - IN to VINT beyond one unit, at most 0.5 fF
-     - 0.113, 0.119, 0.109 fF
+     - 0.107, 0.112, 0.104 fF
 
 8. Power
 --------
 
-The quiescent power at 1.8 V, 27 C and tt is 11.68 uW, of which 0.30 uW is
+The quiescent power at 1.8 V, 27 C and tt is 11.74 uW, of which 0.30 uW is
 drawn from VHV at 9 V (33 nA). The table below splits it by block, from the
-power_blocks bench with the core extracted, which puts a 0 V source in each
-block's VDD and averages over the same 20 us of idle integration as the
-power row. The bias block's share is its own branches, and the current that it
-mirrors into a block is counted in that block.
+power_blocks bench with the core extracted (make datasheet, section 13),
+which puts a 0 V source in each block's VDD and averages over the same 20 us
+of idle integration as the power row. The bias block's share is its own
+branches, and the current that it mirrors into a block is counted in that
+block.
 
 .. list-table::
    :header-rows: 1
@@ -710,7 +705,7 @@ mirrors into a block is counted in that block.
      - 7.94 uW
      - 68%, the input pair's tail, the class-AB loop and output stage
    * - ctia_buffer
-     - 1.93 uW
+     - 2.00 uW
      - 17%, the class-AB follower and its level shift
    * - ctia_bias
      - 1.40 uW
@@ -722,11 +717,55 @@ mirrors into a block is counted in that block.
      - 0.30 uW
      - 33 nA, the servo's current source and divider
    * - ctia_bank
-     - 0.005 uW
+     - 0.0001 uW
      - leakage of the switches and their logic
    * - channel
-     - 11.68 uW
-     - the power row's 11.68 uW within 0.01 uW
+     - 11.75 uW
+     - the power row's 11.74 uW within 0.01 uW
+
+With EN low every block is powered down: the bias stops, the amplifier's and
+the buffer's output devices and self-biased loops are switched off, the
+amplifier parks VINT at VREF and OUT is left at high impedance. The table
+gives the currents with the supplies on, EN low and RST low, averaged over
+the last 50 us of 200 us (standby bench, row standby, and standby_blocks for
+the split, core extracted). With RST held high the amplifier's RST inverter
+adds about 43 nA at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Current with EN low
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDD, whole channel
+     - 0.16 nA
+     - 0.08 nA
+     - 13.0 nA
+   * - VHV at 9 V
+     - 2.0 nA
+     - 0.23 nA
+     - 10.1 nA
+   * - of VDD: ctia_amp
+     - 0.03 nA
+     - 0.00 nA
+     - 10.8 nA
+   * - of VDD: ctia_bank
+     - 0.01 nA
+     - 0.00 nA
+     - 1.8 nA
+   * - of VDD: ctia_limiter
+     - 0.12 nA
+     - 0.08 nA
+     - 0.37 nA
+   * - of VDD: ctia_buffer and ctia_bias
+     - 0.004 nA
+     - 0.002 nA
+     - 0.08 nA
+
+Most of the amplifier's 10.8 nA at ff_hot is the off-state leakage of its lvt
+output PMOS.
 
 9. Noise
 --------
@@ -748,26 +787,26 @@ with the 0.5 pF detector, and the limiter's own share.
      - At OUT
      - Limiter's share
    * - tt
-     - 1056 e
-     - 3.3 mV rms
-     - 52 e
+     - 1019 e
+     - 3.2 mV rms
+     - 50 e
    * - ss_cold
-     - 987 e
-     - 2.7 mV rms
-     - 42 e
+     - 954 e
+     - 2.6 mV rms
+     - 41 e
    * - ff_hot
-     - 1072 e
-     - 3.9 mV rms
-     - 59 e
+     - 1033 e
+     - 3.8 mV rms
+     - 57 e
 
-The amplifier gives 955 to 1038 e of the read noise and flicker noise
-706 to 753 e (noise bench, which sums the output spectra of each block's
+The amplifier gives 925 to 1000 e of the read noise and flicker noise
+695 to 742 e (noise bench, which sums the output spectra of each block's
 devices and of every flicker source), so about half of the pair's noise
 power is flicker noise that a 100 us interval does not remove. The
 amplifier's noise reaches OUT with the noise gain (Cin + C)/C, about 21 on
 50 fF, where Cin holds the 0.5 pF detector and the 0.4 pF of deselected
-units. The model's spectra give 1081, 1587, 2307 and 2661 e on the four
-ranges at tt, that is 3.4, 1.7, 1.0 and 0.93 mV rms at OUT. The stretch row
+units. The model's spectra give 1044, 1496, 2168 and 2504 e on the four
+ranges at tt, that is 3.3, 1.6, 1.0 and 0.88 mV rms at OUT. The stretch row
 of 150 e is missed by a factor of 7.
 
 10. Curves
@@ -821,7 +860,7 @@ is described in the layout notes.
 
 .. figure:: layout_ctia_amp.png
 
-   ctia_amp, 67.5 x 77.2 um.
+   ctia_amp, 69.5 x 84.9 um.
 
 .. figure:: layout_ctia_bank.png
 
@@ -856,7 +895,7 @@ Detectors Using CMOS Technology" (Section 4.3), and the seeds are fixed.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives the model's rows at each corner (model bench in the
-CI run, extracted core). ptc_gain compares the photon-transfer gain with
+sign-off run, extracted core). ptc_gain compares the photon-transfer gain with
 the transistor ramp gain of the same range, and model_slope compares the
 composed blocks' 1 nA slope on 450 fF with the whole channel's, simulated
 again inside the bench.
@@ -871,22 +910,19 @@ again inside the bench.
      - model_slope
    * - tt
      - 0.47%
-     - 2.1857 against 2.1858 mV/us
-     - 0.0011%
+     - 2.1852 against 2.1852 mV/us
+     - 0.0006%
    * - ss_cold
-     - 0.57%
-     - 1.8941 against 1.8944 mV/us
-     - 0.019%
+     - 0.30%
+     - 1.8936 against 1.8936 mV/us
+     - 0.0028%
    * - ff_hot
-     - 0.42%
-     - 2.5366 against 2.5358 mV/us
-     - 0.032%
+     - 0.34%
+     - 2.5353 against 2.5342 mV/us
+     - 0.042%
 
-The worst range is 150 fF at every corner, at +0.42 to +0.57%, which is 1.1
-to 2.4 standard errors of the fitted slope (0.24 to 0.38%). Each range
-draws its frames from the same seed at every corner, so its statistical
-error repeats from corner to corner. The records at 40 levels read -0.04%
-on that range (section 12.3).
+Each range draws its frames from the same seed at every corner, so the
+statistical error of the fitted slope repeats from corner to corner.
 
 12.3 Records
 ~~~~~~~~~~~~
@@ -917,30 +953,39 @@ Every figure above comes from one of the runs in the table below, made on
    * - Run
      - Command
      - Netlist
-   * - CI run
-     - ``.ci/run`` in a fresh clone with an empty HOME, which runs
-       ``signoff run`` on ``signoff/ctia.toml`` and on the three cell
-       configurations, on commit 3e673b1 (the same figures as on fef433c)
+   * - sign-off run
+     - ``signoff run signoff/ctia.toml`` on commit 3482c14, with the second
+       buffer and the power-down, and for the four stability rows
+       ``signoff sim signoff/ctia.toml stability`` at the three corners on
+       commit 9d99bec
      - extracted core, and the model rows from the model bench
-   * - schematic run
-     - ``signoff run`` on a copy of ``signoff/ctia.toml`` without its three
-       layout keys and without its planted faults
-     - schematic with estimated wire loads
+   * - cell runs
+     - ``signoff run`` on the three cell configurations, after the
+       amplifier's power-down was drawn
+     - drawn cells, extracted
    * - datasheet run
-     - ``make datasheet``: function, model, slope_sweep, clamp and
-       power_blocks benches at their corners, the model's records at tt,
-       and the curves
+     - ``make datasheet`` on commit 9d99bec: function, model, slope_sweep,
+       clamp and power_blocks benches at their corners, the model's
+       records at tt, and the curves
+     - extracted core
+   * - standby runs
+     - ``signoff sim signoff/ctia.toml standby_blocks`` at the three corners
+       on commit 9d99bec
      - extracted core
    * - crossing runs
      - ``make crossings``: each block's shortest bench at eight crossings of
-       the operating ranges, outside CI
+       the operating ranges, outside CI, before the second buffer and the
+       power-down
      - limiter, amplifier and bank extracted
+
+A run of every cell from its schematic, and the crossings, were not repeated
+with the second buffer and the power-down.
 
 14. Limits of the design and open items
 ---------------------------------------
 
 The channel is delivered with these limits. The bias and the buffer are
-not drawn, so they are simulated from their schematics with estimated wire
+not drawn yet, so they are simulated from their schematics with estimated wire
 loads, and the nets between the cells carry estimated loads, since the
 level above the cells is not drawn. Antenna and density rules are not
 checked. The read noise is an estimate from .noise, since ngspice has no
@@ -956,28 +1001,32 @@ figure and reason.
 
    * - Item
      - Figure and reason
-   * - slope_3u
-     - 6.06% at ff_hot against 5%, extracted. OUT lags VINT at the start of the
-       3 uA ramp by the buffer's sink-loop time constant (about 18 ns), while
-       VINT is within 0.6%. Seven attempts are recorded in the design failures,
-       and the best that kept every margin read 5.31%.
    * - read_noise (stretch)
-     - 987 to 1072 e against 150 e, set by the amplifier, with about half of
+     - 954 to 1033 e against 150 e, set by the amplifier, with about half of
        the noise power in flicker noise (section 9).
    * - slope_6u (stretch)
-     - 2.05 to 16.8% against 5%, since the amplifier slews at ss_cold.
+     - 9.1 to 18.5% against 5%, since the amplifier slews.
    * - buffer gain
-     - 0.977 to 0.979 against the budget of 0.99, since the buffer's input
-       device is at L = 1 for the slope rows. It lowers every range's gain by
-       2.1%, which the calibration of the range gain takes out.
+     - 0.976 to 0.979 against the budget of 0.99, since the buffer's input
+       device is at L = 1 to keep VINT's load light. It lowers every range's
+       gain by 2.1%, which the calibration of the range gain takes out.
+   * - buffer input current
+     - On the 3 uA ramp the buffer's input device carries 1.8 to 2.6 uA
+       against 0.24 to 0.31 uA at rest, the sink's share once the folding
+       device is off and the Miller current that damps the sink loop. Its
+       source-drain voltage stays 0.11 V or more.
    * - OUT headroom
-     - At ss_cold and 1.7 V OUT resets 43 mV below VDD, so a positive
+     - At ss_cold and 1.7 V OUT resets 41 mV below VDD, so a positive
        start-level step on 50 fF holds OUT at VDD for the first microseconds of
        a frame.
    * - operating point
-     - The stability bench at ss_cold reaches 16 of its 19 operating points by
-       ngspice's transient fallback. The transient benches power up from zero
-       and need none.
+     - The stability bench's integrating state converges by Newton's method
+       with gmin raised in that bench, but at ss_cold its reset and release
+       states still reach their operating points by ngspice's transient
+       fallback. The transient benches power up from zero and need none.
+   * - standby in reset
+     - The standby row is taken with RST low. With RST high the amplifier's
+       RST inverter adds about 43 nA at ff_hot (56 nA in all).
    * - class-AB headroom
      - At ss_cold the amplifier's PMOS bias stack PB2 sits at 68 mV, so the
        sink of M7 is in triode and the floating class-AB control runs off its

@@ -321,7 +321,7 @@ The table below lists each finding, its fix and the run that covers it.
      - medium
      - Not fixed. Once the sink's gate rises MCN is off, so the input
        device carries MBOT's whole current and the Miller current, 1.8 to
-       2.5 uA against 0.24 to 0.31 uA at rest. The Miller current is what
+       2.6 uA against 0.24 to 0.31 uA at rest. The Miller current is what
        damps the loop on the ramp, and a drain node without MCN needs an
        open-loop bias of the source device, which the 41 mV headroom at
        ss_cold does not allow. Stands in signoff/pending.

@@ -36,13 +36,13 @@ and an LVS match for all three).
      - capacity at IN = VREF, at least 20 uA
      - 48.7, 52.3, 46.9 uA
    * - ctia_amp
-     - 67.5 x 77.2 um
+     - 69.5 x 84.9 um
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
      - 80.9, 82.4, 75.2 dB
    * - ctia_bank
      - 203.2 x 45.9 um
      - IN to VINT beyond one unit, at most 0.5 fF
-     - 0.113, 0.119, 0.109 fF
+     - 0.107, 0.112, 0.104 fF
 
 2. Feedback bank
 ----------------
@@ -81,7 +81,7 @@ beyond the devices, and IN to VINT 1.71 fF beside C1. The units are
 therefore drawn at 4.76 um, 48.2 fF of device, so that with their wiring
 they are 50 fF at tt; at 4.85 um the extracted ramp gain was 3% low on
 every range (Design failures, the bank's entry). The IN to VINT capacitance
-beyond one unit is 0.11 fF. It is positive because C1 has active
+beyond one unit is 0.10 to 0.11 fF. It is positive because C1 has active
 neighbours on all four sides while the outer units face dummies.
 
 The track order puts IN on the top track beside VREF, and RSTS and the
@@ -120,6 +120,12 @@ channel away from OUT and the Miller capacitor, and the extraction shows no
 capacitance from OUT to either input. M16 is drawn as 9 fingers of
 0.83 um (7.47 um against 7.5 um), since the generator rounds finger widths
 to 10 nm.
+
+The power-down switches are single small devices at the ends of the existing
+rows, with the EN inverter beside them. The pull-downs of NG and BOOST sit in
+the cascode row, and INP has a column of its own, away from D1. The cell
+grew from 67.5 x 77.2 um to 69.5 x 84.9 um with them. The bank's logic PMOS
+are drawn at L = 0.2 um, which cuts their leakage at ff_hot.
 
 The extracted gain at ff_hot is 0.56 dB below the schematic's. The cause is
 in the models rather than the drawing: ngspice picks the model bin of a

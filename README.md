@@ -4,7 +4,8 @@ gomflamectia is a microwatt capacitive transimpedance amplifier (CTIA) readout c
 photodiode or avalanche photodiode in an industrial burner-safety chip. The detector anode feeds a drain-extended
 NMOS limiter in common gate, whose source is the integrator's summing node. The integrator integrates the detector
 current on one of four feedback capacitances (50, 150, 350 and 450 fF), and a class-AB flipped voltage follower
-drives the 2 pF ADC load. The channel runs from 1.7 to 1.95 V over -40 to 85 C on 11.7 uW at 1.8 V.
+drives the 2 pF ADC load. The channel runs from 1.7 to 1.95 V over -40 to 85 C on 11.7 uW at 1.8 V, and EN low
+powers it down to 13 nA or less.
 
 The integrator output resets to 1.1 V (VREF) and ramps down by up to 0.8 V. When it saturates, the summing node
 rises, the limiter turns off and the detector current charges the anode upwards, so the reverse bias falls below
@@ -33,51 +34,54 @@ holds the summing node once the integrator has saturated.
 
 ## 1 Results
 
-The table below gives each row of the specification, and the project's own rows, on the schematic, with the
-limiter, amplifier and bank extracted, and from the model. The [datasheet](doc/datasheet.rst)
-gives the pins, operating conditions, timing, margins, power by block, noise, curves and open items.
+The table below gives each row of the specification, and the project's own rows, with the limiter, amplifier and
+bank extracted, and from the model. The [datasheet](doc/datasheet.rst) gives the pins, operating conditions, timing,
+margins, power by block, noise, curves and open items.
 
-| Row | Limit | Schematic, worst (corner) | Extracted core, worst (corner) | Status |
-|---|---|---|---|---|
-| function_tt, gain against 1/C nominal | at most 5% | 1.40% (tt only) | 2.39% (tt only) | met |
-| function, gain against the corner's own 1/C | at most 5% | 1.40% (tt) | 3.04% (ff_hot) | met |
-| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.980 to 3.007 | 2.950 to 2.994 | met |
-| ratio_c3_c1 | 6.79 to 7.21 | 6.934 to 7.010 | 6.877 to 6.981 | met |
-| ratio_c4_c1 | 8.73 to 9.27 | 8.912 to 9.012 | 8.838 to 8.972 | met |
-| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.009% (ss_cold only) | 0.023% (ss_cold only) | met |
-| slope_3u, at OUT | at most 5% | 5.50% (ss_cold) | 6.06% (ff_hot) | missed, pending |
-| slope_6u (stretch) | at most 5% | 20.8% (ss_cold) | 16.8% (ss_cold) | missed |
-| clamp_vin | at most 1.95 V | 1.531 V (ff_hot) | 1.514 V (ff_hot) | met |
-| quench_time | at most 5 us | 3.98 us (ss_cold) | 4.09 us (tt) | met |
-| reset_settle | at most 2 us | 1.53 us (ss_cold) | 1.50 us (ss_cold) | met |
-| power, 1.8 V, 27 C | at most 13 uW | 11.68 uW (tt only) | 11.68 uW (tt only) | met |
-| read_noise (stretch), estimated from .noise | at most 150 e | 1094 e (ff_hot) | 1072 e (ff_hot) | missed |
-| pm_integrate, 450 fF | at least 45 deg | 66.6 deg (ff_hot) | 50.4 deg (ff_hot) | met |
-| pm_reset, worst of four ranges | at least 45 deg | 75.1 deg (ff_hot) | 67.4 deg (ff_hot) | met |
-| pm_buffer, estimated from step overshoot | at least 45 deg | 54.2 deg (ff_hot) | 54.2 deg (ff_hot) | met |
-| bias_startup | at most 10 us | 2.35 us (ss_cold) | 2.35 us (ss_cold) | met |
-| ptc_gain, model | at most 3% | 0.58% (tt) | 0.57% (ss_cold) | met |
-| model_slope, model | at most 2% | 0.033% (ff_hot) | 0.032% (ff_hot) | met |
-| pedestal (project), 10 samples a corner | at most 30 mV | 63.1 mV (ff_hot) | 22.5 mV (ss_cold) | met extracted |
-| pm_release (project), worst of four ranges | at least 45 deg | 68.8 deg (ff_hot) | 61.8 deg (ff_hot) | met |
-| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.209% (ff_hot) | 0.228% (ff_hot) | met |
-| first_frame_after_enable (project) | at most 5% | 0.0% (tt) | 0.0072% (ss_cold) | met |
-| frame_after_saturation (project) | at most 5% | 0.0066% (ff_hot) | 0.071% (ff_hot) | met |
+| Row | Limit | Extracted core, worst (corner) | Status |
+|---|---|---|---|
+| function_tt, gain against 1/C nominal | at most 5% | 2.42% (tt only) | met |
+| function, gain against the corner's own 1/C | at most 5% | 3.11% (ff_hot) | met |
+| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.948 to 2.991 | met |
+| ratio_c3_c1 | 6.79 to 7.21 | 6.862 to 6.979 | met |
+| ratio_c4_c1 | 8.73 to 9.27 | 8.819 to 8.970 | met |
+| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.023% (ss_cold only) | met |
+| slope_3u, at OUT | at most 5% | 2.42% (ss_cold) | met |
+| slope_6u (stretch) | at most 5% | 18.5% (ss_cold) | missed |
+| clamp_vin | at most 1.95 V | 1.514 V (ff_hot) | met |
+| quench_time | at most 5 us | 4.07 us (ss_cold) | met |
+| reset_settle | at most 2 us | 1.72 us (tt) | met |
+| power, 1.8 V, 27 C | at most 13 uW | 11.74 uW (tt only) | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1033 e (ff_hot) | missed |
+| pm_integrate, 450 fF | at least 45 deg | 49.7 deg (ff_hot) | met |
+| pm_reset, worst of four ranges | at least 45 deg | 67.2 deg (ff_hot) | met |
+| pm_buffer, estimated from step overshoot | at least 45 deg | 60.3 deg (ff_hot) | met |
+| bias_startup | at most 10 us | 2.36 us (ss_cold) | met |
+| ptc_gain, model | at most 3% | 0.47% (tt) | met |
+| model_slope, model | at most 2% | 0.042% (ff_hot) | met |
+| pedestal (project), 10 samples a corner | at most 30 mV | 27.8 mV (ss_cold) | met |
+| pm_release (project), worst of four ranges | at least 45 deg | 61.6 deg (ff_hot) | met |
+| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.285% (ff_hot) | met |
+| slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.74% (ff_hot) | met |
+| pm_buffer_ramp (project), buffer margin on a 6.7 V/us fall | at least 60 deg | 66.3 deg (ss_cold) | met |
+| first_frame_after_enable (project) | at most 5% | 0.009% (tt) | met |
+| frame_after_saturation (project) | at most 5% | 0.125% (ff_hot) | met |
+| standby (project), VDD current with EN low | at most 100 nA | 13.0 nA (ff_hot) | met |
 
-The extracted column comes from `signoff run signoff/ctia.toml` in the `.ci/run` of 2026-12-23 on commit 3e673b1, with
-ctia_limiter, ctia_amp and ctia_bank simulated from Magic's extraction (every capacitance kept) and the bias, the
-buffer and the nets between the cells with estimated loads. The model rows come from the model bench in the same
-run. The schematic column comes from `signoff run` of a copy of `signoff/ctia.toml` without its three layout keys
-and its planted faults, so that every cell is simulated from its xschem netlist with junction areas and estimated
-wire loads (2026-12-23, 12:48; its model rows from `signoff sim` of the model bench on the same copy). On the
-schematic the pedestal misses, since the drawn couplings that the bank's injection trim balances are carried there
-only in part. Rows that are not met stand with their reasons in `signoff/pending`.
+The figures come from `signoff run signoff/ctia.toml` of 2026-12-23, 20:11, on commit 3482c14, with ctia_limiter,
+ctia_amp and ctia_bank simulated from Magic's extraction (every capacitance kept) and the bias, the buffer and the
+nets between the cells with estimated wire loads. The model rows come from the model bench in the same run. The four
+stability rows come from `signoff sim signoff/ctia.toml stability` at the three corners on the next commit, 9d99bec,
+which finds the integrating operating point at ss_cold by Newton's method; in the run on 3482c14 ngspice's transient
+fallback had left the limiter's servo off and the buffer at VDD there, and pm_integrate read 22.8 deg. A run with
+every cell from its schematic was not repeated with the second buffer. Rows that are not met, and the plan's budgets
+that are not, stand with their reasons in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
 switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
-RST low with the reset switch still closed), `ramp_inl_out` (INL at OUT), `first_frame_after_enable` and
-`frame_after_saturation`. Each drawn cell also has a row on the block alone in its own configuration, described in
-the [layout notes](doc/layout.rst).
+RST low with the reset switch still closed), `ramp_inl_out` (INL at OUT), `slope_buffer` and `pm_buffer_ramp` (the
+buffer on the fast ramp), `first_frame_after_enable`, `frame_after_saturation` and `standby`. Each drawn cell also
+has a row on the block alone in its own configuration, described in the [layout notes](doc/layout.rst).
 
 ![1 nA ramps at OUT on the four ranges, typical corner](doc/ramp_tt.png)
 
