@@ -323,7 +323,7 @@ capacitance, the conversion gain at OUT and the full scale of each range.
 The capacitance moves with the kit's MIM corners (high at ss_cold, low at
 ff_hot), so the gain of each range is calibrated by the system, as is usual
 for a CTIA. The figures are the model's, from its block runs with the core
-extracted (model bench in the sign-off run, section 13).
+extracted (model bench in the CI run, section 13).
 
 .. list-table::
    :header-rows: 1
@@ -895,7 +895,7 @@ Detectors Using CMOS Technology" (Section 4.3), and the seeds are fixed.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives the model's rows at each corner (model bench in the
-sign-off run, extracted core). ptc_gain compares the photon-transfer gain with
+CI run, extracted core). ptc_gain compares the photon-transfer gain with
 the transistor ramp gain of the same range, and model_slope compares the
 composed blocks' 1 nA slope on 450 fF with the whole channel's, simulated
 again inside the bench.
@@ -953,11 +953,12 @@ Every figure above comes from one of the runs in the table below, made on
    * - Run
      - Command
      - Netlist
-   * - sign-off run
-     - ``signoff run signoff/ctia.toml`` on commit 3482c14, with the second
-       buffer and the power-down, and for the four stability rows
-       ``signoff sim signoff/ctia.toml stability`` at the three corners on
-       commit 9d99bec
+   * - CI run
+     - ``.ci/run`` in a fresh clone with an empty HOME on commit 059aa8b,
+       which runs ``signoff run`` on ``signoff/ctia.toml`` (SIGNOFF PASS)
+       and on the three cell configurations. Its figures are those of
+       ``signoff run signoff/ctia.toml`` on commit 3482c14 and of the
+       stability bench on 9d99bec, from which the tables were first taken
      - extracted core, and the model rows from the model bench
    * - cell runs
      - ``signoff run`` on the three cell configurations, after the

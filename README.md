@@ -68,13 +68,11 @@ margins, power by block, noise, curves and open items.
 | frame_after_saturation (project) | at most 5% | 0.125% (ff_hot) | met |
 | standby (project), VDD current with EN low | at most 100 nA | 13.0 nA (ff_hot) | met |
 
-The figures come from `signoff run signoff/ctia.toml` of 2026-12-23, 20:11, on commit 3482c14, with ctia_limiter,
-ctia_amp and ctia_bank simulated from Magic's extraction (every capacitance kept) and the bias, the buffer and the
-nets between the cells with estimated wire loads. The model rows come from the model bench in the same run. The four
-stability rows come from `signoff sim signoff/ctia.toml stability` at the three corners on the next commit, 9d99bec,
-which finds the integrating operating point at ss_cold by Newton's method; in the run on 3482c14 ngspice's transient
-fallback had left the limiter's servo off and the buffer at VDD there, and pm_integrate read 22.8 deg. A run with
-every cell from its schematic was not repeated with the second buffer. Rows that are not met, and the plan's budgets
+The figures come from the `.ci/run` of 2026-12-23, 21:13, in a fresh clone with an empty HOME, on commit 059aa8b,
+which ended in SIGNOFF PASS on `signoff/ctia.toml` and on the three cell configurations. ctia_limiter, ctia_amp and
+ctia_bank are simulated there from Magic's extraction (every capacitance kept), and the bias, the buffer and the
+nets between the cells with estimated wire loads. The model rows come from the model bench in the same run. A run
+with every cell from its schematic was not repeated with the second buffer. Rows that are not met, and the plan's budgets
 that are not, stand with their reasons in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
