@@ -461,3 +461,14 @@ cause and the fix.
      - M19 stays at 0.15 um. Its leakage flows in standby only while RST
        is held high, and the standby bench run with RST high throughout
        reads 56.1 nA at ff_hot against 13.3 nA with RST low.
+   * - stability bench
+     - In the first whole run with the second buffer and the amplifier's
+       power-down, pm_integrate read 22.8 deg at ss_cold with a crossover
+       of 12.3 MHz. Newton's method failed on the integrating state, and
+       ngspice's transient fallback ended with the limiter's servo off
+       (VGL 0.30 V), the dark anode at 8.3 V and the buffer at VDD, a state
+       the channel never has.
+     - The stability bench raises gmin to 1e-12 S for itself, and Newton's
+       method then finds the integrating state (VINT 1.093 V, OUT 1.655 V):
+       50.8 deg at ss_cold. The reset and release states at ss_cold still
+       fall back and stay listed (operating_point).
