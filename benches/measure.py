@@ -467,6 +467,117 @@ def bench_buffer_block(folder):
     print(f"pm_ramp_deg = {min(margins):.3f}")
 
 
+# ---------------------------------------------------------------- supply rejection
+RIPPLE = 10e-3
+RIPPLE_FREQUENCY = 100e3
+
+
+def ripple_amplitude(time, value, start, stop, frequency=RIPPLE_FREQUENCY):
+    """(amplitude, residual): peak of the sine at `frequency` in value over [start, stop] beside a fitted cubic, and the RMS left."""
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 50:
+        raise MeasureError(f"too few points between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
+    t, y = time[window], value[window]
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the waveform holds a value that is not a number")
+    x = (t - start) / (stop - start)
+    phase = 2 * math.pi * frequency * t
+    basis = np.column_stack([np.ones_like(x), x, x**2, x**3, np.sin(phase), np.cos(phase)])
+    weights = np.sqrt(np.gradient(t))
+    coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], y * weights, rcond=None)
+    residual = y - basis @ coefficients
+    rms = math.sqrt(np.trapezoid(residual**2, t) / (t[-1] - t[0]))
+    return float(math.hypot(coefficients[4], coefficients[5])), rms
+
+
+def psrr_window(table):
+    """Three ripple periods inside the 50 fF ramp, from 2 us after the release."""
+    start = release_time(table) + 2e-6
+    stop = start + 3 / RIPPLE_FREQUENCY
+    if column(table, "time")[-1] < stop:
+        raise MeasureError(f"the run ends before {stop * 1e6:.1f} us")
+    return start, stop
+
+
+def ripple_against(ripple, flat, node, window):
+    """Ripple of a node: the run with ripple less the run without, on the first's steps, fitted over the window."""
+    time, other = column(ripple, "time"), column(flat, "time")
+    if other[0] > window[0] or other[-1] < window[1]:
+        raise MeasureError("the run without ripple does not span the window")
+    difference = column(ripple, node) - np.interp(time, other, column(flat, node))
+    amplitude, residual = ripple_amplitude(time, difference, *window)
+    if residual > max(amplitude, 1e-6):
+        raise MeasureError(f"{node}: {residual * 1e6:.2f} uV RMS is left beside a {amplitude * 1e6:.2f} uV sine")
+    return amplitude
+
+
+def bench_psrr(folder):
+    ripple, flat = read_table(folder / "psrr_rip.txt"), read_table(folder / "psrr_flat.txt")
+    window = psrr_window(ripple)
+    if abs(release_time(flat) - release_time(ripple)) > 20e-9:
+        raise MeasureError("the two runs release the reset at different times")
+    supply = ripple_against(ripple, flat, "v(vdd)", window)
+    if abs(supply / RIPPLE - 1) > 0.02:
+        raise MeasureError(f"VDD carries {supply * 1e3:.3f} mV of ripple, not {RIPPLE * 1e3:.0f} mV")
+    time = column(ripple, "time")
+    inside = (time >= window[0]) & (time <= window[1])
+    if column(ripple, "v(xdut.vint)")[inside].min() < 0.3:
+        raise MeasureError("VINT leaves the linear range inside the window")
+    for node, name in (("v(xdut.vint)", "vint"), ("v(out)", "out"), ("v(xdut.in)", "in"), ("v(xdut.xlim.vgl)", "vgl")):
+        amplitude = ripple_against(ripple, flat, node, window)
+        print(f"{name}_ripple_uv = {amplitude * 1e6:.3f}")
+        if name in ("vint", "out"):
+            print(f"psrr_{name}_db = {20 * math.log10(supply / amplitude):.3f}")
+    print(f"vgl_share_pct = {ripple_against(ripple, flat, 'v(xdut.xlim.vgl)', window) / supply * 100:.4f}")
+
+
+def ripple_phasor(ripple, flat, node, window, sign):
+    """Complex gain of a node's ripple against a sine of RIPPLE peak (sign -1 for a source written from VDD to the block)."""
+    time, other = column(ripple, "time"), column(flat, "time")
+    difference = column(ripple, node) - np.interp(time, other, column(flat, node))
+    window_mask = (time >= window[0]) & (time <= window[1])
+    t, y = time[window_mask], difference[window_mask]
+    x = (t - window[0]) / (window[1] - window[0])
+    phase = 2 * math.pi * RIPPLE_FREQUENCY * t
+    basis = np.column_stack([np.ones_like(x), x, x**2, x**3, np.sin(phase), np.cos(phase)])
+    weights = np.sqrt(np.gradient(t))
+    coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], y * weights, rcond=None)
+    return sign * complex(coefficients[4], coefficients[5]) / RIPPLE
+
+
+def bench_psrr_blocks(folder):
+    flat = read_table(folder / "psrr_flat.txt")
+    window = psrr_window(flat)
+    total = 0j
+    for name in ("lim", "amp", "bank", "buf", "bias", "ctl"):
+        table = read_table(folder / f"psrr_{name}.txt")
+        for node, label in (("v(xdut.vint)", "vint"), ("v(xdut.in)", "in"), ("v(xdut.xlim.vgl)", "vgl")):
+            gain = ripple_phasor(table, flat, node, window, 1 if name == "ctl" else -1)
+            print(f"{name}_{label}_gain_db = {20 * math.log10(max(abs(gain), 1e-12)):.3f}")
+            print(f"{name}_{label}_phase_deg = {math.degrees(math.atan2(gain.imag, gain.real)):.2f}")
+            if label == "vint":
+                total += gain
+    print(f"sum_vint_db = {20 * math.log10(abs(total)):.3f}")
+
+
+def bench_servo(folder):
+    step_time = 40e-6
+    margins = []
+    for high in ("3.3", "9"):
+        for state, label in (("0", "integrate"), ("1", "reset")):
+            base = read_table(folder / f"servo_{high}_{state}_0.txt")
+            time = column(base, "time")
+            for step, rising in (("2m", True), ("-2m", False)):
+                table = read_table(folder / f"servo_{high}_{state}_{step}.txt")
+                other = column(table, "time")
+                if other[0] > time[0] or other[-1] < time[-1]:
+                    raise MeasureError(f"servo_{high}_{state}_{step} does not span the time of its base run")
+                response = np.interp(time, other, column(table, "v(xlim.vgl)")) - column(base, "v(xlim.vgl)")
+                margins.append(margin_from_overshoot(step_overshoot(time, response, step_time, rising)))
+                print(f"pm_{label}_vhv{high.replace('.', 'p')}_{'up' if rising else 'down'}_deg = {margins[-1]:.3f}")
+    print(f"pm_servo_deg = {min(margins):.3f}")
+
+
 def power_window(table, names):
     """Averages of these columns over 8 to 28 us after the first fall of v(rst), while integrating."""
     time, fall = column(table, "time"), reset_fall(table)

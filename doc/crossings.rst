@@ -150,9 +150,13 @@ order of the first table.
    * - VGL with VDD at 0 and VHV up (startup)
      - held at VSS
      - 0.13, 0.12, 0.13, 0.13, 0.15, 0.11, 0.02, 0.02 V
-   * - start-level step on 50 fF, nominal (pedestal)
+   * - start-level step on 50 fF, nominal (pedestal), fixed metal trim
      - 30 mV
      - -2.2, 25.1, **-43.6**, 6.5, **32.9**, -11.0, 21.8, -14.0 mV
+   * - the same with the tracking trim and the redrawn bank (pedestal,
+       signoff sim of 2026-12-24; worst of four ranges)
+     - 30 mV
+     - 4.8, 7.7, 10.7, 6.7, 19.4, 3.9, 10.4, 3.1 mV
 
 Figures in bold miss their budget. Note that the amp_block bench's reset
 stand-ins (a 17 or 4 kohm resistor in place of the bank) are not listed,
@@ -172,13 +176,14 @@ The blocks keep working at every case. The misses are listed in
   1.51 V at the ff_hot sign-off corner too, where clamp_vin is met.
 - The buffer gain misses its 0.99 budget at every case, as at the sign-off
   corners.
-- The start-level step on 50 fF with the core extracted misses its 30 mV
-  at two cases: -43.6 mV at fast transistors, 85 C and 1.7 V, and 32.9 mV
-  at slow transistors with low passives. The bank's trim is a fixed metal
-  capacitance sized to balance the switch's charge between ss_cold and
-  ff_hot, while the charge that the switch leaves on IN moves with VDD
-  and the process, so it holds at the sign-off corners (22.5 mV worst over
-  10 samples) but not at these crossings.
+- The start-level step on 50 fF missed its 30 mV at two cases with the old
+  fixed metal trim (-43.6 mV at fast transistors, 85 C and 1.7 V, and
+  32.9 mV at slow transistors with low passives). With the trim that
+  tracks the switch's charge (dummies of each half and a plate on DZ,
+  which rises by VDD sampled at the release) the pedestal bench reads 19.4
+  mV at worst over the eight cases; only the pedestal and bank_block
+  benches were run again after the bank was redrawn, the other six were
+  not.
 - The amplifier's integrating stand-in (450 fF of feedback, a fixed input
   capacitance and a 200 nA bias current in place of the bank, the detector
   and the bias block) has 43.9 deg at slow transistors with low

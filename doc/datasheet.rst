@@ -595,9 +595,12 @@ The two stretch rows of the specification are printed and gate nothing.
 7.2 Rows of the project
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The project holds the channel to eight rows of its own, which guard the
+The project holds the channel to ten rows of its own, which guard the
 reset release, the buffer on the fast ramp, the enable and saturation
-sequences and the standby current.
+sequences, the standby current, the supply rejection and the servo's
+margin. The pedestal, psrr and pm_servo figures are from single-bench
+signoff sim runs of 2026-12-24 on the redrawn bank; the others from the
+CI run named in section 13.
 
 .. list-table::
    :header-rows: 1
@@ -610,8 +613,8 @@ sequences and the standby current.
      - Status
    * - pedestal, start-level step at the release, 10 samples a corner
      - 30 mV
-     - 27.8 mV (ss_cold)
-     - 2.2 mV
+     - 14.0 mV (ss_cold)
+     - 16.0 mV
      - met
    * - pm_release, RST low with the switch closed
      - 45 deg
@@ -648,11 +651,35 @@ sequences and the standby current.
      - 13.0 nA (ff_hot)
      - 87 nA
      - met
+   * - psrr, VDD to VINT at 100 kHz on 50 fF
+     - 40 dB
+     - 19.5 dB (tt; OUT 19.0 dB)
+     - -20.5 dB
+     - missed, in signoff/pending
+   * - pm_servo, VGL servo, integrating and in reset, VHV 3.3 and 9 V
+     - 45 deg
+     - 38.5 deg (ff_hot, in reset)
+     - -6.5 deg
+     - missed, in signoff/pending
 
-The start-level step on 50 fF takes 27.8 mV of its 30 mV at ss_cold (sample
-9), against 22.5 mV before the power-down. Without mismatch it moved from
-21.6 to 24.2 mV at ss_cold, about 3 mV of it from the bank's logic PMOS at
-L = 0.2 um, which the standby current needs. The buffer's share of the 3 uA slope error is 1.74% at
+The start-level step is trimmed by dummies that track the reset switch's
+halves and a plate on DZ, which rises by VDD sampled at the release: 8.2,
+14.0 and 5.8 mV worst over ten mismatch samples at tt, ss_cold and ff_hot
+(27.8 mV at ss_cold with the old fixed trim), and -10.7 and 19.4 mV
+nominal at the two crossings where the old trim read -43.6 and 32.9 mV.
+
+Supply rejection. 10 mV peak of 100 kHz on VDD and on the controls' high
+levels, during a 1 nA ramp on 50 fF, reaches VINT at 19.5 dB at tt (psrr
+bench). Ripple on one block at a time gives the shares at VINT (psrr_blocks
+bench, tt, before the bank was redrawn): amplifier -19.5 dB, bank -16.4 dB
+(now under -60 dB), limiter -50.6 dB, bias -74 dB, controls -64.5 dB,
+buffer -107 dB. The amplifier's share is its input-referred ripple of
+-46 dB times the noise gain of 21 on 50 fF; the row is not met (section 14
+and signoff/pending). VGL carries 1.05% of the ripple.
+
+Servo. Steps of 2 mV on the servo's target give no overshoot while
+integrating; in reset, with the pull-up boost on, they read 47.7, 57.5 and
+38.5 deg at tt, ss_cold and ff_hot (servo bench). The buffer's share of the 3 uA slope error is 1.74% at
 ff_hot, 0.71% at tt and 0.13% at ss_cold.
 
 7.3 Drawn cells

@@ -472,3 +472,60 @@ cause and the fix.
        method then finds the integrating state (VINT 1.093 V, OUT 1.655 V):
        50.8 deg at ss_cold. The reset and release states at ss_cold still
        fall back and stay listed (operating_point).
+   * - ctia_bank, supply rejection
+     - 20 mV of 100 kHz on VDD reached VINT at 15 dB; with ripple on one
+       block at a time the bank gave -16.4 dB of it (about 7.6 fF from
+       VDD into IN on 50 fF): IN's PMOS halves M85 and M92 sat in the VDD
+       well, M85's gate was ZTVB, which is at VDD while integrating, and
+       the trim plate was on ZTVB (psrr and psrr_blocks benches, tt).
+     - M85 and M92 in a well of their own on the switch midpoint MID,
+       which sits at VREF while integrating; M85's gate on DZ, an inverter
+       run from VDDS, VDD sampled by M96 onto a 0.21 pF MIM capacitor
+       while RSTS is high; ZTVB's track moved 15 tracks from IN. The
+       bank's share is under -60 dB; IN to VDD in the extraction is
+       0.011 fF.
+   * - ctia_bank, reset switch
+     - A first cut dropped the IN-side PMOS altogether (NMOS M84 alone,
+       with an NMOS dummy): at ss_cold and 1.7 V the NMOS has 0.6 V of
+       gate drive at 1.1 V and barely conducts, so VINT drifted to
+       1.18 V in reset and the release put 0.5 V on it.
+     - M85 kept, off the VDD well and with a clean gate (above).
+   * - ctia_bank, start-level trim
+     - With the new devices the first sizes left the 50 fF step at +99,
+       +101 and +114 mV (tt, ss_cold, ff_hot, drawn), and a 2 um MIM
+       trim capacitor (the kit's smallest, 9 fF) from DZ took it to -224
+       mV and failed DRC.
+     - Sensitivities were taken on the drawn bank at five corners (tt,
+       ss_cold, ff_hot, ff at 85 C and 1.7 V, ss at -40 C and 1.7 V with
+       low passives) for M92's width, M93's length and the DZ plate's
+       length, and the three were chosen against the worst of the five:
+       M92 4.3/0.35, M93 1/0.15, plate 18 x 3 um on metal 4 (7.8 fF from
+       IN to DZ with its wiring). Nominal steps -2.7 to 19.4 mV at the
+       five corners.
+   * - ctia_amp, supply rejection, attempt 1
+     - The amplifier's share, -19.5 dB at VINT, is its input-referred
+       ripple of -46 dB (flat from 1 kHz to 100 kHz) times the noise gain
+       of 21 on 50 fF. PG must follow VDD for the output PMOS, and C1 to
+       OUT and C3 to NG hold it, so the pair supplies that current. With
+       C3 removed (AC about the integrating point, schematic amplifier)
+       VINT reads -20.6 dB.
+     - None kept: C3 is not the path.
+   * - ctia_amp, supply rejection, attempt 2
+     - C1 from OUT into the cascode's source D2 (cascode compensation),
+       R1 removed, drawn and extracted: the row reads 38.0 dB at tt
+       (psrr bench), but pm_integrate falls to 44.9, 13.1 and 43.2 deg at
+       tt, ss_cold and ff_hot (stability bench): D2's pole with C1's plate
+       on it sits inside the loop, lowest at ss_cold.
+     - Not kept; the amplifier is back to Miller compensation.
+   * - ctia_amp, supply rejection, attempt 3
+     - C1 with R1 in series into D2 (schematic amplifier, drawn core
+       otherwise): 42.2 dB at tt (psrr bench) but pm_integrate 8.3 deg at
+       ff_hot.
+     - Not kept. The row stands in signoff/pending (ctia:spec:psrr) with
+       19.5 dB; a cascode-compensated amplifier needs its D2 pole moved
+       out (more cascode current or less capacitance at D2).
+   * - ctia_limiter, servo in reset
+     - The servo bench reads 38.5 deg at ff_hot in reset: the pull-up
+       boost raises the servo's tail, a copy of the pull-up, so the loop
+       crosses near the replica's source pole (20 nA at REPS).
+     - Not fixed; stands in signoff/pending (ctia:spec:pm_servo).

@@ -61,14 +61,15 @@ proc pin {name layer x y index} {
 set pitch_x  8.0
 set pitch_y  6.6
 set unit     4.76
-set track0   31.0
-set trim_length 4.0
+set track0   32.2
 set pitch_t  0.6
+set trim_length 18.0
+set trim_height 3.0
 set row_x0   47.0
 set gap      0.5
-set pmos_bot 32.1
+set pmos_bot 33.3
 set nmos_top 1.1
-set vdd_y    34.0
+set vdd_y    35.2
 set vss_y    -9.1
 
 proc ux {i} { global pitch_x; expr {3.4 + $pitch_x * $i} }
@@ -78,9 +79,11 @@ proc uy {j} { global pitch_y; expr {2.7 + $pitch_y * $j} }
 # RSTS swings 1.8 V while the reset switch opens, and any of it that reaches
 # IN or the switch midpoint MID lands on IN as charge. MID and RSTS take the
 # bottom tracks, next to the NMOS halves of the switch, so that their stubs
-# there stay short, with the static G1 between them. IN keeps the top track.
+# there stay short, with the static G1 between them. IN keeps the top track,
+# with VREF beside it; ZTVB, which sits at VDD while integrating and so
+# carries VDD's ripple, is kept 15 tracks away.
 set nets {
-    IN VREF ZTVB ZTR ZTRB DTV DTR ET ETB NTE NTV NTR RSTD RDSB RDS
+    IN VREF ZTR ZTRB DTV DTR ET ETB NTE NTV NTR RSTD RDSB RDS ZTVB DZ VDDS
     RDN1 RDN2 RDN3 RSTB RST
     N2E E2B E2 N2V Z2V D2R N2R Z2R D2V Z2VB Z2RB
     N3E E3B E3 N3V Z3V D3R N3R Z3R D3V Z3VB Z3RB
@@ -105,9 +108,13 @@ proc reach {net x} {
 # end, of which the right one is wired. The outer strip goes to VDD or up
 # and around the left pad. The idle left pad is widened to the metal 1
 # minimum area.
+set pmos_mid {
+    M92 pfet_01v8_lvt 4.3  0.35 IN   IN   RSTS
+    M85 pfet_01v8_lvt 4    0.35 IN   MID  DZ
+}
 set pmos {
-    M92 pfet_01v8_lvt 1.2  0.35 IN   IN   RSTS
-    M85 pfet_01v8_lvt 4    0.35 IN   MID  ZTVB
+    M96 pfet_01v8     0.42 0.15 VDD  VDDS ZTVB
+    M94 pfet_01v8     0.42 0.15 VDDS DZ   RSTS
     M87 pfet_01v8_lvt 4    0.35 VINT MID  ZTVB
     M89 pfet_01v8_lvt 0.84 0.35 VREF MID  ZTRB
     M26 pfet_01v8_lvt 2    0.35 VINT B2   Z2VB
@@ -155,28 +162,41 @@ set pmos {
 
 set x $row_x0
 set wires {}
-foreach {name gen w l outer inner gate} $pmos {
-    set gp   [expr {$w / 2.0 + 0.32}]
-    set left [expr {$outer eq "VDD" ? $gp + 0.115 : $gp + 0.565}]
-    set cx   [expr {$x + $left}]
-    set cy   [expr {$pmos_bot + $l / 2.0 + 0.26}]
-    set ys   [expr {$l / 2.0 + 0.145}]
-    place $name $gen [list w $w l $l nf 1 guard 0] $cx $cy 90
-    rect metal1 [expr {$cx - $gp - 0.115}] [expr {$cy - 0.2}] [expr {$cx - $gp + 0.115}] [expr {$cy + 0.2}]
+proc pmos_row {devices} {
+    upvar x x wires wires
+    global pmos_bot vdd_y gap
+    foreach {name gen w l outer inner gate} $devices {
+        set gp   [expr {$w / 2.0 + 0.32}]
+        set left [expr {$outer eq "VDD" ? $gp + 0.115 : $gp + 0.565}]
+        set cx   [expr {$x + $left}]
+        set cy   [expr {$pmos_bot + $l / 2.0 + 0.26}]
+        set ys   [expr {$l / 2.0 + 0.145}]
+        place $name $gen [list w $w l $l nf 1 guard 0] $cx $cy 90
+        rect metal1 [expr {$cx - $gp - 0.115}] [expr {$cy - 0.2}] [expr {$cx - $gp + 0.115}] [expr {$cy + 0.2}]
 
-    lappend wires [list $inner $cx [expr {$cy - $ys}]]
-    lappend wires [list $gate [expr {$cx + $gp}] $cy]
-    if {$outer eq "VDD"} {
-        rect metal1 [expr {$cx - 0.15}] [expr {$cy + $ys}] [expr {$cx + 0.15}] [expr {$vdd_y + 0.3}]
-    } else {
-        set xo [expr {$cx - $gp - 0.45}]
-        set yu [expr {$pmos_bot + 1.27}]
-        rect metal1 [expr {$cx - 0.115}] [expr {$cy + $ys}] [expr {$cx + 0.115}] [expr {$yu + 0.23}]
-        rect metal1 [expr {$xo - 0.115}] $yu [expr {$cx + 0.115}] [expr {$yu + 0.23}]
-        lappend wires [list $outer $xo [expr {$yu + 0.23}]]
+        lappend wires [list $inner $cx [expr {$cy - $ys}]]
+        lappend wires [list $gate [expr {$cx + $gp}] $cy]
+        if {$outer eq "VDD"} {
+            rect metal1 [expr {$cx - 0.15}] [expr {$cy + $ys}] [expr {$cx + 0.15}] [expr {$vdd_y + 0.3}]
+        } else {
+            set xo [expr {$cx - $gp - 0.45}]
+            set yu [expr {$pmos_bot + 1.27}]
+            rect metal1 [expr {$cx - 0.115}] [expr {$cy + $ys}] [expr {$cx + 0.115}] [expr {$yu + 0.23}]
+            rect metal1 [expr {$xo - 0.115}] $yu [expr {$cx + 0.115}] [expr {$yu + 0.23}]
+            lappend wires [list $outer $xo [expr {$yu + 0.23}]]
+        }
+        set x [expr {$cx + $gp + 0.115 + $gap}]
     }
-    set x [expr {$cx + $gp + 0.115 + $gap}]
 }
+
+# IN's two PMOS halves sit in a well of their own on MID, which is at VREF
+# while integrating: a VDD well under IN would put VDD's ripple on IN
+# through the junctions. The VDD well starts 1.4 um further on.
+pmos_row $pmos_mid
+set mid_end $x
+set x [expr {$x + 2.5}]
+set vdd_well_x0 [expr {$x - 0.8}]
+pmos_row $pmos
 set pmos_end $x
 
 foreach wire $wires {
@@ -192,6 +212,8 @@ foreach wire $wires {
 # two rows never share a column layer.
 set nmos {
     M84 nfet_01v8_lvt 2    0.15 IN   MID  RSTS
+    M93 nfet_01v8_lvt 1    0.15 IN   IN   DZ
+    M95 nfet_01v8     0.42 0.5  VSS  DZ   RSTS
     M86 nfet_01v8_lvt 2    0.15 VINT MID  RSTS
     M88 nfet_01v8_lvt 0.42 0.15 VREF MID  ZTR
     M25 nfet_01v8_lvt 1    0.15 VINT B2   Z2V
@@ -280,10 +302,22 @@ foreach wire $wires {
 
 # ---------------------------------------------------------------- rails and taps
 set row_end [expr {max($pmos_end, $nmos_end)}]
-set well_x0 [expr {$row_x0 - 0.8}]
+set well_x0 $vdd_well_x0
 set well_x1 [expr {$pmos_end + 0.3}]
 
 rect nwell    $well_x0 [expr {$pmos_bot - 0.5}] $well_x1 [expr {$vdd_y + 1.8}]
+
+# MID well, with its tap at the left end and a metal 1 drop to MID's track
+set mid_x0 [expr {$row_x0 - 1.6}]
+rect nwell    $mid_x0 [expr {$pmos_bot - 0.5}] [expr {$mid_end + 0.3}] [expr {$pmos_bot + 2.2}]
+set tap_x [expr {$mid_x0 + 0.55}]
+rect nsubdiff [expr {$tap_x - 0.29}] [expr {$pmos_bot + 0.1}] [expr {$tap_x + 0.29}] [expr {$pmos_bot + 1.6}]
+rect nsubdiffcont [expr {$tap_x - 0.17}] [expr {$pmos_bot + 0.25}] [expr {$tap_x + 0.17}] [expr {$pmos_bot + 1.45}]
+rect locali   [expr {$tap_x - 0.17}] [expr {$pmos_bot + 0.2}] [expr {$tap_x + 0.17}] [expr {$pmos_bot + 1.5}]
+rect viali    [expr {$tap_x - 0.085}] [expr {$pmos_bot + 0.3}] [expr {$tap_x + 0.085}] [expr {$pmos_bot + 1.4}]
+rect metal1   [expr {$tap_x - 0.15}] $track_y(MID) [expr {$tap_x + 0.15}] [expr {$pmos_bot + 1.5}]
+via1 $tap_x $track_y(MID)
+reach MID $tap_x
 rect metal1   $well_x0 $vdd_y $well_x1 [expr {$vdd_y + 0.6}]
 rect locali   [expr {$well_x0 + 0.3}] [expr {$vdd_y + 0.1}] [expr {$well_x1 - 0.3}] [expr {$vdd_y + 1.4}]
 rect viali    [expr {$well_x0 + 0.4}] [expr {$vdd_y + 0.17}] [expr {$well_x1 - 0.4}] [expr {$vdd_y + 0.43}]
@@ -292,8 +326,8 @@ rect nsubdiffcont [expr {$well_x0 + 0.45}] [expr {$vdd_y + 1.0}] [expr {$well_x1
 
 set vss_x0 [expr {[ux 2] + 1.5}]
 set c10_x  [expr {$row_end + 14.0}]
-set c10_y  16.0
-set vss_x1 [expr {$c10_x + 1.0}]
+set c10_y  17.2
+set vss_x1 [expr {$c10_x + 20.0}]
 rect metal1   $vss_x0 $vss_y $vss_x1 [expr {$vss_y + 0.6}]
 rect locali   [expr {$row_x0 - 0.5}] [expr {$vss_y - 0.8}] [expr {$row_end + 0.5}] [expr {$vss_y + 0.5}]
 rect viali    [expr {$row_x0 - 0.4}] [expr {$vss_y + 0.17}] [expr {$row_end + 0.4}] [expr {$vss_y + 0.43}]
@@ -380,20 +414,21 @@ via2 [expr {$x_in + 1.9}] $track0
 reach IN [expr {$x_in + 1.9}]
 
 # ---------------------------------------------------------------- injection trim
-# When the reset switch opens, RSTS falls by VDD across the drawn 0.56 fF
-# from RSTS to IN, and the switch's channels add their own charge. ZTVB
-# rises at the same time: a ZTVB plate on metal 4 under a widened part of
-# IN's metal 5 bar, above the array and clear of the dummies' top-plate
-# strips, gives IN charge of the opposite sign. Metal capacitance does not
-# move with the transistor corners, so the trim holds at every corner.
+# When the reset switch opens, M84, the dummy M92 and RSTS's wiring put
+# negative charge on IN, and M85 and the dummy M93 positive charge; each
+# dummy is the device type of its half, so the pair tracks the process and
+# VDD. What is left is balanced by a DZ plate on metal 4 under a widened
+# part of IN's metal 5 bar, above the array and clear of the dummies'
+# top-plate strips. DZ rises by VDDS, VDD sampled at the release, so the
+# plate's charge follows VDD, and DZ holds still while integrating.
 set x_trim 43.8
-set y_trim [expr {$track0 + 1.7}]
-via2 $x_trim $track_y(ZTVB)
-via3 $x_trim $track_y(ZTVB)
-rect metal4 [expr {$x_trim - 0.25}] $track_y(ZTVB) [expr {$x_trim + 0.25}] [expr {$y_trim + 0.7}]
-rect metal4 [expr {$x_trim + 0.25 - $trim_length}] [expr {$y_trim - 0.7}] [expr {$x_trim + 0.25}] [expr {$y_trim + 0.7}]
-rect metal5 [expr {$x_trim + 0.45 - $trim_length}] [expr {$track0 + 0.8}] [expr {$x_trim + 0.45}] [expr {$y_trim + 0.9}]
-reach ZTVB $x_trim
+set y_trim [expr {$track0 + 2.5}]
+via2 $x_trim $track_y(DZ)
+via3 $x_trim $track_y(DZ)
+rect metal4 [expr {$x_trim - 0.25}] $track_y(DZ) [expr {$x_trim + 0.25}] [expr {$y_trim + $trim_height / 2.0}]
+rect metal4 [expr {$x_trim + 0.25 - $trim_length}] [expr {$y_trim - $trim_height / 2.0}] [expr {$x_trim + 0.25}] [expr {$y_trim + $trim_height / 2.0}]
+rect metal5 [expr {$x_trim + 0.45 - $trim_length}] [expr {$track0 + 0.8}] [expr {$x_trim + 0.45}] [expr {$y_trim + $trim_height / 2.0 + 0.2}]
+reach DZ $x_trim
 
 # ---------------------------------------------------------------- delay capacitor
 # RDS on the top plate, VSS on the bottom plate. The RDS landing stays
@@ -412,6 +447,25 @@ rect metal3 [expr {$xb - 1.0}] [expr {$vss_y + 0.1}] [expr {$xb + 1.0}] [expr {$
 via2 $xb [expr {$vss_y + 0.3}]
 via1 $xb [expr {$vss_y + 0.3}]
 
+# ---------------------------------------------------------------- VDDS hold capacitor
+# VDDS on the top plate, VSS on the bottom plate, right of the delay
+# capacitor, as it is drawn.
+set cs_w 10.0
+set cs_x [expr {$c10_x + $c10_w / 2.0 + $cs_w / 2.0 + 5.0}]
+set ty $track_y(VDDS)
+set cs_y [expr {$ty - 2.0}]
+place xc11 cap_mim_m3_1 [list w $cs_w l $cs_w] $cs_x $cs_y 0
+set capm_x0 [expr {$cs_x - 0.73 - $cs_w / 2.0}]
+rect metal4 [expr {$capm_x0 - 2.15}] [expr {$ty - 0.25}] [expr {$capm_x0 + 1.0}] [expr {$ty + 0.25}]
+via3 [expr {$capm_x0 - 1.9}] $ty
+rect metal3 [expr {$capm_x0 - 2.6}] [expr {$ty - 0.2}] [expr {$capm_x0 - 1.9}] [expr {$ty + 0.2}]
+via2 [expr {$capm_x0 - 2.6}] $ty
+reach VDDS [expr {$capm_x0 - 2.6}]
+set xb [expr {$cs_x - 0.73}]
+rect metal3 [expr {$xb - 1.0}] [expr {$vss_y + 0.1}] [expr {$xb + 1.0}] [expr {$cs_y - $cs_w / 2.0 - 0.1}]
+via2 $xb [expr {$vss_y + 0.3}]
+via1 $xb [expr {$vss_y + 0.3}]
+
 # ---------------------------------------------------------------- tracks
 foreach net $nets {
     if {$track_lo($net) > $track_hi($net)} { continue }
@@ -420,14 +474,14 @@ foreach net $nets {
 }
 
 # ---------------------------------------------------------------- ports and inner nets
-pin VDD  metal1 [expr {$row_x0 + 1.0}] [expr {$vdd_y + 0.3}] 1
+pin VDD  metal1 [expr {$well_x0 + 1.0}] [expr {$vdd_y + 0.3}] 1
 pin VSS  metal1 [expr {$row_x0 + 1.0}] [expr {$vss_y + 0.3}] 2
 set index 3
 foreach net {IN VINT VREF RST G1 G2 RSTS} {
     pin $net metal2 [expr {$track_lo($net) + 0.1}] $track_y($net) $index
     incr index
 }
-foreach net {RDS B2 B3 MID RSTB RDSB RSTD ZTVB ZTR ZTRB} {
+foreach net {RDS B2 B3 MID RSTB RDSB RSTD ZTVB ZTR ZTRB DZ VDDS} {
     pin $net metal2 [expr {$track_lo($net) + 0.1}] $track_y($net) 0
 }
 

@@ -514,3 +514,96 @@ def test_standby_blocks_add_up_to_the_channel(tmp_path, capsys):
     write_table(tmp_path / "standby_blocks.txt", table)
     with pytest.raises(measure.MeasureError):
         measure.bench_standby_blocks(tmp_path)
+
+
+# ---------------------------------------------------------------- supply rejection and servo
+def psrr_runs(vint_ripple, out_ripple, phase=0.3, stop=50e-6, points=20001):
+    """A 50 fF ramp released at 10.3 us, with and without the 100 kHz ripple of 10 mV on VDD."""
+    runs = {}
+    for name, scale in (("rip", 1.0), ("flat", 0.0)):
+        table = released_frame(20e3, stop=stop, points=points)
+        time = table["time"]
+        sine = np.sin(2 * math.pi * 100e3 * time)
+        shifted = np.sin(2 * math.pi * 100e3 * time + phase)
+        table["v(vdd)"] = 1.8 + scale * 10e-3 * sine
+        table["v(xdut.vint)"] = table["v(xdut.vint)"] + scale * vint_ripple * shifted
+        table["v(out)"] = table["v(out)"] + 0.3 + scale * out_ripple * shifted
+        table["v(xdut.in)"] = 1.1 + scale * 1e-6 * shifted
+        table["v(xdut.xlim.vgl)"] = 2.3 + scale * 50e-6 * sine
+        runs[name] = table
+    return runs
+
+
+def test_ripple_amplitude_of_a_sine_on_a_cubic():
+    time = np.linspace(0, 40e-6, 4001)
+    value = 1.0 - 2e4 * time + 3e8 * time**2 + 2e-4 * np.sin(2 * math.pi * 100e3 * time + 1.0)
+    amplitude, residual = measure.ripple_amplitude(time, value, 5e-6, 35e-6)
+    assert amplitude == pytest.approx(2e-4, rel=1e-3)
+    assert residual < 1e-7
+
+
+@pytest.mark.parametrize("vint, out", [(1e-4, 2e-4), (1e-3, 5e-4)])
+def test_psrr_bench_on_known_ripple(tmp_path, capsys, vint, out):
+    runs = psrr_runs(vint, out)
+    write_table(tmp_path / "psrr_rip.txt", runs["rip"])
+    write_table(tmp_path / "psrr_flat.txt", runs["flat"])
+    measure.bench_psrr(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["psrr_vint_db"]) == pytest.approx(20 * math.log10(10e-3 / vint), abs=0.01)
+    assert float(printed["psrr_out_db"]) == pytest.approx(20 * math.log10(10e-3 / out), abs=0.01)
+    assert float(printed["vgl_share_pct"]) == pytest.approx(0.5, abs=0.001)
+
+
+def test_psrr_bench_fails_without_ripple_or_a_run(tmp_path):
+    runs = psrr_runs(1e-4, 1e-4)
+    write_table(tmp_path / "psrr_rip.txt", runs["rip"])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+    write_table(tmp_path / "psrr_flat.txt", runs["flat"])
+    write_table(tmp_path / "psrr_rip.txt", runs["flat"])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(tmp_path)
+
+
+def servo_step(overshoot, rising, stop=80e-6, points=16001):
+    """VGL's base run and its response to a target step at 40 us, a second-order step with this overshoot."""
+    time = np.linspace(0, stop, points)
+    base = 2.3 + 1e-3 * np.exp(-time / 20e-6)
+    if overshoot > 0:
+        zeta = -math.log(overshoot) / math.sqrt(math.pi**2 + math.log(overshoot) ** 2)
+    else:
+        zeta = 1.0
+    omega = 2 * math.pi * 1e6
+    t = np.clip(time - 40e-6, 0, None)
+    if zeta < 1:
+        wd = omega * math.sqrt(1 - zeta**2)
+        unit = 1 - np.exp(-zeta * omega * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta**2) * np.sin(wd * t))
+    else:
+        unit = 1 - np.exp(-omega * t) * (1 + omega * t)
+    sign = 1 if rising else -1
+    return {"time": time, "v(xlim.vgl)": base, "v(vref)": base * 0, "v(rst)": base * 0}, \
+        {"time": time, "v(xlim.vgl)": base + sign * 2.5e-3 * unit, "v(vref)": base * 0, "v(rst)": base * 0}
+
+
+def write_servo(folder, overshoots):
+    for high in ("3.3", "9"):
+        for state in ("0", "1"):
+            for step, rising in (("2m", True), ("-2m", False)):
+                base, moved = servo_step(overshoots.get((high, state, step), 0.0), rising)
+                write_table(folder / f"servo_{high}_{state}_0.txt", base)
+                write_table(folder / f"servo_{high}_{state}_{step}.txt", moved)
+
+
+def test_servo_bench_takes_the_least_margin(tmp_path, capsys):
+    write_servo(tmp_path, {("9", "1", "-2m"): 0.2})
+    measure.bench_servo(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_servo_deg"]) == pytest.approx(measure.margin_from_overshoot(0.2), abs=0.5)
+    assert float(printed["pm_integrate_vhv3p3_up_deg"]) > 75
+
+
+def test_servo_bench_fails_on_a_missing_run(tmp_path):
+    write_servo(tmp_path, {})
+    (tmp_path / "servo_3.3_1_2m.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_servo(tmp_path)

@@ -478,7 +478,7 @@ C {lab_pin.sym} 2870 920 0 1 {name=l349 lab=DTR}
 C {lab_pin.sym} 2830 950 0 0 {name=l350 lab=ZTRB}
 C {lab_pin.sym} 2870 980 0 1 {name=l351 lab=VSS}
 C {lab_pin.sym} 2870 950 0 1 {name=l352 lab=VSS}
-T {reset T switch, lvt PMOS halves carry it at ss} 0 1500 0 0 0.3 0.3 {}
+T {reset T switch: on IN, no VDD well and no gate high at VDD; lvt PMOS halves carry it at ss} 0 1500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l353 lab=IN}
 C {lab_pin.sym} -20 1600 0 0 {name=l354 lab=RSTS}
@@ -487,9 +487,9 @@ C {lab_pin.sym} 20 1600 0 1 {name=l356 lab=VSS}
 T {5.5 kohm both gates at ss_cold, limit 17} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1600 0 0 {name=M85 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 1 {name=l357 lab=IN}
-C {lab_pin.sym} 180 1600 0 0 {name=l358 lab=ZTVB}
+C {lab_pin.sym} 180 1600 0 0 {name=l358 lab=DZ}
 C {lab_pin.sym} 220 1630 0 1 {name=l359 lab=MID}
-C {lab_pin.sym} 220 1600 0 1 {name=l360 lab=VDD}
+C {lab_pin.sym} 220 1600 0 1 {name=l360 lab=MID}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1600 0 0 {name=M86 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=l361 lab=MID}
 C {lab_pin.sym} 380 1600 0 0 {name=l362 lab=RSTS}
@@ -511,14 +511,43 @@ C {lab_pin.sym} 1020 1570 0 1 {name=l373 lab=MID}
 C {lab_pin.sym} 980 1600 0 0 {name=l374 lab=ZTRB}
 C {lab_pin.sym} 1020 1630 0 1 {name=l375 lab=VREF}
 C {lab_pin.sym} 1020 1600 0 1 {name=l376 lab=VDD}
-T {injection dummy on IN} 0 1800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1900 0 0 {name=M92 L=0.35 W=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1870 0 1 {name=l395 lab=IN}
-C {lab_pin.sym} 280 1900 0 0 {name=l396 lab=RSTS}
-C {lab_pin.sym} 320 1930 0 1 {name=l397 lab=IN}
-C {lab_pin.sym} 320 1900 0 1 {name=l398 lab=VDD}
-T {0.3 of M85, cancels the net charge of M84 and M85 at tt} 340 1940 0 0 0.2 0.2 {}
-T {no NMOS dummy, its junction would add 1 pA at 85 C} 340 1970 0 0 0.2 0.2 {}
+T {injection dummy on IN, gate high from VDD sampled at the release} 0 1800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1900 0 0 {name=M93 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 1 {name=l403 lab=IN}
+C {lab_pin.sym} -20 1900 0 0 {name=l404 lab=DZ}
+C {lab_pin.sym} 20 1930 0 1 {name=l405 lab=IN}
+C {lab_pin.sym} 20 1900 0 1 {name=l406 lab=VSS}
+T {same device as M84: its channel takes back M84's charge at every VDD and corner} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1900 0 0 {name=M92 L=0.35 W=4.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1870 0 1 {name=l395 lab=IN}
+C {lab_pin.sym} 180 1900 0 0 {name=l396 lab=RSTS}
+C {lab_pin.sym} 220 1930 0 1 {name=l397 lab=IN}
+C {lab_pin.sym} 220 1900 0 1 {name=l398 lab=MID}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=M94 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1870 0 1 {name=l407 lab=VDDS}
+C {lab_pin.sym} 380 1900 0 0 {name=l408 lab=RSTS}
+C {lab_pin.sym} 420 1930 0 1 {name=l409 lab=DZ}
+C {lab_pin.sym} 420 1900 0 1 {name=l410 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=M95 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l411 lab=DZ}
+C {lab_pin.sym} 380 2100 0 0 {name=l412 lab=RSTS}
+C {lab_pin.sym} 420 2130 0 1 {name=l413 lab=VSS}
+C {lab_pin.sym} 420 2100 0 1 {name=l414 lab=VSS}
+T {dummy driver on VDDS, L 0.5 leaks little from DZ} 440 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=M96 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1870 0 1 {name=l415 lab=VDD}
+C {lab_pin.sym} 780 1900 0 0 {name=l416 lab=ZTVB}
+C {lab_pin.sym} 820 1930 0 1 {name=l417 lab=VDDS}
+C {lab_pin.sym} 820 1900 0 1 {name=l418 lab=VDD}
+T {samples VDD while RSTS is high, off while integrating} 840 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1900 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1870 0 0 {name=l419 lab=VDDS}
+C {lab_pin.sym} 1200 1930 0 0 {name=l420 lab=VSS}
+T {0.21 pF hold for VDDS, bottom plate on VSS: DZ and the M85 gate take about 8% of it} 1240 1840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 1900 0 0 {name=CW6 value=4.8f lvs_ignore=open}
+C {lab_pin.sym} 1600 1870 0 0 {name=l423 lab=IN}
+C {lab_pin.sym} 1600 1930 0 0 {name=l424 lab=DZ}
+T {injection trim, a DZ plate under IN's metal 5; DZ rises by VDDS at the release} 1640 1840 0 0 0.2 0.2 {}
 T {estimated wire loads} 1360 1480 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1400 1600 0 0 {name=CW1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1400 1570 0 0 {name=l377 lab=B2}
@@ -533,7 +562,3 @@ C {devices/capa.sym} 2000 1600 0 0 {name=CW4 value=0.56f lvs_ignore=open}
 C {lab_pin.sym} 2000 1570 0 0 {name=l399 lab=IN}
 C {lab_pin.sym} 2000 1630 0 0 {name=l400 lab=RSTS}
 T {drawn RSTS to IN} 2040 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1600 0 0 {name=CW5 value=1.33f lvs_ignore=open}
-C {lab_pin.sym} 2200 1570 0 0 {name=l401 lab=IN}
-C {lab_pin.sym} 2200 1630 0 0 {name=l402 lab=ZTVB}
-T {injection trim, a ZTVB plate under IN's metal 5} 2240 1640 0 0 0.2 0.2 {}
