@@ -450,17 +450,22 @@ def bench_stability(folder):
     print(f"pm_buffer_deg = {min(figures):.3f}")
 
 
+def against_base(table, base, node, name):
+    """node in `table` less node in `base`, on the base run's steps; the run must span the base run."""
+    time, other = column(base, "time"), column(table, "time")
+    if other[0] > time[0] or other[-1] < time[-1]:
+        raise MeasureError(f"{name} does not span the time of its base run")
+    return np.interp(time, other, column(table, node)) - column(base, node)
+
+
 def bench_buffer_block(folder):
     base = read_table(folder / "ramp_base.txt")
     time = column(base, "time")
     margins = []
     for name, rising in (("ramp_up", True), ("ramp_down", False)):
         table = read_table(folder / f"{name}.txt")
-        other = column(table, "time")
-        if other[0] > time[0] or other[-1] < time[-1]:
-            raise MeasureError(f"{name} does not span the time of ramp_base")
-        step = np.interp(time, other, column(table, "v(rin)")) - column(base, "v(rin)")
-        response = np.interp(time, other, column(table, "v(rout)")) - column(base, "v(rout)")
+        step = against_base(table, base, "v(rin)", name)
+        response = against_base(table, base, "v(rout)", name)
         start = crossing(time, step, step[-1] / 2, falling=not rising)
         margins.append(margin_from_overshoot(step_overshoot(time, response, start, rising)))
         print(f"pm_{name}_deg = {margins[-1]:.3f}")
@@ -472,8 +477,8 @@ RIPPLE = 10e-3
 RIPPLE_FREQUENCY = 100e3
 
 
-def ripple_amplitude(time, value, start, stop, frequency=RIPPLE_FREQUENCY):
-    """(amplitude, residual): peak of the sine at `frequency` in value over [start, stop] beside a fitted cubic, and the RMS left."""
+def ripple_fit(time, value, start, stop, frequency=RIPPLE_FREQUENCY):
+    """(sine, cosine, residual): the sine at `frequency` in value over [start, stop] beside a fitted cubic, and the RMS left."""
     window = (time >= start) & (time <= stop)
     if window.sum() < 50:
         raise MeasureError(f"too few points between {start * 1e6:.1f} and {stop * 1e6:.1f} us")
@@ -487,7 +492,13 @@ def ripple_amplitude(time, value, start, stop, frequency=RIPPLE_FREQUENCY):
     coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], y * weights, rcond=None)
     residual = y - basis @ coefficients
     rms = math.sqrt(np.trapezoid(residual**2, t) / (t[-1] - t[0]))
-    return float(math.hypot(coefficients[4], coefficients[5])), rms
+    return float(coefficients[4]), float(coefficients[5]), rms
+
+
+def ripple_amplitude(time, value, start, stop, frequency=RIPPLE_FREQUENCY):
+    """(amplitude, residual): peak of the sine at `frequency` in value over [start, stop] beside a fitted cubic, and the RMS left."""
+    sine, cosine, rms = ripple_fit(time, value, start, stop, frequency)
+    return math.hypot(sine, cosine), rms
 
 
 def psrr_window(table):
@@ -535,14 +546,8 @@ def ripple_phasor(ripple, flat, node, window, sign):
     """Complex gain of a node's ripple against a sine of RIPPLE peak (sign -1 for a source written from VDD to the block)."""
     time, other = column(ripple, "time"), column(flat, "time")
     difference = column(ripple, node) - np.interp(time, other, column(flat, node))
-    window_mask = (time >= window[0]) & (time <= window[1])
-    t, y = time[window_mask], difference[window_mask]
-    x = (t - window[0]) / (window[1] - window[0])
-    phase = 2 * math.pi * RIPPLE_FREQUENCY * t
-    basis = np.column_stack([np.ones_like(x), x, x**2, x**3, np.sin(phase), np.cos(phase)])
-    weights = np.sqrt(np.gradient(t))
-    coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], y * weights, rcond=None)
-    return sign * complex(coefficients[4], coefficients[5]) / RIPPLE
+    sine, cosine, _ = ripple_fit(time, difference, *window)
+    return sign * complex(sine, cosine) / RIPPLE
 
 
 def bench_psrr_blocks(folder):
@@ -569,10 +574,7 @@ def bench_servo(folder):
             time = column(base, "time")
             for step, rising in (("2m", True), ("-2m", False)):
                 table = read_table(folder / f"servo_{high}_{state}_{step}.txt")
-                other = column(table, "time")
-                if other[0] > time[0] or other[-1] < time[-1]:
-                    raise MeasureError(f"servo_{high}_{state}_{step} does not span the time of its base run")
-                response = np.interp(time, other, column(table, "v(xlim.vgl)")) - column(base, "v(xlim.vgl)")
+                response = against_base(table, base, "v(xlim.vgl)", f"servo_{high}_{state}_{step}")
                 margins.append(margin_from_overshoot(step_overshoot(time, response, step_time, rising)))
                 print(f"pm_{label}_vhv{high.replace('.', 'p')}_{'up' if rising else 'down'}_deg = {margins[-1]:.3f}")
     print(f"pm_servo_deg = {min(margins):.3f}")

@@ -706,7 +706,7 @@ alone, extracted. The figures come from the cell runs (section 13).
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
      - 80.9, 82.4, 75.2 dB
    * - ctia_bank
-     - 203.2 x 45.9 um
+     - 227.8 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
      - 0.107, 0.112, 0.104 fF
 
@@ -891,7 +891,7 @@ is described in the layout notes.
 
 .. figure:: layout_ctia_bank.png
 
-   ctia_bank, 203.2 x 45.9 um.
+   ctia_bank, 227.8 x 47.1 um.
 
 12. Model
 ---------
@@ -1072,14 +1072,24 @@ figure and reason.
        just under the 0.3 V of the block row.
    * - crossings
      - Run once outside CI at eight crossings of process, supply,
-       temperature, passives and VHV. The 50 fF start-level step reads
-       -43.6 mV at ff, 85 C, 1.7 V and 32.9 mV at ss, -40 C, 1.7 V with
-       low passives, against 30 mV, since the bank's trim is a fixed metal
-       capacitance. The amplifier's integrating stand-in has 43.9 deg at
-       the second case, the limiter's peak current is 19.3 uA at ss, 85 C,
+       temperature, passives and VHV. The 50 fF start-level step, which
+       missed there with the old fixed trim, reads 19.4 mV at worst with
+       the tracking trim (pedestal bench only). The amplifier's integrating
+       stand-in has 43.9 deg at ss, -40 C, 1.7 V with low passives (the
+       channel's stability bench is not run there), the limiter's peak current is 19.3 uA at ss, 85 C,
        1.95 V against its 20 uA budget, and the clamp holds IN at 1.47 to
        1.52 V against the plan's 1.45 V budget (the specification's limit
        is 1.95 V).
+   * - supply rejection (psrr)
+     - 19.5 dB at tt against 40 dB: the amplifier's input-referred ripple
+       of -46 dB times the noise gain of 21 on 50 fF. Cascode compensation
+       reached 38 dB but cost the integrating margin (13 deg at ss_cold);
+       three attempts are in Design failures.
+   * - servo margin (pm_servo)
+     - 38.5 deg at ff_hot in reset against 45 deg: with the pull-up boost
+       the servo crosses near the replica's source pole. Not worked on yet.
+   * - VGL ripple
+     - VGL carries 1.05% of VDD's ripple against the plan's 0.5%.
    * - small-range curvature
      - On 50 and 150 fF the 1 nA ramp departs from a line by 0.29 and 0.22%
        over 0.8 V, which neither a row nor the model covers (section 12.3).

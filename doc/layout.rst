@@ -40,7 +40,7 @@ and an LVS match for all three).
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
      - 80.9, 82.4, 75.2 dB
    * - ctia_bank
-     - 203.2 x 45.9 um
+     - 227.8 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
      - 0.107, 0.112, 0.104 fF
 
@@ -92,18 +92,24 @@ tt with the extracted bank, against -0.17 fC on the schematic). The present
 order gives -0.81 fC. IN still meets its landing pad from metal 5 on
 metal 4 beside the array, outside the top-plate outlines, far from VINT.
 
-When the reset switch opens, RSTS falls by VDD across the drawn 0.56 fF
-from RSTS to IN, and the switch's channels and the rest of the drawn core
-add charge of the same sign: with the core extracted the 50 fF start level
-stepped by 38 mV at tt and 51 mV at ss_cold (pedestal bench, no mismatch).
-ZTVB, the drive of the switch's PMOS halves, rises at the same moment. A
-ZTVB plate on metal 4, 4.0 um long, under a widened part of IN's metal 5
-bar above the array, brings IN to ZTVB from 0.17 to 1.33 fF and gives IN
-charge of the opposite sign. It lies clear of the dummies' top-plate
-metal 4, which reaches 0.14 um above their plates, and the schematic
-carries the two drawn couplings as estimated loads. The plate's length
-balances ss_cold against ff_hot: metal capacitance does not move with the
-transistor corners, while the switch's charge does.
+When the reset switch opens, M84, the PMOS dummy M92 and RSTS's wiring put
+negative charge on IN, and M85 and the NMOS dummy M93 positive charge. An
+earlier trim, a plate on ZTVB, was a fixed metal capacitance balanced
+between ss_cold and ff_hot, and ZTVB, M85's gate and the VDD well under
+M85 and M92 all carried VDD's ripple into IN. The bank is now drawn so
+that nothing at VDD touches IN: M85 and M92 sit in an n-well of their own
+on MID, tapped at its left end and dropped to MID's track on metal 1, and
+the VDD well starts 1.4 um further on; M85's gate is DZ, an inverter (M94,
+M95) run from VDDS, which M96 samples from VDD onto a 10 x 10 um MIM
+capacitor right of the delay capacitor while RSTS is high; ZTVB's track is
+15 tracks from IN. The trim is a DZ plate on metal 4, 18 x 3 um, under a
+widened part of IN's metal 5 bar above the array: DZ rises by VDDS at the
+release and holds still while integrating, so the plate's charge follows
+VDD and carries no ripple. In the extraction IN sees 0.011 fF to VDD,
+7.8 fF to DZ and 1.3 fF to RSTS. M92's width, M93's length and the plate's
+length were chosen on the drawn bank against the worst of five corners
+(Design failures, the bank's start-level trim). The cell grew from
+203.2 x 45.9 um to 227.8 x 47.1 um.
 
 3. Amplifier
 ------------

@@ -78,7 +78,8 @@ that are not, stand with their reasons in `signoff/pending`.
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
 switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
 RST low with the reset switch still closed), `ramp_inl_out` (INL at OUT), `slope_buffer` and `pm_buffer_ramp` (the
-buffer on the fast ramp), `first_frame_after_enable`, `frame_after_saturation` and `standby`. Each drawn cell also
+buffer on the fast ramp), `first_frame_after_enable`, `frame_after_saturation`, `standby`, `psrr` (VDD ripple of
+100 kHz to VINT on 50 fF, at least 40 dB) and `pm_servo` (the VGL servo's margin). Each drawn cell also
 has a row on the block alone in its own configuration, described in the [layout notes](doc/layout.rst).
 
 ![1 nA ramps at OUT on the four ranges, typical corner](doc/ramp_tt.png)
