@@ -137,6 +137,19 @@ order of the first table.
    * - release delay (bank_block)
      - longer than the loop's settling
      - 317, 284, 320, 385, 300, 331, 367, 270 ns
+   * - redrawn bank (bank_block, signoff sim of 2026-12-24): reset switch,
+       both gates
+     - 17 kohm
+     - 3.92, 3.87, 3.63, 3.33, 4.91, 1.88, 4.91, 1.88 kohm
+   * - redrawn bank: charge into IN at the release
+     - none set
+     - 1.70, 0.97, 1.73, 1.77, 1.94, 1.16, 1.84, 1.15 fC
+   * - redrawn bank: leakage from IN, VINT at 0.4 V
+     - 2 pA at IN
+     - 0.013, 0.003, **4.09**, **4.09**, 0.003, **4.09**, 0.003, **4.09** pA
+   * - redrawn bank: release delay
+     - longer than the loop's settling
+     - 344, 303, 352, 414, 334, 362, 407, 295 ns
    * - buffer gain, least over VINT 0.35 to 1.05 V (buffer_block)
      - 0.99
      - **0.975**, **0.976**, **0.968**, **0.976**, **0.976**, **0.967**,
