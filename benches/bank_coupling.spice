@@ -10,6 +10,8 @@ ctia_bank coupling testbench
 Vdd    vdd   0     {vdd}
 Vlo    lo0   0     0
 Rlo    lo0   lo    50
+Vhi    hi0   0     {vdd}
+Rhi    hi0   hi    50
 
 * ---------------------------------------------------------------- C1 and wiring, VINT driven
 * IN is held at VREF by an ammeter, and the 50 fF range is selected.
@@ -21,13 +23,17 @@ Rvi1   vi1s  vi1   1k
 X1     vdd 0 in1 vi1 ref1 lo lo lo rsts1 ctia_bank
 Crs1   rsts1 0     10f
 
-* ---------------------------------------------------------------- deselected units, VREF driven
-Vref2  ref2s 0     dc {vref} ac 1
+* ---------------------------------------------------------------- all nine units, VINT driven
+* The 450 fF range puts every unit between IN and VINT, so the eight that
+* C1 lacks give the unit. (Driving VREF with the units deselected also
+* drove the switch midpoint's well, on which IN's PMOS halves sit, and
+* counted their capacitance as the units'.)
+Vref2  ref2s 0     {vref}
 Rref2  ref2s ref2  1k
 Vin2   in2   0     {vref}
-Vvi2   vi2s  0     {vhold}
+Vvi2   vi2s  0     dc {vhold} ac 1
 Rvi2   vi2s  vi2   1k
-X2     vdd 0 in2 vi2 ref2 lo lo lo rsts2 ctia_bank
+X2     vdd 0 in2 vi2 ref2 lo hi hi rsts2 ctia_bank
 Crs2   rsts2 0     10f
 
 .control
@@ -36,7 +42,8 @@ set num_threads=1
 ac lin 1 1meg 1meg
 let cscale = 1e15/(2*pi*1e6)
 let c1 = imag(i(vin1)/v(vi1))*cscale
-let c8 = imag(i(vin2)/v(ref2))*cscale
+let c9 = imag(i(vin2)/v(vi2))*cscale
+let c8 = c9 - c1
 let unit = c8/8
 let coupling = c1 - unit
 set c1_ff = "$&c1"

@@ -5,6 +5,12 @@
 .include detector.spice
 .include channel_bench.spice
 
+* Gear integration: the trapezoidal method at this bench's coarse step rings
+* numerically on the reset switch's and the trim's sub-ns edges, and moved
+* VINT's start by tens of mV (Design failures, the function and inl
+* benches); the bench reads slopes, which gear keeps.
+.option method=gear
+
 * bank unit as drawn in ctia_bank: 48.2 fF of device, 50 fF with its wiring
 .param unit_w=4.76 unit_l=4.76
 

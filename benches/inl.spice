@@ -5,6 +5,12 @@
 .include detector.spice
 .include channel_bench.spice
 
+* Gear integration: the trapezoidal method at this bench's coarse step rings
+* numerically on the reset switch's and the trim's sub-ns edges, and moved
+* VINT's start by tens of mV (Design failures, the function and inl
+* benches); the bench reads slopes, which gear keeps.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -63,7 +63,7 @@ set pitch_y  6.6
 set unit     4.76
 set track0   32.2
 set pitch_t  0.6
-set trim_length 18.0
+set trim_length 19.0
 set trim_height 3.0
 set row_x0   47.0
 set gap      0.5
@@ -113,7 +113,8 @@ set pmos_mid {
     M85 pfet_01v8_lvt 4    0.35 IN   MID  DZ
 }
 set pmos {
-    M96 pfet_01v8     0.42 0.15 VDD  VDDS ZTVB
+    M96 pfet_01v8_hvt 0.42 0.5  VDD  VDDS ZTVB
+    M98 pfet_01v8_hvt 0.42 1    VDD  VDDS VDDS
     M94 pfet_01v8     0.42 0.15 VDDS DZ   RSTS
     M87 pfet_01v8_lvt 4    0.35 VINT MID  ZTVB
     M89 pfet_01v8_lvt 0.84 0.35 VREF MID  ZTRB
@@ -212,8 +213,8 @@ foreach wire $wires {
 # two rows never share a column layer.
 set nmos {
     M84 nfet_01v8_lvt 2    0.15 IN   MID  RSTS
-    M93 nfet_01v8_lvt 1    0.15 IN   IN   DZ
-    M95 nfet_01v8     0.42 0.5  VSS  DZ   RSTS
+    M93 nfet_01v8_lvt 0.42 0.15 IN   IN   DZ
+    M95 nfet_01v8     0.42 2    VSS  DZ   RSTS
     M86 nfet_01v8_lvt 2    0.15 VINT MID  RSTS
     M88 nfet_01v8_lvt 0.42 0.15 VREF MID  ZTR
     M25 nfet_01v8_lvt 1    0.15 VINT B2   Z2V

@@ -332,6 +332,7 @@ set rows {
         {MPTC2 pfet_g5v0d10v5 1 1 1 -1}
     }
     R4 {
+        {MREP  nfet_g5v0d10v5 0.42 8   1 1}
         {MOD   nfet_g5v0d10v5 0.42 0.5 1 1}
         {MOFF  nfet_g5v0d10v5 2.1  0.5 2 1}
         {MOFF2 nfet_g5v0d10v5 1    0.5 1 1}
@@ -340,17 +341,16 @@ set rows {
         {MNC2  nfet_g5v0d10v5 1    1   1 1}
         {MST   nfet_g5v0d10v5 0.42 1   1 1}
         {MNC1  nfet_g5v0d10v5 1    1   1 1}
-        {MREP  nfet_g5v0d10v5 0.42 8   1 1}
         {MLIM  nfet_g5v0d10v5 2.5  0.5 2 1}
     }
     R5 {
+        {M1   nfet_01v8 2    1    1 -1}
+        {M2   nfet_01v8 2    1    1 -1}
+        {MTT  nfet_01v8 0.55 0.5  4 -1}
+        {MTD  nfet_01v8 0.55 0.5  1 -1}
         {MEN  nfet_01v8 0.42 0.15 1 -1}
         {MIN  nfet_01v8 0.42 0.15 1 -1}
         {MIP  pfet_01v8 0.42 0.15 1 -1}
-        {MTD  nfet_01v8 0.55 0.5  1 -1}
-        {MTT  nfet_01v8 0.55 0.5  4 -1}
-        {M1   nfet_01v8 2    1    1 -1}
-        {M2   nfet_01v8 2    1    1 -1}
         {MB   nfet_01v8 3    2    8 -1}
         {MRP  pfet_01v8 0.42 0.15 1 -1}
         {MRN  nfet_01v8 0.42 0.15 1 -1}
@@ -380,8 +380,8 @@ foreach {row devices} $rows {
 }
 
 # ---------------------------------------------------------------- channels
-set ch3_nets {VSS IBLIM NBB X1 TC REPS VDD TS D1 D3 VREF ENB EN RST RSTB BP TN GOFF IN}
-set ch2_nets {DET VSS IN REPS VDD X1 X2 GC D1 D3 ENB GOFF VGL TN S6 S4 PT2 PT PTA PU2 PU PG VHV}
+set ch3_nets {VSS REPS IBLIM NBB X1 TC VDD TS D1 D3 VREF ENB EN RST RSTB BP TN GOFF IN}
+set ch2_nets {DET VSS IN GOFF REPS X1 X2 GC D1 D3 ENB VGL TN S6 S4 PT2 PT PTA PU2 PU PG VHV VDD}
 set ch1_nets {GOFF S8 S7 S6 S5 S4 GC S2 S1 VHV}
 
 set y6 0.0
@@ -393,7 +393,7 @@ set y1 [channel ch1 $y2 $ch1_nets]
 
 # Extra room before a device moves its drops clear of those of the facing
 # row, or its n-well clear of the one before.
-array set nudge {M2 0.5 MB 1.0 MBP2 0.8}
+array set nudge {M2 0.5 MB 1.0 MBP2 0.8 MREP 1.0 MNC1 0.8 MIN 0.8 MST 0.8}
 
 set x0 0.0
 place_row $members(R6) $x0 $y6 1.2
@@ -431,7 +431,7 @@ column IN $x_in ch2 ch3
 set x_cap [expr {$x_end + 5.0}]
 set y_cap [expr {$track(ch2,VSS) - 1.0}]
 box values ${x_cap}um ${y_cap}um ${x_cap}um ${y_cap}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCH w 15 l 15
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCH w 21 l 21
 reach ch2 VSS [expr {$x_cap + 0.5}]
 set y_vgl $track(ch2,VGL)
 via3 [expr {$x_cap - 2.5}] $y_vgl

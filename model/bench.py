@@ -159,6 +159,9 @@ def integrator_deck(header, netlist, body, inner):
         "Xdet   cath     det   trig  detector iph={iph}",
         *body,
         "",
+        "* gear, as the function bench: the trapezoidal method rings on the release's edges",
+        ".option method=gear",
+        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -241,6 +244,9 @@ def channel_deck(header, netlist):
     lines = head("model_channel: the whole channel at 1 nA on 450 fF, as range 4 of benches/function.spice",
                  header, netlist, CHANNEL, DETECTOR, STIMULUS)
     lines += [
+        "* gear, as the function bench: the trapezoidal method rings on the release's edges",
+        ".option method=gear",
+        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

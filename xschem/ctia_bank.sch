@@ -512,7 +512,7 @@ C {lab_pin.sym} 980 1600 0 0 {name=l374 lab=ZTRB}
 C {lab_pin.sym} 1020 1630 0 1 {name=l375 lab=VREF}
 C {lab_pin.sym} 1020 1600 0 1 {name=l376 lab=VDD}
 T {injection dummy on IN, gate high from VDD sampled at the release} 0 1800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1900 0 0 {name=M93 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1900 0 0 {name=M93 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1870 0 1 {name=l403 lab=IN}
 C {lab_pin.sym} -20 1900 0 0 {name=l404 lab=DZ}
 C {lab_pin.sym} 20 1930 0 1 {name=l405 lab=IN}
@@ -528,23 +528,29 @@ C {lab_pin.sym} 420 1870 0 1 {name=l407 lab=VDDS}
 C {lab_pin.sym} 380 1900 0 0 {name=l408 lab=RSTS}
 C {lab_pin.sym} 420 1930 0 1 {name=l409 lab=DZ}
 C {lab_pin.sym} 420 1900 0 1 {name=l410 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=M95 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=M95 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l411 lab=DZ}
 C {lab_pin.sym} 380 2100 0 0 {name=l412 lab=RSTS}
 C {lab_pin.sym} 420 2130 0 1 {name=l413 lab=VSS}
 C {lab_pin.sym} 420 2100 0 1 {name=l414 lab=VSS}
-T {dummy driver on VDDS, L 0.5 leaks little from DZ} 440 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=M96 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dummy driver on VDDS, M95 at L 2 leaks little from DZ} 440 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 1900 0 0 {name=M96 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 1870 0 1 {name=l415 lab=VDD}
 C {lab_pin.sym} 780 1900 0 0 {name=l416 lab=ZTVB}
 C {lab_pin.sym} 820 1930 0 1 {name=l417 lab=VDDS}
 C {lab_pin.sym} 820 1900 0 1 {name=l418 lab=VDD}
-T {samples VDD while RSTS is high, off while integrating} 840 1840 0 0 0.2 0.2 {}
+T {samples VDD while RSTS is high, off while integrating; hvt, L 0.5: little subthreshold ripple into VDDS} 840 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 2200 0 0 {name=M98 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 820 2170 0 1 {name=l425 lab=VDD}
+C {lab_pin.sym} 780 2200 0 0 {name=l426 lab=VDDS}
+C {lab_pin.sym} 820 2230 0 1 {name=l427 lab=VDDS}
+C {lab_pin.sym} 820 2200 0 1 {name=l428 lab=VDD}
+T {keeper, hvt at L 1: holds VDDS within a subthreshold Vsg of VDD against leakage and gives it a DC point, with little conductance for VDD's ripple} 840 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1900 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1870 0 0 {name=l419 lab=VDDS}
 C {lab_pin.sym} 1200 1930 0 0 {name=l420 lab=VSS}
 T {0.21 pF hold for VDDS, bottom plate on VSS: DZ and the M85 gate take about 8% of it} 1240 1840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1900 0 0 {name=CW6 value=4.8f lvs_ignore=open}
+C {devices/capa.sym} 1600 1900 0 0 {name=CW6 value=5.0f lvs_ignore=open}
 C {lab_pin.sym} 1600 1870 0 0 {name=l423 lab=IN}
 C {lab_pin.sym} 1600 1930 0 0 {name=l424 lab=DZ}
 T {injection trim, a DZ plate under IN's metal 5; DZ rises by VDDS at the release} 1640 1840 0 0 0.2 0.2 {}
