@@ -706,7 +706,7 @@ alone, extracted. The figures come from the cell runs (section 13).
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
      - 80.9, 82.4, 75.2 dB
    * - ctia_bank
-     - 227.8 x 47.1 um
+     - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
      - 0.107, 0.112, 0.104 fF
 
@@ -891,7 +891,7 @@ is described in the layout notes.
 
 .. figure:: layout_ctia_bank.png
 
-   ctia_bank, 227.8 x 47.1 um.
+   ctia_bank, 229.6 x 47.1 um.
 
 12. Model
 ---------

@@ -516,16 +516,65 @@ cause and the fix.
        (psrr bench), but pm_integrate falls to 44.9, 13.1 and 43.2 deg at
        tt, ss_cold and ff_hot (stability bench): D2's pole with C1's plate
        on it sits inside the loop, lowest at ss_cold.
-     - Not kept; the amplifier is back to Miller compensation.
+     - Not kept as drawn (attempt 4 below).
    * - ctia_amp, supply rejection, attempt 3
      - C1 with R1 in series into D2 (schematic amplifier, drawn core
        otherwise): 42.2 dB at tt (psrr bench) but pm_integrate 8.3 deg at
        ff_hot.
-     - Not kept. The row stands in signoff/pending (ctia:spec:psrr) with
-       19.5 dB; a cascode-compensated amplifier needs its D2 pole moved
-       out (more cascode current or less capacitance at D2).
+     - Not kept.
+   * - ctia_amp, supply rejection, attempt 4
+     - Attempt 2's margin at ss_cold came from the compensation's own
+       crossover: with 150 fF into D2 the loop crossed near 11 MHz, where
+       D2's and the output's poles sit together (-151 deg at 10 MHz).
+     - C1 at 12 um (300 fF) into D2, R1 removed, drawn (spine columns 4 um
+       further right to clear C1's stubs) and extracted: pm_integrate 73.1,
+       48.0 and 69.8 deg at tt, ss_cold and ff_hot (stability bench,
+       signoff sim), and the amplifier's share of VDD's ripple at VINT
+       -39.9 dB at tt (AC about the integrating point); the row read 34.9
+       dB at tt and 26.6 dB at ss_cold (CI run on 399d9b7). But 300 fF
+       halves the slew rate that the tail gives: on the 3 uA ramp VINT's own
+       error rose to 5.76% at ss_cold (0.6% before) and slope_buffer, which
+       is OUT's error less VINT's, read 4.63% against 2%.
+     - Not kept: the amplifier is Miller-compensated as before. A cascode
+       compensation needs the tail's slew current raised with it.
    * - ctia_limiter, servo in reset
      - The servo bench reads 38.5 deg at ff_hot in reset: the pull-up
        boost raises the servo's tail, a copy of the pull-up, so the loop
-       crosses near the replica's source pole (20 nA at REPS).
-     - Not fixed; stands in signoff/pending (ctia:spec:pm_servo).
+       crosses near the replica's source pole (20 nA at REPS). The
+       schematic reads 71 deg: the drawn REPS had 28 fF of wiring against
+       the schematic's 2 fF estimate (with 28 fF on the schematic, 37 deg).
+     - REPS's tracks shortened and moved off VDD (24 fF; 41.1 deg). A hold
+       capacitor of 21 um (0.9 pF) gave 60 deg but slowed the quench to
+       6.46 us at ff_hot against 5 us (CI run on 399d9b7), so it went back
+       to 15 um, and RZ, 70 kohm of res_high_po in series with it, puts a
+       zero near the replica's source pole (54.5 deg for 60 kohm on the
+       schematic with 24 fF at REPS, quench 4.35 us at ff_hot).
+   * - ctia_bank, sampled supply
+     - VDDS, VDD sampled onto C11 while RSTS is high, has no DC path while
+       integrating, so every bench that starts from an operating point set
+       it by ngspice's gmin: at ss_cold VDDS sat near 2/3 of VDD, M85 half
+       conducted, and the noise bench read 65679 e; the bank's coupling
+       bench read -1.75 fF (CI run on ddcafdb).
+     - M98, an hvt PMOS at L = 1 um diode-connected from VDD, holds VDDS
+       within a subthreshold Vsg of VDD and gives it its operating point
+       (noise at ss_cold 969 e again); M96 is hvt at L = 0.5 um, so that
+       neither carries much of VDD's ripple into VDDS.
+   * - bank_coupling bench
+     - The bench took the unit as an eighth of IN's capacitance to VREF with
+       the units deselected; IN's PMOS halves now sit in the switch
+       midpoint's well, which is at VREF too, so the unit read 14 fF high
+       and the coupling -1.75 fF.
+     - The unit is now an eighth of the difference between the 450 fF and
+       the 50 fF ranges, both driven from VINT (0.26 fF at worst; the
+       planted C1 strap is still caught).
+   * - function and inl benches
+     - With the redrawn bank the trapezoidal method at these benches' 20 ns
+       and 0.5 us steps moved VINT after the release by -90 mV (function,
+       tt) and -14 mV on 450 fF (inl, ss_cold), so both benches stopped on
+       their own checks; at 1 ns the release settles within 0.1 us.
+     - Both benches and the model's channel runs integrate with gear, as the
+       pedestal bench does (function_tt 2.56% at tt after the change).
+   * - ctia_bank, leakage at IN
+     - The NMOS dummy M93 at 1/0.15 um, on while integrating, let IN leak
+       4.09 pA at 85 C (bank_block bench) against the plan's 2 pA.
+     - M93 at 0.42/0.15 um and the DZ plate 1 um longer (19 um).

@@ -40,7 +40,7 @@ and an LVS match for all three).
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
      - 80.9, 82.4, 75.2 dB
    * - ctia_bank
-     - 227.8 x 47.1 um
+     - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
      - 0.107, 0.112, 0.104 fF
 
@@ -109,7 +109,7 @@ VDD and carries no ripple. In the extraction IN sees 0.011 fF to VDD,
 7.8 fF to DZ and 1.3 fF to RSTS. M92's width, M93's length and the plate's
 length were chosen on the drawn bank against the worst of five corners
 (Design failures, the bank's start-level trim). The cell grew from
-203.2 x 45.9 um to 227.8 x 47.1 um.
+203.2 x 45.9 um to 229.6 x 47.1 um.
 
 3. Amplifier
 ------------
@@ -144,12 +144,22 @@ fingers gives the extracted figure.
 
 The nine pfet_g5v0d10v5 devices of the VHV divider fill two rows, the other
 eight high-voltage PMOS a third, the high-voltage NMOS a fourth, and the
-low-voltage devices two more. MLIM and its replica MREP sit side by side in
-one row with the same diffusion orientation. Every high-voltage device keeps
+low-voltage devices two more. MLIM and its replica MREP sit in one row
+with the same diffusion orientation, MREP now at the row's left end, and
+the error pair M1, M2 heads its row, so that REPS, the replica's source,
+runs short tracks to the columns. REPS no longer lies beside VDD in either
+channel: the first drawing gave it 28 fF of wiring, 11.5 fF of it to VDD,
+which put the replica's source pole inside the servo's loop in reset (38.5
+deg at ff_hot) and VDD's ripple on VGL; now 24 fF, 2.8 fF to VDD. RZ, the
+servo's 70 kohm zero resistor, is one res_high_po instance of six 12.5 um
+segments joined on metal 1, between the rows and the hold capacitor (15 um,
+0.46 pF): one end drops to VGL's track, the other reaches the top plate on
+metal 3 and 4. Every high-voltage device keeps
 the generator's guard ring, each high-voltage PMOS has an n-well of its own
 on its body net, and every low-voltage PMOS has its own VDD n-well. DET has
 one short track next to MLIM with the VSS track between it and IN, and VHV
-takes the top track of its two channels. IN's wiring comes to 9.1 fF, and
+takes the top track of its two channels, and VDD the last track of the
+middle channel. IN's wiring comes to 9.1 fF, and
 DET to IN is 0.57 fF, mostly between MLIM's own fingers.
 
 The capacity figures differ between schematic and layout by up to 20% at

@@ -259,8 +259,9 @@ set output_row {
 
 # ---------------------------------------------------------------- spine columns
 # Metal 4 columns right of the rows join each net's tracks, except INP.
+# ZP stays in the capacitor channel, between C1 and R1.
 set spine_nets {D1 D2 TAIL VCN NG PB2 XM BOOST PG OUT NB2 RST RSTB ZR ZQ EN ENB INP}
-set spine_left 55.0
+set spine_left 51.0
 set spine {}
 set index 0
 foreach net $spine_nets {
@@ -313,7 +314,7 @@ rect m1 [expr {$left - 2.0}] $vdd_bottom [expr {$left - 1.6}] $vdd_top
 # The MIM generator brings the bottom plate up to metal 4 on a strip at the
 # right. Both plates drop on metal 4 to the channel below the row.
 set cap_channel [expr {$y + 0.6}]
-set cap_nets {OUT ZR D2 ZQ PG NG}
+set cap_nets {OUT ZR ZP ZQ PG NG}
 set cap_base [expr {$cap_channel + 0.6 + [llength $cap_nets] * $track_step + 1.0}]
 
 proc mim {name size x top_net bottom_net} {
@@ -334,7 +335,7 @@ proc mim {name size x top_net bottom_net} {
 
 set x 0.0
 set x [mim xc2 20 $x ZR OUT]
-set x [mim xc1 12 [expr {$x + 1.5}] D2 OUT]
+set x [mim xc1 8.5 [expr {$x + 1.5}] ZP OUT]
 set x [mim xc3 14 [expr {$x + 1.5}] PG NG]
 
 # A res_high_po serpentine: segments joined alternately at top and bottom on
@@ -367,8 +368,10 @@ proc serpentine {name x segments length first_net last_net} {
     return $x_last
 }
 
-# R2, the reset capacitor's own 40 kohm, as four segments of 10.75 um
-serpentine xr2 [expr {$x + 2.3}] 4 10.75 ZQ PG
+# R1 as eight segments of 16.25 um, and R2, the reset capacitor's own
+# 40 kohm, as four of 10.75 um
+set rx_last [serpentine xr1 [expr {$x + 2.3}] 8 16.25 ZP PG]
+serpentine xr2 [expr {$rx_last + 2.0}] 4 10.75 ZQ PG
 
 # ---------------------------------------------------------------- capacitor channel
 # The stubs come down from the row above, on metal 4 from the plates and on

@@ -426,17 +426,49 @@ foreach net {TN GOFF VSS ENB D1 D3 VDD REPS X1} {
 column IN $x_in ch2 ch3
 
 # ---------------------------------------------------------------- hold capacitor
-# The VSS track of ch2 runs into the bottom plate. VGL reaches the top plate
-# on metal4 from 2.5 um out, to keep its via clear of the plate spacing.
-set x_cap [expr {$x_end + 5.0}]
+# RZ, 70 kohm of res_high_po as six 12.5 um segments joined on metal 1,
+# stands between the rows and the capacitor: one end drops to VGL's track,
+# the other reaches the top plate on metal 3 and 4. The VSS track of ch2 runs
+# into the bottom plate.
+set x_res [expr {$x_end + 6.0}]
+set y_vgl $track(ch2,VGL)
+set rz_length 12.5
+set rz_segments 6
+box values [grid $x_res]um [grid [expr {$y_vgl - 2.0}]]um [grid $x_res]um [grid [expr {$y_vgl - 2.0}]]um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRZ w 0.35 l $rz_length nx $rz_segments guard 0
+select cell XRZ
+set rz_box [box values]
+set rz_xc [expr {([lindex $rz_box 0] + [lindex $rz_box 2]) * 0.0025}]
+set rz_yc [expr {([lindex $rz_box 1] + [lindex $rz_box 3]) * 0.0025}]
+select clear
+set rz_x0 [expr {$rz_xc - ($rz_segments - 1) * 0.83 / 2.0}]
+set rz_top [expr {$rz_yc + $rz_length / 2.0 + 1.1}]
+set rz_bottom [expr {$rz_yc - $rz_length / 2.0 - 1.1}]
+for {set index 0} {$index < $rz_segments - 1} {incr index} {
+    set xa [expr {$rz_x0 + $index * 0.83 - 0.125}]
+    set xb [expr {$rz_x0 + ($index + 1) * 0.83 + 0.125}]
+    set yj [expr {$index % 2 == 0 ? $rz_top : $rz_bottom}]
+    rect metal1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
+}
+set rz_end [expr {$rz_yc - $rz_length / 2.0 - 1.8}]
+set rz_x1 [expr {$rz_x0 + ($rz_segments - 1) * 0.83}]
+via1 $rz_x0 $rz_end
+vwire metal2 $rz_x0 $rz_end $y_vgl 0.26
+via2 $rz_x0 $y_vgl
+reach ch2 VGL $rz_x0
+via1 $rz_x1 $rz_end
+set y_top_plate [expr {$y_vgl + 1.2}]
+vwire metal2 $rz_x1 $rz_end $y_top_plate 0.26
+via2 $rz_x1 $y_top_plate
+
+set x_cap [expr {$rz_x1 + 5.0}]
 set y_cap [expr {$track(ch2,VSS) - 1.0}]
 box values ${x_cap}um ${y_cap}um ${x_cap}um ${y_cap}um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCH w 21 l 21
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCH w 15 l 15
 reach ch2 VSS [expr {$x_cap + 0.5}]
-set y_vgl $track(ch2,VGL)
-via3 [expr {$x_cap - 2.5}] $y_vgl
-reach ch2 VGL [expr {$x_cap - 2.5}]
-hwire metal4 $y_vgl [expr {$x_cap - 2.5}] [expr {$x_cap + 2.0}] 0.33
+hwire metal3 $y_top_plate $rz_x1 [expr {$x_cap - 2.5}] 0.33
+via3 [expr {$x_cap - 2.5}] $y_top_plate
+hwire metal4 $y_top_plate [expr {$x_cap - 2.5}] [expr {$x_cap + 2.0}] 0.33
 
 draw_tracks
 check_drops

@@ -159,11 +159,16 @@ C {lab_pin.sym} 1830 0 0 0 {name=l96 lab=NG}
 C {lab_pin.sym} 1870 30 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1870 0 0 1 {name=l98 lab=VSS}
 T {24 units of M13, class-AB sink} 1890 -60 0 0 0.2 0.2 {}
-T {cascode compensation into D2} 2110 -670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2150 -530 0 0 {name=l99 lab=D2}
+T {Miller compensation} 2110 -670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2150 -530 0 0 {name=l99 lab=ZP}
 C {lab_pin.sym} 2150 -470 0 0 {name=l100 lab=OUT}
-T {300 fF from OUT into M22's source: PG is not tied to OUT, so it follows VDD with no current from the pair} 2190 -560 0 0 0.2 0.2 {}
+T {150 fF, 7 MHz crossover with the drawn parasitics} 2190 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2350 -500 0 0 {name=R1 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2350 -530 0 0 {name=l101 lab=PG}
+C {lab_pin.sym} 2350 -470 0 0 {name=l102 lab=ZP}
+C {lab_pin.sym} 2330 -500 0 0 {name=l103 lab=VSS}
+T {120 kohm, zero near the output pole} 2390 -560 0 0 0.2 0.2 {}
 T {reset compensation} 2610 -670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -500 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2650 -530 0 0 {name=l104 lab=ZR}
@@ -179,7 +184,7 @@ C {sky130_fd_pr/res_high_po.sym} 3050 -500 0 0 {name=R2 W=0.35 L=43 model=res_hi
 C {lab_pin.sym} 3050 -530 0 0 {name=l140 lab=PG}
 C {lab_pin.sym} 3050 -470 0 0 {name=l141 lab=ZQ}
 C {lab_pin.sym} 3030 -500 0 0 {name=l142 lab=VSS}
-T {40 kohm of its own sets the reset zero} 3090 -560 0 0 0.2 0.2 {}
+T {40 kohm of its own: with R1 the reset zero sat at 1.4 MHz} 3090 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 -150 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 -180 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 2830 -150 0 0 {name=l111 lab=RST}

@@ -550,7 +550,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1900 0 0 {name=C11 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1200 1870 0 0 {name=l419 lab=VDDS}
 C {lab_pin.sym} 1200 1930 0 0 {name=l420 lab=VSS}
 T {0.21 pF hold for VDDS, bottom plate on VSS: DZ and the M85 gate take about 8% of it} 1240 1840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1900 0 0 {name=CW6 value=5.0f lvs_ignore=open}
+C {devices/capa.sym} 1600 1900 0 0 {name=CW6 value=4.8f lvs_ignore=open}
 C {lab_pin.sym} 1600 1870 0 0 {name=l423 lab=IN}
 C {lab_pin.sym} 1600 1930 0 0 {name=l424 lab=DZ}
 T {injection trim, a DZ plate under IN's metal 5; DZ rises by VDDS at the release} 1640 1840 0 0 0.2 0.2 {}

@@ -23,10 +23,15 @@ C {lab_pin.sym} -820 -1000 0 0 {name=l2 lab=VGL}
 C {lab_pin.sym} -780 -970 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} -780 -1000 0 1 {name=l4 lab=VSS}
 T {W/L 10, 26 uA or more at IN = VREF, 1 pA at 85 C} -760 -960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -1000 0 0 {name=CH model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 -1030 0 0 {name=l5 lab=VGL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -1000 0 0 {name=CH model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -1030 0 0 {name=l5 lab=VGLC}
 C {lab_pin.sym} -400 -970 0 0 {name=l6 lab=VSS}
-T {0.9 pF, dominant servo pole: in reset, with the boost on, the servo then crosses below the replica's source pole} -360 -960 0 0 0.15 0.15 {}
+T {0.46 pF, dominant servo pole} -360 -960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -1200 0 0 {name=RZ W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -400 -1230 0 0 {name=l440 lab=VGL}
+C {lab_pin.sym} -400 -1170 0 0 {name=l441 lab=VGLC}
+C {lab_pin.sym} -420 -1200 0 0 {name=l442 lab=VSS}
+T {70 kohm: a zero near the replica's source pole, for the servo's margin in reset; the clamp still moves VGL at once} -360 -1160 0 0 0.15 0.15 {}
 C {devices/capa.sym} -150 -1000 0 0 {name=CW1 value=5f lvs_ignore=open}
 C {lab_pin.sym} -150 -1030 0 0 {name=l7 lab=VGL}
 C {lab_pin.sym} -150 -970 0 0 {name=l8 lab=VSS}
