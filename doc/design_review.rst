@@ -277,27 +277,33 @@ The table below lists each finding, its fix and the run that covers it.
      - A servo bench steps the servo's target (the limiter's VREF) by
        2 mV both ways, integrating and in reset, at VHV 3.3 V and 9 V, and
        reads the margin from VGL's overshoot against a run without the
-       step. Integrating it has none (76 deg as read); in reset, with the
-       pull-up boost raising the servo's tail, it reads 47.7 deg at tt,
-       57.5 at ss_cold and 38.5 at ff_hot (signoff sim, 2026-12-24). Not
-       fixed; stands in signoff/pending (ctia:spec:pm_servo) with its
-       analysis.
-     - servo bench at every corner (row pm_servo)
+       step. Integrating it has no overshoot (76 deg as read); in reset,
+       with the pull-up boost raising the servo's tail, it read 38.5 deg
+       at ff_hot, because the drawn REPS carried 28 fF of wiring. REPS now
+       runs short tracks off VDD's, and RZ (70 kohm) in series with the
+       hold capacitor puts a zero near the replica's source pole: 63.3,
+       70.6 and 55.6 deg at tt, ss_cold and ff_hot (servo bench, signoff
+       sim; the CI run is in the README). A 0.9 pF hold capacitor also
+       met it but slowed the quench past 5 us (Design failures).
+     - servo bench at every corner (row pm_servo); clamp bench (quench)
    * - E4
      - 20 mV of 100 kHz on VDD gave 3.4 mV peak to peak at VINT at tt,
        about 15 dB.
      - high
      - The psrr bench (ripple on VDD and on the controls' high levels,
-       run against a run without it) and the psrr_blocks bench (ripple on
+       read against a run without it) and the psrr_blocks bench (ripple on
        one block's VDD at a time) split it: bank -16.4 dB, amplifier
        -19.5 dB, limiter -50.6 dB, bias -74 dB, buffer -107 dB, controls
        -64.5 dB at VINT (tt). The bank's share came from IN's PMOS halves
        in the VDD well, a gate at VDD on IN and the ZTVB trim plate; the
-       redrawn bank has none of them and its share is under -60 dB. The
-       row now reads 19.5 dB at tt: the amplifier's share is all of it,
-       and three attempts on the amplifier are recorded (Design failures,
-       supply rejection). Not met; stands in signoff/pending
-       (ctia:spec:psrr).
+       redrawn bank has none of them, and its share is -41.5 dB (AC about
+       the integrating point, tt), most of it through the keeper and the
+       sampler of VDDS. The row reads 19.5 dB at tt: the amplifier's share
+       is nearly all of it. Four attempts on the amplifier are recorded
+       (Design failures, supply rejection); the best, cascode compensation
+       with 300 fF, reached 34.9 dB at tt with every margin met but
+       halved the slew rate and broke slope_buffer, so it was not kept.
+       Not met; stands in signoff/pending (ctia:spec:psrr).
      - psrr bench at every corner (row psrr, OUT printed); psrr_blocks
        bench at tt
    * - E5
@@ -307,40 +313,45 @@ The table below lists each finding, its fix and the run that covers it.
      - The trim now tracks: the dummy M92 (PMOS, gate RSTS) takes back
        M85's holes, the dummy M93 (NMOS, gate DZ) M84's electrons, and a
        DZ plate under IN's metal 5 the rest, where DZ is driven from VDD
-       sampled at the release (VDDS on a 0.21 pF MIM capacitor). Nominal
-       50 fF step -2.7, 10.2, 0.8 mV at tt, ss_cold, ff_hot and -10.7 mV
-       at ff, 85 C, 1.7 V and 19.4 mV at ss, -40 C, 1.7 V with low
-       passives; the row's worst over ten mismatch samples 8.2, 14.0 and
-       5.8 mV.
+       sampled at the release (VDDS on a 0.21 pF MIM capacitor, held by an
+       hvt keeper). Nominal 50 fF step on the final drawing -2.7, 13.4 and
+       2.3 mV at tt, ss_cold and ff_hot, -14.2 mV at ff, 85 C, 1.7 V and
+       23.7 mV at ss, -40 C, 1.7 V with low passives (signoff sim); the
+       row with ten mismatch samples is in the README, the crossings in
+       doc/crossings.rst.
      - pedestal bench at every corner (row pedestal); make crossings
        (pedestal)
    * - E6
      - A coarse trapezoidal step reads numerical ringing as a start-level
        step.
      - medium
-     - The pedestal bench integrates with gear at 5 ns. The psrr bench
-       reads a 100 kHz sine 2 us and more after the release at a 10 ns
-       step, beside a run without ripple, and the servo bench steps at
-       5 ns. The function, enable and saturation benches read slopes.
-     - pedestal bench; psrr and servo benches
+     - The pedestal bench integrates with gear at 5 ns. With the redrawn
+       bank the function and inl benches (20 ns and 0.5 us steps) saw the
+       same ringing as a -90 mV and a -14 mV move of VINT after the
+       release and stopped on their own checks; they and the model's
+       channel runs now integrate with gear too. The psrr bench reads a
+       100 kHz sine from 2 us after the release at a 10 ns step, beside a
+       run without ripple, and the servo bench steps at 5 ns.
+     - pedestal, function and inl benches; psrr and servo benches
    * - E7
      - The stability bench's operating points at ss_cold rest on
        ngspice's transient fallback.
      - medium
      - The integrating state converges by Newton's method (gmin raised in
        that bench). The reset and release states at ss_cold still fall
-       back; not fixed, stands in signoff/pending (operating_point).
+       back; not worked on in this issue, stands in signoff/pending
+       (operating_point).
      - stability bench at ss_cold
    * - F3
      - 40 dB cannot be met by the 0.5 fF layout allowance alone; the
        shares are 0.3 fF from VDD into IN, the amplifier's own 46 dB and
        VGL at most 0.5% of the ripple.
      - high
-     - IN's coupling to VDD-carrying nets in the extracted bank is now
-       0.011 fF to VDD, none to ZTVB, and 7.8 fF to DZ and 1.3 fF to RSTS,
-       which hold still while integrating; the bank's share is under
-       -60 dB. The amplifier's share is -19.5 dB against 46 dB, and VGL
-       carries 1.05% of the ripple against 0.5% (signoff/pending:
+     - IN's coupling in the extracted bank is 0.011 fF to VDD and none to
+       ZTVB; DZ (7.8 fF to IN) and RSTS (1.3 fF) hold still while
+       integrating, and the bank's whole share is -41.5 dB, about 0.4 fF
+       equivalent. The amplifier's share is -19.5 dB against 46 dB, and
+       VGL carries 1.59% of the ripple against 0.5% (signoff/pending:
        ctia:spec:psrr, vgl_ripple).
      - psrr and psrr_blocks benches
    * - F1

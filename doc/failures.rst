@@ -501,7 +501,9 @@ cause and the fix.
        length, and the three were chosen against the worst of the five:
        M92 4.3/0.35, M93 1/0.15, plate 18 x 3 um on metal 4 (7.8 fF from
        IN to DZ with its wiring). Nominal steps -2.7 to 19.4 mV at the
-       five corners.
+       five corners. After M93 went to 0.42 um (leakage), the keeper came
+       in and the amplifier went back to Miller compensation, the plate is
+       17.5 um (7.1 fF): -2.7, 13.4, 2.3, -14.2 and 23.7 mV.
    * - ctia_amp, supply rejection, attempt 1
      - The amplifier's share, -19.5 dB at VINT, is its input-referred
        ripple of -46 dB (flat from 1 kHz to 100 kHz) times the noise gain

@@ -101,12 +101,13 @@ that nothing at VDD touches IN: M85 and M92 sit in an n-well of their own
 on MID, tapped at its left end and dropped to MID's track on metal 1, and
 the VDD well starts 1.4 um further on; M85's gate is DZ, an inverter (M94,
 M95) run from VDDS, which M96 samples from VDD onto a 10 x 10 um MIM
-capacitor right of the delay capacitor while RSTS is high; ZTVB's track is
-15 tracks from IN. The trim is a DZ plate on metal 4, 18 x 3 um, under a
+capacitor right of the delay capacitor while RSTS is high, and which M98,
+an hvt keeper at L = 1 um, holds near VDD between resets; ZTVB's track is
+15 tracks from IN. The trim is a DZ plate on metal 4, 17.5 x 3 um, under a
 widened part of IN's metal 5 bar above the array: DZ rises by VDDS at the
 release and holds still while integrating, so the plate's charge follows
-VDD and carries no ripple. In the extraction IN sees 0.011 fF to VDD,
-7.8 fF to DZ and 1.3 fF to RSTS. M92's width, M93's length and the plate's
+VDD and carries no ripple. In the extraction IN sees 0.009 fF to VDD,
+7.1 fF to DZ and 1.3 fF to RSTS. M92's width, M93's length and the plate's
 length were chosen on the drawn bank against the worst of five corners
 (Design failures, the bank's start-level trim). The cell grew from
 203.2 x 45.9 um to 229.6 x 47.1 um.
