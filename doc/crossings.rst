@@ -137,8 +137,8 @@ order of the first table.
    * - release delay (bank_block)
      - longer than the loop's settling
      - 317, 284, 320, 385, 300, 331, 367, 270 ns
-   * - redrawn bank (bank_block, signoff sim of 2026-12-24): reset switch,
-       both gates
+   * - redrawn bank, before M93 was made smaller (bank_block, signoff sim
+       of 2026-12-24): reset switch, both gates
      - 17 kohm
      - 3.92, 3.87, 3.63, 3.33, 4.91, 1.88, 4.91, 1.88 kohm
    * - redrawn bank: charge into IN at the release
@@ -147,6 +147,10 @@ order of the first table.
    * - redrawn bank: leakage from IN, VINT at 0.4 V
      - 2 pA at IN
      - 0.013, 0.003, **4.09**, **4.09**, 0.003, **4.09**, 0.003, **4.09** pA
+   * - final bank, M93 at 0.42 um: leakage from IN (bank_block, tt, ff at
+       85 C and 1.7 V, ss with low passives, ff at 85 C with VHV 3.3 V)
+     - 2 pA at IN
+     - 0.011, **3.24**, 0.003, **3.24** pA
    * - redrawn bank: release delay
      - longer than the loop's settling
      - 344, 303, 352, 414, 334, 362, 407, 295 ns
@@ -167,9 +171,9 @@ order of the first table.
      - 30 mV
      - -2.2, 25.1, **-43.6**, 6.5, **32.9**, -11.0, 21.8, -14.0 mV
    * - the same with the tracking trim and the redrawn bank (pedestal,
-       signoff sim of 2026-12-24; worst of four ranges)
+       signoff sim of 2026-12-24 on commit 71f4d35; worst of four ranges)
      - 30 mV
-     - 4.8, 7.7, 10.7, 6.7, 19.4, 3.9, 10.4, 3.1 mV
+     - 6.0, 15.5, 14.2, 6.7, 23.7, 4.2, 13.7, 3.9 mV
 
 Figures in bold miss their budget. Note that the amp_block bench's reset
 stand-ins (a 17 or 4 kohm resistor in place of the bank) are not listed,
@@ -193,10 +197,11 @@ The blocks keep working at every case. The misses are listed in
   fixed metal trim (-43.6 mV at fast transistors, 85 C and 1.7 V, and
   32.9 mV at slow transistors with low passives). With the trim that
   tracks the switch's charge (dummies of each half and a plate on DZ,
-  which rises by VDD sampled at the release) the pedestal bench reads 19.4
-  mV at worst over the eight cases; only the pedestal and bank_block
-  benches were run again after the bank was redrawn, the other six were
-  not.
+  which rises by VDD sampled at the release) the pedestal bench reads 23.7
+  mV at worst over the eight cases (slow transistors, low passives). Only
+  the pedestal bench was run again on the final drawing, and bank_block on
+  an earlier one (its leakage figures below); the other six benches were
+  not run again.
 - The amplifier's integrating stand-in (450 fF of feedback, a fixed input
   capacitance and a 200 nA bias current in place of the bank, the detector
   and the bias block) has 43.9 deg at slow transistors with low

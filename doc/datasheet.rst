@@ -489,28 +489,28 @@ the worst figure from the limit, negative where the row is missed.
      - Status
    * - function_tt, 1 nA gain against nominal 1/C, four ranges
      - 5%
-     - 2.42% (tt)
-     - 2.58%
+     - 2.60% (tt)
+     - 2.40%
      - met
    * - function, against the corner's own 1/C
      - 5%
-     - 3.11% (ff_hot)
-     - 1.89%
+     - 3.77% (ff_hot)
+     - 1.23%
      - met
    * - ratio_c2_c1, 10 mismatch samples a corner
      - 2.91 to 3.09
-     - 2.948 to 2.991 (ff_hot)
-     - 0.038
+     - 2.965 to 2.991 (ff_hot)
+     - 0.055
      - met
    * - ratio_c3_c1
      - 6.79 to 7.21
-     - 6.862 to 6.979 (ff_hot)
-     - 0.072
+     - 6.912 to 6.966 (ff_hot)
+     - 0.122
      - met
    * - ratio_c4_c1
      - 8.73 to 9.27
-     - 8.819 to 8.970 (ff_hot)
-     - 0.089
+     - 8.881 to 8.955 (ff_hot)
+     - 0.151
      - met
    * - ramp_inl, 450 fF over 0.8 V at VINT, 1.7 V, slow and cold
      - 0.5%
@@ -519,18 +519,18 @@ the worst figure from the limit, negative where the row is missed.
      - met
    * - slope_3u, 450 fF, central 0.5 V at OUT
      - 5%
-     - 2.42% (ss_cold)
-     - 2.58%
+     - 3.18% (ff_hot)
+     - 1.82%
      - met
    * - clamp_vin, 5 uA avalanche at 9 V
      - 1.95 V
-     - 1.514 V (ff_hot)
-     - 0.436 V
+     - 1.474 V (ff_hot)
+     - 0.476 V
      - met
    * - quench_time, detector below 10 nA
      - 5 us
-     - 4.07 us (ss_cold)
-     - 0.93 us
+     - 4.27 us (ff_hot)
+     - 0.73 us
      - met
    * - reset_settle, within 2 mV after 0.8 V
      - 2 us
@@ -544,23 +544,23 @@ the worst figure from the limit, negative where the row is missed.
      - met
    * - ptc_gain, model against transistor ramp gain
      - 3%
-     - 0.47% (tt)
-     - 2.53%
+     - 0.76% (ff_hot)
+     - 2.24%
      - met (model)
    * - model_slope, model against transistors, 1 nA on 450 fF
      - 2%
-     - 0.042% (ff_hot)
-     - 1.96%
+     - 0.052% (ff_hot)
+     - 1.95%
      - met (model)
    * - pm_integrate, 450 fF
      - 45 deg
-     - 49.7 deg (ff_hot)
-     - 4.7 deg
-     - met
+     - 24.9 deg (ss_cold) from a false operating point; 49.8 (ff_hot), 51.5 (tt)
+     - not known at ss_cold
+     - open, in signoff/pending
    * - pm_reset, worst of four ranges
      - 45 deg
-     - 67.2 deg (ff_hot)
-     - 22.2 deg
+     - 66.8 deg (ff_hot)
+     - 21.8 deg
      - met
    * - pm_buffer, into 2 pF
      - 45 deg
@@ -585,11 +585,11 @@ The two stretch rows of the specification are printed and gate nothing.
      - Status
    * - read_noise, 50 fF, CDS pair, estimated from .noise
      - 150 e
-     - 1033 e (ff_hot)
+     - 1053 e (ff_hot)
      - missed
    * - slope_6u, 450 fF
      - 5%
-     - 18.5% (ss_cold)
+     - 22.2% (ss_cold)
      - missed
 
 7.2 Rows of the project
@@ -598,9 +598,8 @@ The two stretch rows of the specification are printed and gate nothing.
 The project holds the channel to ten rows of its own, which guard the
 reset release, the buffer on the fast ramp, the enable and saturation
 sequences, the standby current, the supply rejection and the servo's
-margin. The pedestal, psrr and pm_servo figures are from single-bench
-signoff sim runs of 2026-12-24 on the redrawn bank; the others from the
-CI run named in section 13.
+margin. The figures are from the CI run named in section 13 (2026-12-24,
+commit 71f4d35).
 
 .. list-table::
    :header-rows: 1
@@ -613,13 +612,13 @@ CI run named in section 13.
      - Status
    * - pedestal, start-level step at the release, 10 samples a corner
      - 30 mV
-     - 14.0 mV (ss_cold)
-     - 16.0 mV
+     - 19.0 mV (ss_cold)
+     - 11.0 mV
      - met
    * - pm_release, RST low with the switch closed
      - 45 deg
-     - 61.6 deg (ff_hot)
-     - 16.6 deg
+     - 61.3 deg (ff_hot)
+     - 16.3 deg
      - met
    * - ramp_inl_out, INL at OUT over VINT's 0.8 V
      - 0.5%
@@ -628,8 +627,8 @@ CI run named in section 13.
      - met
    * - slope_buffer, buffer's share of the 3 uA slope error
      - 2%
-     - 1.74% (ff_hot)
-     - 0.26%
+     - 1.28% (ff_hot)
+     - 0.72%
      - met
    * - pm_buffer_ramp, 5 mV steps on a 6.7 V/us fall into 2 pF
      - 60 deg
@@ -638,13 +637,13 @@ CI run named in section 13.
      - met
    * - first_frame_after_enable
      - 5%
-     - 0.009% (tt)
+     - 0.014% (ss_cold)
      - 4.99%
      - met
    * - frame_after_saturation
      - 5%
-     - 0.125% (ff_hot)
-     - 4.88%
+     - 0.165% (ff_hot)
+     - 4.84%
      - met
    * - standby, VDD current with EN low
      - 100 nA
@@ -658,29 +657,34 @@ CI run named in section 13.
      - missed, in signoff/pending
    * - pm_servo, VGL servo, integrating and in reset, VHV 3.3 and 9 V
      - 45 deg
-     - 38.5 deg (ff_hot, in reset)
-     - -6.5 deg
-     - missed, in signoff/pending
+     - 55.6 deg (ff_hot, in reset)
+     - 10.6 deg
+     - met
 
 The start-level step is trimmed by dummies that track the reset switch's
-halves and a plate on DZ, which rises by VDD sampled at the release: 8.2,
-14.0 and 5.8 mV worst over ten mismatch samples at tt, ss_cold and ff_hot
-(27.8 mV at ss_cold with the old fixed trim), and -10.7 and 19.4 mV
-nominal at the two crossings where the old trim read -43.6 and 32.9 mV.
+halves and a plate on DZ, which rises by VDD sampled at the release: 19.0
+mV worst over ten mismatch samples a corner (ss_cold; 27.8 mV with the old
+fixed trim), and 23.7 mV nominal at worst over the eight crossings, where
+the old trim read -43.6 and 32.9 mV.
 
 Supply rejection. 10 mV peak of 100 kHz on VDD and on the controls' high
 levels, during a 1 nA ramp on 50 fF, reaches VINT at 19.5 dB at tt (psrr
 bench). Ripple on one block at a time gives the shares at VINT (psrr_blocks
-bench, tt, before the bank was redrawn): amplifier -19.5 dB, bank -16.4 dB
-(now under -60 dB), limiter -50.6 dB, bias -74 dB, controls -64.5 dB,
-buffer -107 dB. The amplifier's share is its input-referred ripple of
--46 dB times the noise gain of 21 on 50 fF; the row is not met (section 14
-and signoff/pending). VGL carries 1.05% of the ripple.
+bench, tt, before the bank was redrawn): amplifier -19.5 dB, bank -16.4 dB,
+limiter -50.6 dB, bias -74 dB, controls -64.5 dB, buffer -107 dB. The
+redrawn bank's share is -41.5 dB (AC about the integrating point, tt). The
+amplifier's share is its input-referred ripple of -46 dB times the noise
+gain of 21 on 50 fF; the row is not met (section 14 and signoff/pending).
+VGL carries 1.59% of the ripple.
 
 Servo. Steps of 2 mV on the servo's target give no overshoot while
-integrating; in reset, with the pull-up boost on, they read 47.7, 57.5 and
-38.5 deg at tt, ss_cold and ff_hot (servo bench). The buffer's share of the 3 uA slope error is 1.74% at
-ff_hot, 0.71% at tt and 0.13% at ss_cold.
+integrating; in reset, with the pull-up boost on, they read 63.3, 70.6 and
+55.6 deg at tt, ss_cold and ff_hot (servo bench, signoff sim), with RZ,
+70 kohm in series with the hold capacitor, against 38.5 deg at ff_hot
+without it.
+
+The buffer's share of the 3 uA slope error is 1.28% at ff_hot, 0.60% at
+tt and 0.09% at ss_cold (CI run).
 
 7.3 Drawn cells
 ~~~~~~~~~~~~~~~
@@ -708,7 +712,7 @@ alone, extracted. The figures come from the cell runs (section 13).
    * - ctia_bank
      - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
-     - 0.107, 0.112, 0.104 fF
+     - 0.254, 0.255, 0.254 fF
 
 8. Power
 --------
@@ -971,7 +975,7 @@ two small ranges is an open item (section 14).
 --------
 
 Every figure above comes from one of the runs in the table below, made on
-2026-12-23 on this repository.
+2026-12-23 and 2026-12-24 on this repository.
 
 .. list-table::
    :header-rows: 1
@@ -981,12 +985,20 @@ Every figure above comes from one of the runs in the table below, made on
      - Command
      - Netlist
    * - CI run
-     - ``.ci/run`` in a fresh clone with an empty HOME on commit 059aa8b,
-       which runs ``signoff run`` on ``signoff/ctia.toml`` (SIGNOFF PASS)
-       and on the three cell configurations. Its figures are those of
-       ``signoff run signoff/ctia.toml`` on commit 3482c14 and of the
-       stability bench on 9d99bec, from which the tables were first taken
+     - ``.ci/run`` in a fresh clone with an empty HOME on commit 71f4d35
+       (2026-12-24, 01:38), which runs ``signoff run`` on
+       ``signoff/ctia.toml`` (SIGNOFF OPEN: psrr and pm_integrate open)
+       and on the three cell configurations (SIGNOFF PASS). The tables of
+       section 7 come from it; sections 5, 6, 8 to 10 and 12 keep figures
+       of the CI run on 059aa8b, before the bank was redrawn, where they
+       name no other run
      - extracted core, and the model rows from the model bench
+   * - issue 13 runs
+     - ``signoff sim`` of single benches on 2026-12-24: psrr_blocks at tt,
+       the servo bench at three corners, the pedestal bench without
+       mismatch at five corners and the pedestal bench of ``make
+       crossings`` at its eight cases on 71f4d35
+     - extracted core
    * - cell runs
      - ``signoff run`` on the three cell configurations, after the
        amplifier's power-down was drawn
@@ -1083,13 +1095,18 @@ figure and reason.
    * - supply rejection (psrr)
      - 19.5 dB at tt against 40 dB: the amplifier's input-referred ripple
        of -46 dB times the noise gain of 21 on 50 fF. Cascode compensation
-       reached 38 dB but cost the integrating margin (13 deg at ss_cold);
-       three attempts are in Design failures.
-   * - servo margin (pm_servo)
-     - 38.5 deg at ff_hot in reset against 45 deg: with the pull-up boost
-       the servo crosses near the replica's source pole. Not worked on yet.
+       reached 34.9 dB with every margin met but halved the slew rate and
+       broke slope_buffer; four attempts are in Design failures.
+   * - integrating margin at ss_cold (pm_integrate)
+     - The stability bench's integrating operating point at ss_cold no
+       longer converges with the drawn bank, and the transient fallback
+       gives a state the channel never has (24.9 deg as read). With the
+       bank from its schematic the bench converges and reads 53.8 deg.
    * - VGL ripple
-     - VGL carries 1.05% of VDD's ripple against the plan's 0.5%.
+     - VGL carries 1.59% of VDD's ripple against the plan's 0.5%.
+   * - leakage at IN
+     - The drawn bank leaks 3.24 pA from IN at 85 C against the plan's
+       2 pA.
    * - small-range curvature
      - On 50 and 150 fF the 1 nA ramp departs from a line by 0.29 and 0.22%
        over 0.8 V, which neither a row nor the model covers (section 12.3).

@@ -20,7 +20,8 @@ Magic's extraction with every capacitance kept, and their estimated wire
 loads are dropped.
 
 The table below gives the size and the block row of each cell, from
-``signoff run signoff/CELL.toml`` on 2026-12-23 (DRC 0 errors in both decks
+``signoff run signoff/CELL.toml`` in the CI run of 2026-12-24 on commit
+71f4d35 (DRC 0 errors in both decks
 and an LVS match for all three).
 
 .. list-table::
@@ -42,7 +43,7 @@ and an LVS match for all three).
    * - ctia_bank
      - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
-     - 0.107, 0.112, 0.104 fF
+     - 0.254, 0.255, 0.254 fF
 
 2. Feedback bank
 ----------------
@@ -81,8 +82,12 @@ beyond the devices, and IN to VINT 1.71 fF beside C1. The units are
 therefore drawn at 4.76 um, 48.2 fF of device, so that with their wiring
 they are 50 fF at tt; at 4.85 um the extracted ramp gain was 3% low on
 every range (Design failures, the bank's entry). The IN to VINT capacitance
-beyond one unit is 0.10 to 0.11 fF. It is positive because C1 has active
-neighbours on all four sides while the outer units face dummies.
+beyond one unit is 0.25 fF, with the unit now taken as an eighth of the
+difference between the 450 fF and the 50 fF ranges (it was 0.10 to 0.11 fF
+with the unit taken from IN's capacitance to VREF, which now also counts
+IN's PMOS halves in the MID well; Design failures, bank_coupling bench). It
+is positive because C1 has active neighbours on all four sides while the
+outer units face dummies.
 
 The track order puts IN on the top track beside VREF, and RSTS and the
 switch midpoint MID on the bottom tracks next to the switch's NMOS halves,

@@ -40,40 +40,44 @@ margins, power by block, noise, curves and open items.
 
 | Row | Limit | Extracted core, worst (corner) | Status |
 |---|---|---|---|
-| function_tt, gain against 1/C nominal | at most 5% | 2.42% (tt only) | met |
-| function, gain against the corner's own 1/C | at most 5% | 3.11% (ff_hot) | met |
-| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.948 to 2.991 | met |
-| ratio_c3_c1 | 6.79 to 7.21 | 6.862 to 6.979 | met |
-| ratio_c4_c1 | 8.73 to 9.27 | 8.819 to 8.970 | met |
+| function_tt, gain against 1/C nominal | at most 5% | 2.60% (tt only) | met |
+| function, gain against the corner's own 1/C | at most 5% | 3.77% (ff_hot) | met |
+| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.965 to 2.991 | met |
+| ratio_c3_c1 | 6.79 to 7.21 | 6.912 to 6.966 | met |
+| ratio_c4_c1 | 8.73 to 9.27 | 8.881 to 8.955 | met |
 | ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.023% (ss_cold only) | met |
-| slope_3u, at OUT | at most 5% | 2.42% (ss_cold) | met |
-| slope_6u (stretch) | at most 5% | 18.5% (ss_cold) | missed |
-| clamp_vin | at most 1.95 V | 1.514 V (ff_hot) | met |
-| quench_time | at most 5 us | 4.07 us (ss_cold) | met |
+| slope_3u, at OUT | at most 5% | 3.18% (ff_hot) | met |
+| slope_6u (stretch) | at most 5% | 22.2% (ss_cold) | missed |
+| clamp_vin | at most 1.95 V | 1.474 V (ff_hot) | met |
+| quench_time | at most 5 us | 4.27 us (ff_hot) | met |
 | reset_settle | at most 2 us | 1.72 us (tt) | met |
 | power, 1.8 V, 27 C | at most 13 uW | 11.74 uW (tt only) | met |
-| read_noise (stretch), estimated from .noise | at most 150 e | 1033 e (ff_hot) | missed |
-| pm_integrate, 450 fF | at least 45 deg | 49.7 deg (ff_hot) | met |
-| pm_reset, worst of four ranges | at least 45 deg | 67.2 deg (ff_hot) | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1053 e (ff_hot) | missed |
+| pm_integrate, 450 fF | at least 45 deg | 24.9 deg (ss_cold), from a false operating point; 51.5 (tt), 49.8 (ff_hot) | open, in signoff/pending |
+| pm_reset, worst of four ranges | at least 45 deg | 66.8 deg (ff_hot) | met |
 | pm_buffer, estimated from step overshoot | at least 45 deg | 60.3 deg (ff_hot) | met |
 | bias_startup | at most 10 us | 2.36 us (ss_cold) | met |
-| ptc_gain, model | at most 3% | 0.47% (tt) | met |
-| model_slope, model | at most 2% | 0.042% (ff_hot) | met |
-| pedestal (project), 10 samples a corner | at most 30 mV | 27.8 mV (ss_cold) | met |
-| pm_release (project), worst of four ranges | at least 45 deg | 61.6 deg (ff_hot) | met |
+| ptc_gain, model | at most 3% | 0.76% (ff_hot) | met |
+| model_slope, model | at most 2% | 0.052% (ff_hot) | met |
+| pedestal (project), 10 samples a corner | at most 30 mV | 19.0 mV (ss_cold) | met |
+| pm_release (project), worst of four ranges | at least 45 deg | 61.3 deg (ff_hot) | met |
 | ramp_inl_out (project), INL at OUT | at most 0.5% | 0.285% (ff_hot) | met |
-| slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.74% (ff_hot) | met |
+| slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.28% (ff_hot) | met |
 | pm_buffer_ramp (project), buffer margin on a 6.7 V/us fall | at least 60 deg | 66.3 deg (ss_cold) | met |
-| first_frame_after_enable (project) | at most 5% | 0.009% (tt) | met |
-| frame_after_saturation (project) | at most 5% | 0.125% (ff_hot) | met |
+| first_frame_after_enable (project) | at most 5% | 0.014% (ss_cold) | met |
+| frame_after_saturation (project) | at most 5% | 0.165% (ff_hot) | met |
 | standby (project), VDD current with EN low | at most 100 nA | 13.0 nA (ff_hot) | met |
+| psrr (project), VDD to VINT at 100 kHz on 50 fF | at least 40 dB | 19.5 dB (tt) | missed, in signoff/pending |
+| pm_servo (project), VGL servo, integrating and in reset | at least 45 deg | 55.6 deg (ff_hot) | met |
 
-The figures come from the `.ci/run` of 2026-12-23, 21:13, in a fresh clone with an empty HOME, on commit 059aa8b,
-which ended in SIGNOFF PASS on `signoff/ctia.toml` and on the three cell configurations. ctia_limiter, ctia_amp and
-ctia_bank are simulated there from Magic's extraction (every capacitance kept), and the bias, the buffer and the
-nets between the cells with estimated wire loads. The model rows come from the model bench in the same run. A run
-with every cell from its schematic was not repeated with the second buffer. Rows that are not met, and the plan's budgets
-that are not, stand with their reasons in `signoff/pending`.
+The figures come from the `.ci/run` of 2026-12-24, 01:38, in a fresh clone with an empty HOME, on commit 71f4d35,
+which ended in SIGNOFF OPEN on `signoff/ctia.toml` (psrr and pm_integrate open, both planted faults caught) and SIGNOFF
+PASS on the three cell configurations. ctia_limiter, ctia_amp and ctia_bank are simulated there from Magic's extraction
+(every capacitance kept), and the bias, the buffer and the nets between the cells with estimated wire loads. The model
+rows come from the model bench in the same run. pm_integrate at ss_cold reads from a false operating point: the bench's
+Newton iteration no longer converges there with the redrawn bank, and with the bank from its schematic it reads 53.8
+deg. A run with every cell from its schematic was not repeated. Rows that are not met, and the plan's budgets that are
+not, stand with their reasons in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
 switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
