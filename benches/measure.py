@@ -510,13 +510,17 @@ def psrr_window(table):
     return start, stop
 
 
-def ripple_against(ripple, flat, node, window):
-    """Ripple of a node: the run with ripple less the run without, on the first's steps, fitted over the window."""
+def ripple_difference(ripple, flat, node, window):
+    """(time, value): a node in the run with ripple less the run without, on the first's steps."""
     time, other = column(ripple, "time"), column(flat, "time")
     if other[0] > window[0] or other[-1] < window[1]:
         raise MeasureError("the run without ripple does not span the window")
-    difference = column(ripple, node) - np.interp(time, other, column(flat, node))
-    amplitude, residual = ripple_amplitude(time, difference, *window)
+    return time, column(ripple, node) - np.interp(time, other, column(flat, node))
+
+
+def ripple_against(ripple, flat, node, window):
+    """Ripple of a node: the run with ripple less the run without, fitted over the window."""
+    amplitude, residual = ripple_amplitude(*ripple_difference(ripple, flat, node, window), *window)
     if residual > max(amplitude, 1e-6):
         raise MeasureError(f"{node}: {residual * 1e6:.2f} uV RMS is left beside a {amplitude * 1e6:.2f} uV sine")
     return amplitude
@@ -534,19 +538,18 @@ def bench_psrr(folder):
     inside = (time >= window[0]) & (time <= window[1])
     if column(ripple, "v(xdut.vint)")[inside].min() < 0.3:
         raise MeasureError("VINT leaves the linear range inside the window")
+    amplitudes = {}
     for node, name in (("v(xdut.vint)", "vint"), ("v(out)", "out"), ("v(xdut.in)", "in"), ("v(xdut.xlim.vgl)", "vgl")):
-        amplitude = ripple_against(ripple, flat, node, window)
-        print(f"{name}_ripple_uv = {amplitude * 1e6:.3f}")
+        amplitudes[name] = ripple_against(ripple, flat, node, window)
+        print(f"{name}_ripple_uv = {amplitudes[name] * 1e6:.3f}")
         if name in ("vint", "out"):
-            print(f"psrr_{name}_db = {20 * math.log10(supply / amplitude):.3f}")
-    print(f"vgl_share_pct = {ripple_against(ripple, flat, 'v(xdut.xlim.vgl)', window) / supply * 100:.4f}")
+            print(f"psrr_{name}_db = {20 * math.log10(supply / amplitudes[name]):.3f}")
+    print(f"vgl_share_pct = {amplitudes['vgl'] / supply * 100:.4f}")
 
 
 def ripple_phasor(ripple, flat, node, window, sign):
     """Complex gain of a node's ripple against a sine of RIPPLE peak (sign -1 for a source written from VDD to the block)."""
-    time, other = column(ripple, "time"), column(flat, "time")
-    difference = column(ripple, node) - np.interp(time, other, column(flat, node))
-    sine, cosine, _ = ripple_fit(time, difference, *window)
+    sine, cosine, _ = ripple_fit(*ripple_difference(ripple, flat, node, window), *window)
     return sign * complex(sine, cosine) / RIPPLE
 
 

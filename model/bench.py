@@ -147,6 +147,10 @@ def sources(ramped):
     ]
 
 
+# lines that give a deck gear integration, for the runs that read a release
+GEAR = ["* gear, as the function bench: the trapezoidal method rings on the release's edges", ".option method=gear", ""]
+
+
 def integrator_deck(header, netlist, body, inner):
     own_nets(inner, "in", "vint", "rsts")
     lines = head("model_integrator: the channel's blocks, OUT without the ADC load", header, netlist, DETECTOR)
@@ -159,9 +163,7 @@ def integrator_deck(header, netlist, body, inner):
         "Xdet   cath     det   trig  detector iph={iph}",
         *body,
         "",
-        "* gear, as the function bench: the trapezoidal method rings on the release's edges",
-        ".option method=gear",
-        "",
+        *GEAR,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -244,9 +246,7 @@ def channel_deck(header, netlist):
     lines = head("model_channel: the whole channel at 1 nA on 450 fF, as range 4 of benches/function.spice",
                  header, netlist, CHANNEL, DETECTOR, STIMULUS)
     lines += [
-        "* gear, as the function bench: the trapezoidal method rings on the release's edges",
-        ".option method=gear",
-        "",
+        *GEAR,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
