@@ -66,7 +66,7 @@ sim: netlists
 # Crossings of the operating ranges, run once outside CI; the figures are
 # recorded in doc/crossings.rst.
 CROSSING_CONFIG  := crossings/ctia_crossings.toml
-CROSSING_BENCHES := bias_block limiter_block amp_block bank_block buffer_block limiter_capacity startup pedestal
+CROSSING_BENCHES := bias_block limiter_block amp_block bank_block buffer_block limiter_capacity startup pedestal stability
 CROSSING_CORNERS := tt,ss_cold_hv,ff_hot_lv,ss_hot_hv,ss_rc_low,ff_rc_high,ss_cold_vhv33,ff_hot_vhv33
 
 crossings: netlists layout

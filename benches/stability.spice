@@ -1,8 +1,8 @@
 * stability.spice         loop gain of the integrator and the buffer
 * ============================================================================
 * The blocks are wired as in the channel, with a probe at the amplifier output
-* (Tian's method, two runs each). While integrating, 1 Gohm across the bank
-* gives the loop a DC point. It sets a zero near 0.35 kHz, far below crossover.
+* (Tian's method, two runs each). While integrating, 100 Mohm across the bank
+* gives the loop a DC point. It sets a zero near 3.5 kHz, far below crossover.
 * The release state (RST low, reset switch still closed, reset compensation
 * in) lasts only the bank's release delay, so its operating point is held by
 * pulling RSTS to VDD through 100 ohm, which overrides the bank's own drive.
@@ -42,18 +42,22 @@ Iprb   0     vint  dc 0 ac {iac}
 Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
 Xbuf   vdd 0 vint out ibbuf en                    ctia_buffer
 Cadc   out   0     2p
-Rdc    in    vint  1G noisy=0
+Rdc    in    vint  100meg noisy=0
 Rhold  rsts  vdd   {hold ? 100 : 1e18} noisy=0
 
-* The dark anode is held only by junction leakage, and the buffer sits near
-* its top rail in reset at ss_cold, so both get a starting point.
-.nodeset v(det)=1.1 v(xbuf.gn)=0.43 v(xbuf.gp)=0.73
-
-* gmin is raised to 1e-12 S here alone: with 1e-15 Newton's method fails at
-* ss_cold and the transient fallback left the limiter's servo off and the
-* buffer at VDD, a state the channel never has. At the loop's frequencies
-* 1 Tohm on each junction is negligible.
-.option gmin=1e-12
+* Operating points. The integrating state has no DC point that Newton's
+* method finds at ss_cold with the bank drawn: IN, VINT, the bank's sampled
+* supply VDDS and the switch's MID well are held only by subthreshold and
+* junction currents there. So every analysis takes its operating point from
+* a 0.5 ms transient (optran, 1 us steps) that starts from the state right after a reset:
+* IN and VINT at VREF, VDDS and DZ at VDD as the reset sampled them, the dark
+* anode at IN, the cathode at VHV. The servo, the bias and the amplifier settle from there, as
+* they do in the channel; the 100 Mohm across the bank settles VINT to the
+* amplifier's offset within 45 us. The integrating state is printed in the
+* run's log. VDDS ends 23 to 29 mV above VDD there, kicked as the bank's
+* other nodes start from zero; it only biases gates of switches that are off.
+.ic v(in)=1.1 v(vint)=1.1 v(vinta)=1.1 v(det)=1.1 v(xbank.vdds)={vdd}
++ v(xbank.dz)={vdd} v(xbank.ztvb)={vdd} v(cath)={vhv} v(vhv)={vhv}
 
 * wire loads as in the channel netlist
 Cw_in    in    0  30f
@@ -86,11 +90,18 @@ alterparam g2=1
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
+* the integrating state, for the log
+op
+print v(vint) v(in) v(out) v(xlim.vgl) v(xbank.vdds) v(xbank.dz) v(xbank.ztvb) v(det) v(xbank.mid) v(rsts)
+reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_integrate_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_integrate_i.txt v(vinta) v(vint) i(vprb)
 
@@ -101,11 +112,13 @@ alterparam g2=0
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset1_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset1_i.txt v(vinta) v(vint) i(vprb)
 
@@ -113,11 +126,13 @@ alterparam g1=1
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset2_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset2_i.txt v(vinta) v(vint) i(vprb)
 
@@ -126,11 +141,13 @@ alterparam g2=1
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset3_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset3_i.txt v(vinta) v(vint) i(vprb)
 
@@ -138,11 +155,13 @@ alterparam g1=1
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset4_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_reset4_i.txt v(vinta) v(vint) i(vprb)
 
@@ -154,11 +173,13 @@ alterparam g2=0
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release1_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release1_i.txt v(vinta) v(vint) i(vprb)
 alterparam g1=1
@@ -166,11 +187,13 @@ alterparam g2=0
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release2_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release2_i.txt v(vinta) v(vint) i(vprb)
 alterparam g1=0
@@ -178,11 +201,13 @@ alterparam g2=1
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release3_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release3_i.txt v(vinta) v(vint) i(vprb)
 alterparam g1=1
@@ -190,11 +215,13 @@ alterparam g2=1
 alterparam vac=1
 alterparam iac=0
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release4_v.txt v(vinta) v(vint) i(vprb)
 alterparam vac=0
 alterparam iac=1
 reset
+optran 0 0 0 1u 0.5m 0
 ac dec 40 1k 1g
 wrdata loop_release4_i.txt v(vinta) v(vint) i(vprb)
 alterparam hold=0
@@ -203,11 +230,13 @@ alterparam hold=0
 alterparam b0=0.7
 alterparam b1=0.71
 reset
+optran 0 0 0 1u 0.5m 0
 tran 1n 8u
 wrdata buffer_rise.txt v(bout)
 alterparam b0=0.71
 alterparam b1=0.7
 reset
+optran 0 0 0 1u 0.5m 0
 tran 1n 8u
 wrdata buffer_fall.txt v(bout)
 .endc
