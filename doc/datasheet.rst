@@ -554,9 +554,10 @@ the worst figure from the limit, negative where the row is missed.
      - met (model)
    * - pm_integrate, 450 fF
      - 45 deg
-     - 24.9 deg (ss_cold) from a false operating point; 49.8 (ff_hot), 51.5 (tt)
-     - not known at ss_cold
-     - open, in signoff/pending
+     - 49.8 deg (ff_hot); 51.0 (ss_cold), 51.5 (tt), stability bench on
+       b745b58
+     - 4.8 deg
+     - met
    * - pm_reset, worst of four ranges
      - 45 deg
      - 66.8 deg (ff_hot)
@@ -997,7 +998,8 @@ Every figure above comes from one of the runs in the table below, made on
      - ``signoff sim`` of single benches on 2026-12-24: psrr_blocks at tt,
        the servo bench at three corners, the pedestal bench without
        mismatch at five corners and the pedestal bench of ``make
-       crossings`` at its eight cases on 71f4d35
+       crossings`` at its eight cases on 71f4d35; the stability bench at
+       the three corners on b745b58, with its transient operating points
      - extracted core
    * - cell runs
      - ``signoff run`` on the three cell configurations, after the
@@ -1013,13 +1015,13 @@ Every figure above comes from one of the runs in the table below, made on
        on commit 9d99bec
      - extracted core
    * - crossing runs
-     - ``make crossings``: each block's shortest bench at eight crossings of
-       the operating ranges, outside CI, before the second buffer and the
-       power-down
+     - ``make crossings`` on b745b58 (2026-12-24): each block's shortest
+       bench, the startup, pedestal and stability benches at eight
+       crossings of the operating ranges, outside CI
      - limiter, amplifier and bank extracted
 
-A run of every cell from its schematic, and the crossings, were not repeated
-with the second buffer and the power-down.
+A run of every cell from its schematic was not repeated with the second
+buffer and the power-down.
 
 14. Limits of the design and open items
 ---------------------------------------
@@ -1059,16 +1061,11 @@ figure and reason.
      - At ss_cold and 1.7 V OUT resets 41 mV below VDD, so a positive
        start-level step on 50 fF holds OUT at VDD for the first microseconds of
        a frame.
-   * - operating point
-     - The stability bench's integrating state converges by Newton's method
-       with gmin raised in that bench, but at ss_cold its reset and release
-       states still reach their operating points by ngspice's transient
-       fallback. The transient benches power up from zero and need none.
    * - standby in reset
      - The standby row is taken with RST low. With RST high the amplifier's
        RST inverter adds about 43 nA at ff_hot (56 nA in all).
    * - class-AB headroom
-     - At ss_cold the amplifier's PMOS bias stack PB2 sits at 68 mV, so the
+     - At ss_cold the amplifier's PMOS bias stack PB2 sits at 63 mV, so the
        sink of M7 is in triode and the floating class-AB control runs off its
        designed bias.
    * - schematic binning
@@ -1086,22 +1083,18 @@ figure and reason.
      - Run once outside CI at eight crossings of process, supply,
        temperature, passives and VHV. The 50 fF start-level step, which
        missed there with the old fixed trim, reads 19.4 mV at worst with
-       the tracking trim (pedestal bench only). The amplifier's integrating
-       stand-in has 43.9 deg at ss, -40 C, 1.7 V with low passives (the
-       channel's stability bench is not run there), the limiter's peak current is 19.3 uA at ss, 85 C,
-       1.95 V against its 20 uA budget, and the clamp holds IN at 1.47 to
-       1.52 V against the plan's 1.45 V budget (the specification's limit
-       is 1.95 V).
+       the tracking trim. The channel's integrating margin is 40.4 deg at
+       ss, -40 C, 1.7 V with low passives (47.5 deg or more elsewhere), the
+       limiter's peak current is 19.3 uA at ss, 85 C, 1.95 V against its
+       20 uA budget, the clamp holds IN at 1.46 to 1.52 V against the
+       plan's 1.45 V budget (the specification's limit is 1.95 V), and the
+       buffer's block bench settles in 2.05 us at ff, 85 C, 1.95 V with
+       high passives.
    * - supply rejection (psrr)
      - 19.5 dB at tt against 40 dB: the amplifier's input-referred ripple
        of -46 dB times the noise gain of 21 on 50 fF. Cascode compensation
        reached 34.9 dB with every margin met but halved the slew rate and
        broke slope_buffer; four attempts are in Design failures.
-   * - integrating margin at ss_cold (pm_integrate)
-     - The stability bench's integrating operating point at ss_cold no
-       longer converges with the drawn bank, and the transient fallback
-       gives a state the channel never has (24.9 deg as read). With the
-       bank from its schematic the bench converges and reads 53.8 deg.
    * - VGL ripple
      - VGL carries 1.59% of VDD's ripple against the plan's 0.5%.
    * - leakage at IN

@@ -337,11 +337,21 @@ The table below lists each finding, its fix and the run that covers it.
      - The stability bench's operating points at ss_cold rest on
        ngspice's transient fallback.
      - medium
-     - The integrating state converges by Newton's method (gmin raised in
-       that bench). The reset and release states at ss_cold still fall
-       back; not worked on in this issue, stands in signoff/pending
-       (operating_point).
-     - stability bench at ss_cold
+     - With the drawn bank no state of the bench converged by Newton's
+       method at ss_cold, and the fallback's 10 us transient from zero gave
+       a state the channel never has (24.9 deg). Every analysis now takes
+       its operating point from a 0.5 ms transient that starts from the
+       state after a reset (IN, VINT and the anode at VREF, VDDS at VDD,
+       the cathode at VHV), and the integrating state is printed in the
+       run's log (VINT 1.098 V, VGL 2.415 V, OUT 1.659 V at ss_cold).
+       pm_integrate reads 51.0, 51.5 and 49.8 deg at ss_cold, tt and
+       ff_hot (stability bench, signoff sim on b745b58), the same at
+       tt and ff_hot as Newton's points gave, and 51.0 deg with a 1 ms
+       transient. At the crossing of slow transistors, -40 C, 1.7 V and
+       low passives the channel's bench reads 40.4 deg (make crossings),
+       which stays listed.
+     - stability bench at every corner (rows pm_integrate, pm_reset,
+       pm_release); make crossings (stability)
    * - F3
      - 40 dB cannot be met by the 0.5 fF layout allowance alone; the
        shares are 0.3 fF from VDD into IN, the amplifier's own 46 dB and

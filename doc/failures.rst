@@ -580,3 +580,17 @@ cause and the fix.
      - The NMOS dummy M93 at 1/0.15 um, on while integrating, let IN leak
        4.09 pA at 85 C (bank_block bench) against the plan's 2 pA.
      - M93 at 0.42/0.15 um and the DZ plate 1 um longer (19 um).
+   * - stability bench, integrating state at ss_cold
+     - With the redrawn bank, Newton's method, gmin stepping and source
+       stepping all failed on the stability bench at ss_cold, in every
+       state, and ngspice's 10 us transient fallback from zero ended out of
+       the loop's linear range (OUT at VDD, VGL at 1.56 V, VDDS at 0.86 V,
+       the anode at 4.1 V), where pm_integrate read 24.9 deg. IN,
+       VINT, VDDS and the switch's MID well are held only by subthreshold
+       and junction currents there.
+     - Every analysis of the bench now takes its operating point from a
+       0.5 ms transient (optran) that starts from the state after a reset:
+       IN, VINT and the anode at VREF, VDDS, DZ and ZTVB at VDD, the
+       cathode at VHV. 100 Mohm instead of 1 Gohm across the bank settles
+       VINT within 45 us. pm_integrate at ss_cold is 51.0 deg (51.0 with a
+       1 ms transient), tt and ff_hot keep 51.5 and 49.8 deg.

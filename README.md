@@ -53,7 +53,7 @@ margins, power by block, noise, curves and open items.
 | reset_settle | at most 2 us | 1.72 us (tt) | met |
 | power, 1.8 V, 27 C | at most 13 uW | 11.74 uW (tt only) | met |
 | read_noise (stretch), estimated from .noise | at most 150 e | 1053 e (ff_hot) | missed |
-| pm_integrate, 450 fF | at least 45 deg | 24.9 deg (ss_cold), from a false operating point; 51.5 (tt), 49.8 (ff_hot) | open, in signoff/pending |
+| pm_integrate, 450 fF | at least 45 deg | 49.8 deg (ff_hot); 51.0 (ss_cold) and 51.5 (tt) from the stability bench on b745b58 | met |
 | pm_reset, worst of four ranges | at least 45 deg | 66.8 deg (ff_hot) | met |
 | pm_buffer, estimated from step overshoot | at least 45 deg | 60.3 deg (ff_hot) | met |
 | bias_startup | at most 10 us | 2.36 us (ss_cold) | met |
@@ -74,9 +74,10 @@ The figures come from the `.ci/run` of 2026-12-24, 01:38, in a fresh clone with 
 which ended in SIGNOFF OPEN on `signoff/ctia.toml` (psrr and pm_integrate open, both planted faults caught) and SIGNOFF
 PASS on the three cell configurations. ctia_limiter, ctia_amp and ctia_bank are simulated there from Magic's extraction
 (every capacitance kept), and the bias, the buffer and the nets between the cells with estimated wire loads. The model
-rows come from the model bench in the same run. pm_integrate at ss_cold reads from a false operating point: the bench's
-Newton iteration no longer converges there with the redrawn bank, and with the bank from its schematic it reads 53.8
-deg. A run with every cell from its schematic was not repeated. Rows that are not met, and the plan's budgets that are
+rows come from the model bench in the same run. In that run pm_integrate at ss_cold read 24.9 deg from a false
+operating point; the stability bench now takes every operating point from a transient that starts in the state after a
+reset, and its figures at the three corners come from `signoff sim` of that bench on commit b745b58. A run with every
+cell from its schematic was not repeated. Rows that are not met, and the plan's budgets that are
 not, stand with their reasons in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
