@@ -9,11 +9,12 @@ CONFIG   := signoff/ctia.toml
 CORNER   ?= tt
 
 CELLS        := ctia_bias ctia_limiter ctia_amp ctia_bank ctia_buffer
-DRAWN        := ctia_limiter ctia_amp ctia_bank
+DRAWN        := ctia_bias ctia_limiter ctia_amp ctia_bank ctia_buffer
 SIM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LAYOUTS      := $(DRAWN:%=build/layout/%.gds)
-CONFIGS      := $(CONFIG) $(DRAWN:%=signoff/%.toml)
+CHANNEL      := build/layout/ctia_channel.gds build/lvs/ctia_channel.spice
+CONFIGS      := $(CONFIG) $(DRAWN:%=signoff/%.toml) signoff/ctia_channel.toml
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -21,9 +22,9 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 # xschem needs its user folder, and many at once clash on undo files
 XSCHEM := HOME=$${HOME:-/tmp} xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout pictures sim crossings datasheet records test pytest signoff pending clean
+.PHONY: all netlists layout channel wiring pictures sim crossings datasheet records test pytest signoff pending clean
 
-all: netlists layout
+all: netlists layout channel
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -48,15 +49,43 @@ build/lvs/%.spice: xschem/%.sch
 # leaving it at its prompt.
 layout: $(LAYOUTS)
 
+channel: $(CHANNEL)
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && timeout 600 $(MAGIC) $(abspath $<) </dev/null >$*.log 2>&1 || true
 	@test -s $@ || { tail -30 $(@D)/$*.log; echo "magic wrote no layout for $<"; exit 1; }
 
+# The channel reads the five cells' layouts and their LVS ports, and draws
+# the nets between them.
+build/layout/ctia_channel.gds: layout/ctia_channel.tcl layout/rows.tcl netlist/ctia_channel.spice \
+		$(CELLS:%=build/layout/%.gds) $(LVS_NETLISTS)
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && timeout 600 $(MAGIC) $(abspath $<) </dev/null >ctia_channel.log 2>&1 || true
+	@test -s $@ || { tail -30 $(@D)/ctia_channel.log; echo "magic wrote no layout for $<"; exit 1; }
+
+# The channel's LVS netlist: its blocks without the wire loads
+build/lvs/ctia_channel.spice: netlist/ctia_channel.spice $(LVS_NETLISTS)
+	@mkdir -p $(@D)
+	{ awk '/^\*/ {held = held $$0 "\n"; next} /^\.include channel_loads/ {held = ""; next} {printf "%s", held; held = ""; print}' $<; \
+	  for cell in $(CELLS); do echo ".include $$cell.spice"; done; } >$@
+
+# Wire loads of the nets between cells and IN's coupling to VINT: the
+# channel's extraction less the five cells' own flat extractions.
+WIRING := build/wiring
+
+wiring: $(CHANNEL)
+	signoff extract signoff/ctia_channel.toml ctia_channel
+	@mkdir -p $(WIRING)
+	cp $(LAYOUTS) $(WIRING)/
+	cd $(WIRING) && timeout 600 $(MAGIC) $(abspath layout/extract_flat.tcl) </dev/null >extract.log 2>&1
+	$(PYTHON) layout/channel_wiring.py build/extracted/ctia_channel.spice $(WIRING)
+
 # pictures of the drawn cells for the documents
-pictures: $(LAYOUTS)
-	for cell in $(DRAWN); do $${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+pictures: $(LAYOUTS) $(CHANNEL)
+	for cell in $(DRAWN) ctia_channel; do $${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # ---------------------------------------------------------------- benches
 sim: netlists
@@ -105,7 +134,7 @@ records: netlists layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout channel
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -19,13 +19,5 @@ Xlim   plim  VSS VHV EN RSTS VREF DET IN IBLIM     ctia_limiter
 Xamp   pamp  VSS VREF IN VINT RSTS IBAMP EN        ctia_amp
 Xbank  pbank VSS IN VINT VREF RST G1 G2 RSTS       ctia_bank
 Xbuf   pbuf  VSS VINT OUT IBBUF EN                 ctia_buffer
-Cw_in    IN    VSS  30f
-Cw_vint  VINT  VSS  20f
-Cw_det   DET   VSS  15f
-Cw_out   OUT   VSS  20f
-Cw_rsts  RSTS  VSS  5f
-Cw_ibamp IBAMP VSS  10f
-Cw_ibbuf IBBUF VSS  10f
-Cw_iblim IBLIM VSS  10f
-Cw_cpl   IN    VINT 0.5f
+.include ../netlist/channel_loads.spice
 .ends ctia_channel

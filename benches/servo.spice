@@ -35,9 +35,9 @@ Xbias  vdd 0 en ibamp ibbuf iblim                 ctia_bias
 Rbamp  ibamp 0     1meg
 Rbbuf  ibbuf 0     1meg
 Xlim   vdd 0 vhv en rst vref det in iblim         ctia_limiter
-Cw_det   det   0  15f
+Cw_det   det   0  12f
 Cw_in    in    0  30f
-Cw_iblim iblim 0  10f
+Cw_iblim iblim 0  75f
 
 .control
 set wr_singlescale

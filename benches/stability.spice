@@ -59,16 +59,8 @@ Rhold  rsts  vdd   {hold ? 100 : 1e18} noisy=0
 .ic v(in)=1.1 v(vint)=1.1 v(vinta)=1.1 v(det)=1.1 v(xbank.vdds)={vdd}
 + v(xbank.dz)={vdd} v(xbank.ztvb)={vdd} v(cath)={vhv} v(vhv)={vhv}
 
-* wire loads as in the channel netlist
-Cw_in    in    0  30f
-Cw_vint  vint  0  20f
-Cw_det   det   0  15f
-Cw_out   out   0  20f
-Cw_rsts  rsts  0  5f
-Cw_ibamp ibamp 0  10f
-Cw_ibbuf ibbuf 0  10f
-Cw_iblim iblim 0  10f
-Cw_cpl   in    vint 0.5f
+* wire loads of the nets between the cells
+.include ../netlist/channel_loads.spice
 
 * buffer alone, 10 mV steps into 2 pF
 Xbias2 vdd 0 en b2amp b2buf b2lim                 ctia_bias

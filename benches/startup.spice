@@ -36,16 +36,8 @@ Xbank  vdd 0 in vint vref rst g1 g2 rsts         ctia_bank
 Xbuf   vdd 0 vint out ibbuf en                    ctia_buffer
 Cadc   out   0     2p
 
-* wire loads as in the channel netlist
-Cw_in    in    0  30f
-Cw_vint  vint  0  20f
-Cw_det   det   0  15f
-Cw_out   out   0  20f
-Cw_rsts  rsts  0  5f
-Cw_ibamp ibamp 0  10f
-Cw_ibbuf ibbuf 0  10f
-Cw_iblim iblim 0  10f
-Cw_cpl   in    vint 0.5f
+* wire loads of the nets between the cells
+.include ../netlist/channel_loads.spice
 
 .control
 set wr_singlescale

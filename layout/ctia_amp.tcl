@@ -6,22 +6,8 @@ load ctia_amp
 units internal
 snap internal
 
-# row, channel, mim, serpentine and the primitives
+# rows, channels, spines, capacitors, resistors and the default geometry
 source [file join [file dirname [info script]] rows.tcl]
-
-# ---------------------------------------------------------------- geometry
-set gap        1.30
-set left       0.0
-set rail_drop  0.75
-set track_step 0.80
-set spine_step 1.00
-
-# stubs waiting for the channel above their row: net x y
-set stubs {}
-# every track drawn: net y middle
-set tracks {}
-# widest point reached by any device
-set right 0.0
 
 # ---------------------------------------------------------------- device tables
 # name model w l nf gate {strip nets, left to right}
@@ -162,43 +148,10 @@ serpentine xr2 [expr {$rx_last + 2.0}] 4 10.75 ZQ PG
 # ---------------------------------------------------------------- capacitor channel
 # The stubs come down from the row above, on metal 4 from the plates and on
 # metal 2 from the resistor.
-set index 0
-foreach net $cap_nets {
-    set yt [expr {$cap_channel + 0.3 + $index * $track_step}]
-    set xmin 1e9
-    set xend -1e9
-    foreach stub $stubs {
-        lassign $stub stub_net xs ys layer
-        if {$stub_net ne $net} continue
-        if {$layer eq "m2"} {
-            rect m2 [expr {$xs - 0.1}] $yt [expr {$xs + 0.1}] $ys
-            via2 $xs $yt
-        } else {
-            rect m4 [expr {$xs - 0.2}] $yt [expr {$xs + 0.2}] $ys
-            via3 $xs $yt
-        }
-        if {$xs < $xmin} {set xmin $xs}
-        if {$xs > $xend} {set xend $xs}
-    }
-    set xmax [expr {[dict exists $spine $net] ? [dict get $spine $net] : $xend}]
-    set xend [expr {max($xend, $xmax)}]
-    rect m3 [expr {$xmin - 0.2}] [expr {$yt - 0.2}] [expr {$xend + 0.2}] [expr {$yt + 0.2}]
-    lappend tracks [list $net $yt [expr {($xmin + $xmax) / 2.0}]]
-    incr index
-}
-set stubs {}
+channel $cap_channel $cap_nets
 
 # ---------------------------------------------------------------- spine
-foreach net $spine_nets {
-    set xs [dict get $spine $net]
-    set ys {}
-    foreach track $tracks {
-        if {[lindex $track 0] eq $net} {lappend ys [lindex $track 1]}
-    }
-    set ys [lsort -real $ys]
-    rect m4 [expr {$xs - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xs + 0.2}] [expr {[lindex $ys end] + 0.2}]
-    foreach yv $ys {via3 $xs $yv}
-}
+foreach net $spine_nets {spine_column $net}
 
 # ---------------------------------------------------------------- ports and inner nets
 pin VDD   m1 [expr {$left - 1.8}] [expr {($vdd_bottom + $vdd_top) / 2.0}] 1

@@ -12,7 +12,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 900
+WIDTH   = 900
+TALLEST = 1400
 
 
 def main(argv):
@@ -33,10 +34,15 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
 
-    # picture height follows the cell's aspect, with a margin
+    # picture height follows the cell's aspect, with a margin; a tall cell
+    # such as the channel is drawn narrower instead
     box = view.active_cellview().cell.dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width() * 1.1))
-    view.save_image(png, WIDTH, height)
+    width = WIDTH
+    height = max(200, int(width * box.height() / box.width() * 1.1))
+    if height > TALLEST:
+        width = max(200, int(TALLEST * box.width() / box.height() / 1.1))
+        height = TALLEST
+    view.save_image(png, width, height)
     return 0
 
 

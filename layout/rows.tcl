@@ -4,7 +4,7 @@
 # Sourced by a cell script after `load CELL`. A cell is drawn as rows of
 # transistors from the kit's generators, each followed by a channel of metal 3
 # tracks, one a net, joined by metal 4 spine columns. The procedures read
-# these globals of the cell script:
+# these globals, which a cell script may set after sourcing this file:
 #   gap         space between devices in a row (um)
 #   left        x of the rows' left end (um)
 #   rail_drop   drop from a row's diffusion to its tap strip (um)
@@ -15,6 +15,17 @@
 #   stubs       {net x y ?layer?} waiting for the channel above their row
 #   tracks      {net y x_middle} of every track drawn
 #   right       widest x reached by any row
+
+# ---------------------------------------------------------------- default geometry
+set gap        1.30
+set left       0.0
+set rail_drop  0.75
+set track_step 0.80
+set spine_step 1.00
+
+set stubs  {}
+set tracks {}
+set right  0.0
 
 # ---------------------------------------------------------------- primitives
 proc grid {value} {
@@ -149,8 +160,9 @@ proc row {kind yb devices} {
 }
 
 # ---------------------------------------------------------------- channels
-# One metal 3 track a net, metal 2 stubs up from the row below. Tracks of
-# spine nets run on to their spine column.
+# One metal 3 track a net, metal 2 stubs up from the row below or down from
+# a resistor above, metal 4 stubs down from capacitor plates. Tracks of spine
+# nets run on to their spine column.
 proc channel {ybottom nets} {
     global stubs tracks track_step spine
     set index 0
@@ -159,10 +171,15 @@ proc channel {ybottom nets} {
         set xmin 1e9
         set xmax -1e9
         foreach stub $stubs {
-            lassign $stub stub_net xs ys
+            lassign $stub stub_net xs ys layer
             if {$stub_net ne $net} continue
-            rect m2 [expr {$xs - 0.1}] $ys [expr {$xs + 0.1}] $y
-            via2 $xs $y
+            if {$layer eq "m4"} {
+                rect m4 [expr {$xs - 0.2}] $y [expr {$xs + 0.2}] $ys
+                via3 $xs $y
+            } else {
+                rect m2 [expr {$xs - 0.1}] $ys [expr {$xs + 0.1}] $y
+                via2 $xs $y
+            }
             if {$xs < $xmin} {set xmin $xs}
             if {$xs > $xmax} {set xmax $xs}
         }
@@ -237,13 +254,17 @@ proc serpentine {name x segments length first_net last_net} {
 }
 
 # ---------------------------------------------------------------- track lookups
-proc track_y {net which} {
+proc track_ys {net} {
     global tracks
     set ys {}
     foreach track $tracks {
         if {[lindex $track 0] eq $net} {lappend ys [lindex $track 1]}
     }
-    return [lindex [lsort -real $ys] $which]
+    return [lsort -real $ys]
+}
+
+proc track_y {net which} {
+    return [lindex [track_ys $net] $which]
 }
 
 proc track_middle {net} {
@@ -251,4 +272,16 @@ proc track_middle {net} {
     foreach track $tracks {
         if {[lindex $track 0] eq $net} {return [lindex $track 2]}
     }
+}
+
+# ---------------------------------------------------------------- spine columns
+# A metal 4 column at the net's spine x joins every track of the net, and
+# runs on to y_high where one is given.
+proc spine_column {net {y_high ""}} {
+    global spine
+    set xs [dict get $spine $net]
+    set ys [track_ys $net]
+    if {$y_high eq ""} {set y_high [lindex $ys end]}
+    rect m4 [expr {$xs - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xs + 0.2}] [expr {$y_high + 0.2}]
+    foreach yv $ys {via3 $xs $yv}
 }

@@ -14,17 +14,6 @@ Xamp   VDD VSS VREF IN VINT RSTS IBAMP EN          ctia_amp
 Xbank  VDD VSS IN VINT VREF RST G1 G2 RSTS         ctia_bank
 Xbuf   VDD VSS VINT OUT IBBUF EN                   ctia_buffer
 
-* estimated loads of the nets between blocks
-Cw_in    IN    VSS  30f
-Cw_vint  VINT  VSS  20f
-Cw_det   DET   VSS  15f
-Cw_out   OUT   VSS  20f
-Cw_rsts  RSTS  VSS  5f
-Cw_ibamp IBAMP VSS  10f
-Cw_ibbuf IBBUF VSS  10f
-Cw_iblim IBLIM VSS  10f
-
-* IN beside VINT between the cells, at its budget
-Cw_cpl   IN    VINT 0.5f
+.include channel_loads.spice
 
 .ends ctia_channel
