@@ -113,6 +113,22 @@ def crossing(time, value, level, after=-math.inf, falling=True):
     raise MeasureError(f"the waveform never {'falls' if falling else 'rises'} through {level:.4g} after {after:.4g} s")
 
 
+def stays_above(time, value, level, after=-math.inf):
+    """Time after `after` from which value stays at or above level, interpolated at its last rise."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = np.nonzero(time > after)[0]
+    if not len(inside):
+        raise MeasureError(f"the waveform ends before {after:.4g} s")
+    below = inside[value[inside] < level]
+    if not len(below):
+        return float(time[inside[0]])
+    last = below[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the waveform ends below {level:.4g}")
+    first, second = value[last], value[last + 1]
+    return float(time[last] + (level - first) * (time[last + 1] - time[last]) / (second - first))
+
+
 def sample(time, value, at):
     """Value at a time, interpolated; the time must lie inside the waveform."""
     if not time[0] <= at <= time[-1]:
@@ -643,14 +659,20 @@ def bench_standby_blocks(folder):
 
 
 def bench_startup(folder):
+    # The bias current flows out of the block, so it is positive; the EN
+    # edges kick it both ways through the wiring, and a kick must not count
+    # as the start.
     table = read_table(folder / "startup_ramp.txt")
-    time, current = column(table, "time"), np.abs(column(table, "i(vibamp)"))
-    ramp = crossing(time, current, 0.9 * current[-1], after=10e-6 - 1e-12, falling=False) - 10e-6 \
-        if sample(time, current, 10e-6) < 0.9 * current[-1] else 0.0
+    time, current = column(table, "time"), column(table, "i(vibamp)")
+    if current[-1] <= 0:
+        raise MeasureError("no bias current flows at the end of the ramp")
+    ramp = max(0.0, stays_above(time, current, 0.9 * current[-1], after=10e-6 - 1e-12) - 10e-6)
     table = read_table(folder / "startup_enable.txt")
-    time, current, enable = column(table, "time"), np.abs(column(table, "i(vibamp)")), column(table, "v(en)")
+    time, current, enable = column(table, "time"), column(table, "i(vibamp)"), column(table, "v(en)")
+    if current[-1] <= 0:
+        raise MeasureError("no bias current flows after EN returns")
     rise = crossing(time, enable, enable.max() / 2, after=11e-6, falling=False)
-    enable_time = crossing(time, current, 0.9 * current[-1], after=rise, falling=False) - rise
+    enable_time = stays_above(time, current, 0.9 * current[-1], after=rise) - rise
     table = read_table(folder / "startup_hv.txt")
     after = column(table, "time") > 12e-6
     detector = np.abs(column(table, "i(v.xdet.vav)")[after]).max() + np.abs(column(table, "i(vdetm)")[after]).max()

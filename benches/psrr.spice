@@ -11,6 +11,11 @@
 .include detector.spice
 .include channel_bench.spice
 
+* The trapezoidal method at 10 ns rang on the release edge and moved the
+* start level by up to 80 mV between the two runs, enough to take VINT out
+* of its range at ff_hot. Gear damps nothing of 100 kHz at this step.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

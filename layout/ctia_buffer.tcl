@@ -125,7 +125,7 @@ set cap_base [expr {[channel_top $channel_bottom $sink_nets] + 1.0}]
 # RF as four segments of 15 um, over the left end of the sink row
 set rf_last [serpentine xrf -1.6 4 15 GN CFX]
 set x [mim xcf 10 [expr {$rf_last + 1.5}] CFX OUT]
-set x [mim xcc 13.5 [expr {$x + 1.5}] GZ VDD]
+set x [mim xcc 10 [expr {$x + 1.5}] GZ VDD]
 set y [channel $channel_bottom $sink_nets]
 
 # ---------------------------------------------------------------- supply column

@@ -60,8 +60,9 @@ def channel_body(path=CHANNEL):
         raise ModelError(f"{path} holds no subcircuit ctia_channel")
     ports = found[1].split()
     nets = {port.lower(): "0" if port.lower() == "vss" else port.lower() for port in ports}
+    nets["0"] = "0"
     lines, inner = [], set()
-    for line in found[2].split("\n"):
+    for line in included(path, found[2].split("\n")):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -81,6 +82,21 @@ def channel_body(path=CHANNEL):
     if not lines:
         raise ModelError(f"{path}: ctia_channel holds no element")
     return lines, inner
+
+
+def included(path, lines):
+    """The lines with each .include line replaced by the lines of its file, beside path."""
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise ModelError(f"{path}: cannot read '{line.strip()}'")
+            child = path.parent / words[1].strip("'\"")
+            if not child.is_file():
+                raise ModelError(f"{path}: {child} is missing")
+            yield from included(child, re.sub(r"\n\+", " ", child.read_text()).split("\n"))
+        else:
+            yield line
 
 
 def body_nets(line):

@@ -50,6 +50,18 @@ def test_crossing_interpolates_and_keeps_the_sense():
         measure.crossing(time, value, 2.0)
 
 
+def test_stays_above_ignores_a_kick_before_the_rise():
+    # a kick at 1 s above the level, then the real rise through 0.9 at 3.5 s
+    time = np.array([0.0, 1.0, 1.1, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([0.0, 2.0, -1.0, 0.0, 0.5, 1.3, 1.0])
+    assert measure.stays_above(time, value, 0.9, after=0.5) == pytest.approx(3.5)
+    assert measure.stays_above(time, value, -2.0, after=0.5) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.stays_above(time, value, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.stays_above(time, value, 0.5, after=6.0)
+
+
 def test_ramp_slope_of_a_known_ramp():
     time, out, _ = frame(slope=2.2222e3)
     assert measure.ramp_slope(time, out, 1.1, 0.05, 0.75) == pytest.approx(2.2222e3, rel=1e-6)

@@ -341,7 +341,8 @@ def test_channel_body_of_the_netlist():
     assert {"in", "vint", "rsts", "ibamp", "ibbuf", "iblim"} <= inner
     words = [line.split() for line in body]
     assert ["Xbias", "vdd", "0", "en", "ibamp", "ibbuf", "iblim", "ctia_bias"] in words
-    assert ["Cw_cpl", "in", "vint", "0.5f"] in words
+    assert ["Cw_cpl", "in", "vint", "0.04f"] in words
+    assert ["Cw_iblim", "iblim", "0", "75f"] in words
     assert not any(word == "vss" for line in words for word in line)
 
 
@@ -362,7 +363,7 @@ def test_decks_include_the_run_files():
     assert integrator.count("tran ") == 5
 
 
-@pytest.mark.parametrize("case", ["no_channel.spice", "transistor_channel.spice", "absent.spice"])
+@pytest.mark.parametrize("case", ["no_channel.spice", "transistor_channel.spice", "absent.spice", "missing_include.spice"])
 def test_a_bad_channel_netlist_raises(case):
     with pytest.raises(ModelError):
         bench.channel_body(CASES / case)

@@ -120,10 +120,10 @@ C {sky130_fd_pr/res_high_po.sym} 1160 950 0 0 {name=RZ6 W=0.35 L=120 model=res_h
 C {lab_pin.sym} 1160 920 0 0 {name=l68 lab=Z5}
 C {lab_pin.sym} 1160 980 0 0 {name=l69 lab=GZ}
 C {lab_pin.sym} 1140 950 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1200 0 0 {name=CC model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1200 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1170 0 0 {name=l71 lab=GZ}
 C {lab_pin.sym} 1160 1230 0 0 {name=l72 lab=VDD}
-T {0.38 pF, dominant pole at GP} 1220 1150 0 0 0.2 0.2 {}
+T {0.21 pF, dominant pole at GP; 0.38 pF slowed the reset settling} 1220 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1450 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1420 0 0 {name=l73 lab=CFX}
 C {lab_pin.sym} 1160 1480 0 0 {name=l74 lab=OUT}
