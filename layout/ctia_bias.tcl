@@ -45,31 +45,10 @@ set output_row {
 # left to VSS at the right, between two dummy segments shorted to VSS.
 # Both ends and the dummies land on the bottom heads.
 proc core_resistor {name x y segments length} {
-    set count [expr {$segments + 2}]
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length \
-        nx $count guard 0
-    select cell $name
-    set placed [box values]
-    set x_center [expr {([lindex $placed 0] + [lindex $placed 2]) * 0.0025}]
-    set y_center [expr {([lindex $placed 1] + [lindex $placed 3]) * 0.0025}]
-    select clear
-
-    set x_dummy [expr {$x_center - ($count - 1) * 0.83 / 2.0}]
-    set x_first [expr {$x_dummy + 0.83}]
-    set x_last  [expr {$x_first + ($segments - 1) * 0.83}]
+    lassign [resistor_serpentine $name $x $y $segments $length 1] x_first x_last y_top y_bottom
+    set x_dummy [expr {$x_first - 0.83}]
     set x_end   [expr {$x_last + 0.83}]
-    set y_top    [expr {$y_center + $length / 2.0 + 1.1}]
-    set y_bottom [expr {$y_center - $length / 2.0 - 1.1}]
-    set y_low    [expr {$y_center - $length / 2.0 - 2.08}]
-
-    # serpentine joins
-    for {set index 0} {$index < $segments - 1} {incr index} {
-        set xa [expr {$x_first + $index * 0.83 - 0.125}]
-        set xb [expr {$x_first + ($index + 1) * 0.83 + 0.125}]
-        set yj [expr {$index % 2 == 0 ? $y_top : $y_bottom}]
-        rect m1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
-    }
+    set y_low   [expr {$y_bottom - 0.98}]
 
     # dummies shorted head to head, and with the VSS end onto a bar below
     set y_bar [expr {$y_low - 0.45}]

@@ -6,6 +6,9 @@ load ctia_limiter
 drc off
 box values 0 0 0 0
 
+# the shared resistor serpentine; the primitives below replace rows.tcl's
+source [file join [file dirname [info script]] rows.tcl]
+
 # ---------------------------------------------------------------- drawing
 proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -434,24 +437,8 @@ set x_res [expr {$x_end + 6.0}]
 set y_vgl $track(ch2,VGL)
 set rz_length 12.5
 set rz_segments 6
-box values [grid $x_res]um [grid [expr {$y_vgl - 2.0}]]um [grid $x_res]um [grid [expr {$y_vgl - 2.0}]]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRZ w 0.35 l $rz_length nx $rz_segments guard 0
-select cell XRZ
-set rz_box [box values]
-set rz_xc [expr {([lindex $rz_box 0] + [lindex $rz_box 2]) * 0.0025}]
-set rz_yc [expr {([lindex $rz_box 1] + [lindex $rz_box 3]) * 0.0025}]
-select clear
-set rz_x0 [expr {$rz_xc - ($rz_segments - 1) * 0.83 / 2.0}]
-set rz_top [expr {$rz_yc + $rz_length / 2.0 + 1.1}]
-set rz_bottom [expr {$rz_yc - $rz_length / 2.0 - 1.1}]
-for {set index 0} {$index < $rz_segments - 1} {incr index} {
-    set xa [expr {$rz_x0 + $index * 0.83 - 0.125}]
-    set xb [expr {$rz_x0 + ($index + 1) * 0.83 + 0.125}]
-    set yj [expr {$index % 2 == 0 ? $rz_top : $rz_bottom}]
-    rect metal1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
-}
-set rz_end [expr {$rz_yc - $rz_length / 2.0 - 1.8}]
-set rz_x1 [expr {$rz_x0 + ($rz_segments - 1) * 0.83}]
+lassign [resistor_serpentine XRZ $x_res [expr {$y_vgl - 2.0}] $rz_segments $rz_length] rz_x0 rz_x1 rz_top rz_bottom
+set rz_end [expr {$rz_bottom - 0.7}]
 via1 $rz_x0 $rz_end
 vwire metal2 $rz_x0 $rz_end $y_vgl 0.26
 via2 $rz_x0 $y_vgl

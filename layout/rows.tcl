@@ -223,19 +223,21 @@ proc mim {name size x top_net bottom_net} {
     return [expr {$x + $bw}]
 }
 
-# A res_high_po serpentine: segments joined alternately at top and bottom on
-# metal 1, both ends brought down on metal 2 to the capacitor channel.
-proc serpentine {name x segments length first_net last_net} {
-    global cap_base stubs
-    box [grid $x]um [grid $cap_base]um [grid $x]um [grid $cap_base]um
+# A res_high_po serpentine from the generator, its box corner at (x, y), with
+# its segments joined alternately at top and bottom on metal 1 and as many
+# dummy segments at each end as asked. Returns the x of the first and last
+# segments and the y of the joins at the top and the bottom.
+proc resistor_serpentine {name x y segments length {dummies 0}} {
+    set count [expr {$segments + 2 * $dummies}]
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length \
-        nx $segments guard 0
+        nx $count guard 0
     select cell $name
     set placed [box values]
     set x_center [expr {([lindex $placed 0] + [lindex $placed 2]) * 0.0025}]
     set y_center [expr {([lindex $placed 1] + [lindex $placed 3]) * 0.0025}]
     select clear
-    set x_first [expr {$x_center - ($segments - 1) * 0.83 / 2.0}]
+    set x_first [expr {$x_center - ($count - 1) * 0.83 / 2.0 + $dummies * 0.83}]
     set y_top [expr {$y_center + $length / 2.0 + 1.1}]
     set y_bottom [expr {$y_center - $length / 2.0 - 1.1}]
     for {set index 0} {$index < $segments - 1} {incr index} {
@@ -244,8 +246,15 @@ proc serpentine {name x segments length first_net last_net} {
         set yj [expr {$index % 2 == 0 ? $y_top : $y_bottom}]
         rect m1 $xa [expr {$yj - 0.2}] $xb [expr {$yj + 0.2}]
     }
-    set y_end [expr {$y_center - $length / 2.0 - 1.8}]
-    set x_last [expr {$x_first + ($segments - 1) * 0.83}]
+    return [list $x_first [expr {$x_first + ($segments - 1) * 0.83}] $y_top $y_bottom]
+}
+
+# A serpentine on the capacitor row, both ends brought down on metal 2 to
+# the capacitor channel.
+proc serpentine {name x segments length first_net last_net} {
+    global cap_base stubs
+    lassign [resistor_serpentine $name $x $cap_base $segments $length] x_first x_last y_top y_bottom
+    set y_end [expr {$y_bottom - 0.7}]
     via1 $x_first $y_end
     lappend stubs [list $first_net $x_first $y_end m2]
     via1 $x_last $y_end
