@@ -31,11 +31,14 @@ quiescent bias.
 
 The figures in this datasheet come from ngspice on the kit's device models.
 Each names the run that made it and whether it comes from the schematic,
-from the channel with its core extracted, or from the model. "Extracted
-core" means that the limiter, the amplifier and the feedback bank are
-simulated from Magic's extraction of their drawn layout (every capacitance
-kept), while the bias and the buffer are simulated from their schematics
-with estimated wire loads. The runs are listed in section 13.
+from the channel with its cells extracted, or from the model. "Extracted
+cells" means that all five cells are simulated from Magic's extraction of
+their drawn layout (every capacitance kept), with the nets between them
+loaded as the drawn channel's extraction gives. "Extracted core" marks
+older runs in which only the limiter, the amplifier and the feedback bank
+were extracted and the bias and the buffer came from their schematics with
+estimated wire loads. The drawn channel's own row is simulated on the flat
+extraction of the whole channel. The runs are listed in section 13.
 
 2. Block diagram
 ----------------
@@ -475,7 +478,8 @@ the amplifier slews, so VINT itself is 14 to 20% off (stretch row slope_6u).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every row of the specification is listed below with its worst corner and
-its margin, with the core extracted (section 13). Margin is the distance of
+its margin, with all five cells extracted, from ``signoff run
+signoff/ctia.toml`` on commit 6d70f9a (section 13). Margin is the distance of
 the worst figure from the limit, negative where the row is missed.
 
 .. list-table::
@@ -484,94 +488,93 @@ the worst figure from the limit, negative where the row is missed.
 
    * - Row
      - Limit
-     - Extracted core, worst (corner)
+     - Extracted cells, worst (corner)
      - Margin
      - Status
    * - function_tt, 1 nA gain against nominal 1/C, four ranges
      - 5%
-     - 2.60% (tt)
-     - 2.40%
+     - 1.67% (tt)
+     - 3.33%
      - met
    * - function, against the corner's own 1/C
      - 5%
-     - 3.77% (ff_hot)
-     - 1.23%
+     - 2.72% (ff_hot)
+     - 2.28%
      - met
    * - ratio_c2_c1, 10 mismatch samples a corner
      - 2.91 to 3.09
-     - 2.965 to 2.991 (ff_hot)
-     - 0.055
+     - 2.969 to 3.000 (ff_hot, ss_cold)
+     - 0.059
      - met
    * - ratio_c3_c1
      - 6.79 to 7.21
-     - 6.912 to 6.966 (ff_hot)
-     - 0.122
+     - 6.937 to 7.004 (ff_hot, ss_cold)
+     - 0.147
      - met
    * - ratio_c4_c1
      - 8.73 to 9.27
-     - 8.881 to 8.955 (ff_hot)
-     - 0.151
+     - 8.918 to 9.004 (ff_hot, ss_cold)
+     - 0.188
      - met
    * - ramp_inl, 450 fF over 0.8 V at VINT, 1.7 V, slow and cold
      - 0.5%
-     - 0.023% (ss_cold)
-     - 0.477%
+     - 0.025% (ss_cold)
+     - 0.475%
      - met
    * - slope_3u, 450 fF, central 0.5 V at OUT
      - 5%
-     - 3.18% (ff_hot)
-     - 1.82%
+     - 3.16% (ff_hot)
+     - 1.84%
      - met
    * - clamp_vin, 5 uA avalanche at 9 V
      - 1.95 V
-     - 1.474 V (ff_hot)
-     - 0.476 V
+     - 1.473 V (ff_hot)
+     - 0.477 V
      - met
    * - quench_time, detector below 10 nA
      - 5 us
-     - 4.27 us (ff_hot)
-     - 0.73 us
+     - 4.23 us (ff_hot)
+     - 0.77 us
      - met
    * - reset_settle, within 2 mV after 0.8 V
      - 2 us
-     - 1.72 us (tt)
-     - 0.28 us
+     - 1.77 us (ss_cold)
+     - 0.23 us
      - met
    * - power, 1.8 V, 27 C, tt
      - 13 uW
-     - 11.74 uW (tt)
-     - 1.26 uW
+     - 11.48 uW (tt)
+     - 1.52 uW
      - met
    * - ptc_gain, model against transistor ramp gain
      - 3%
-     - 0.76% (ff_hot)
-     - 2.24%
+     - 0.73% (ff_hot)
+     - 2.27%
      - met (model)
    * - model_slope, model against transistors, 1 nA on 450 fF
      - 2%
-     - 0.052% (ff_hot)
+     - 0.051% (ff_hot)
      - 1.95%
      - met (model)
    * - pm_integrate, 450 fF
      - 45 deg
-     - 49.8 deg (ff_hot); 51.0 (ss_cold), 51.5 (tt), stability bench on
-       b745b58
-     - 4.8 deg
+     - 49.0 deg (ff_hot)
+     - 4.0 deg
      - met
    * - pm_reset, worst of four ranges
      - 45 deg
-     - 66.8 deg (ff_hot)
-     - 21.8 deg
+     - 66.5 deg (ff_hot)
+     - 21.5 deg
      - met
    * - pm_buffer, into 2 pF
      - 45 deg
-     - 60.3 deg (ff_hot)
-     - 15.3 deg
+     - 54.2 deg (ff_hot)
+     - 9.2 deg
      - met
    * - bias_startup, to 90% of final current
      - 10 us
-     - 2.36 us (ss_cold)
-     - 7.64 us
+     - 3.59 us (ss_cold)
+     - 6.41 us
      - met
 
 The two stretch rows of the specification are printed and gate nothing.
@@ -582,15 +585,15 @@ The two stretch rows of the specification are printed and gate nothing.
 
    * - Stretch row
      - Limit
-     - Extracted core, worst (corner)
+     - Extracted cells, worst (corner)
      - Status
    * - read_noise, 50 fF, CDS pair, estimated from .noise
      - 150 e
-     - 1053 e (ff_hot)
+     - 1080 e (ff_hot)
      - missed
    * - slope_6u, 450 fF
      - 5%
-     - 22.2% (ss_cold)
+     - 26.4% (ss_cold)
      - missed
 
 7.2 Rows of the project
@@ -599,8 +602,7 @@ The two stretch rows of the specification are printed and gate nothing.
 The project holds the channel to ten rows of its own, which guard the
 reset release, the buffer on the fast ramp, the enable and saturation
 sequences, the standby current, the supply rejection and the servo's
-margin. The figures are from the CI run named in section 13 (2026-12-24,
-commit 71f4d35).
+margin. The figures are from the same run on commit 6d70f9a (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -608,43 +610,43 @@ commit 71f4d35).
 
    * - Row
      - Limit
-     - Extracted core, worst (corner)
+     - Extracted cells, worst (corner)
      - Margin
      - Status
    * - pedestal, start-level step at the release, 10 samples a corner
      - 30 mV
-     - 19.0 mV (ss_cold)
-     - 11.0 mV
+     - 22.3 mV (ss_cold)
+     - 7.7 mV
      - met
    * - pm_release, RST low with the switch closed
      - 45 deg
-     - 61.3 deg (ff_hot)
-     - 16.3 deg
+     - 61.1 deg (ff_hot)
+     - 16.1 deg
      - met
    * - ramp_inl_out, INL at OUT over VINT's 0.8 V
      - 0.5%
-     - 0.285% (ff_hot)
-     - 0.215%
+     - 0.279% (ff_hot)
+     - 0.221%
      - met
    * - slope_buffer, buffer's share of the 3 uA slope error
      - 2%
-     - 1.28% (ff_hot)
-     - 0.72%
+     - 1.09% (ff_hot)
+     - 0.91%
      - met
    * - pm_buffer_ramp, 5 mV steps on a 6.7 V/us fall into 2 pF
      - 60 deg
-     - 66.3 deg (ss_cold)
-     - 6.3 deg
+     - 60.4 deg (ss_cold)
+     - 0.4 deg
      - met
    * - first_frame_after_enable
      - 5%
-     - 0.014% (ss_cold)
+     - 0.010% (ff_hot)
      - 4.99%
      - met
    * - frame_after_saturation
      - 5%
-     - 0.165% (ff_hot)
-     - 4.84%
+     - 0.061% (tt)
+     - 4.94%
      - met
    * - standby, VDD current with EN low
      - 100 nA
@@ -653,46 +655,49 @@ commit 71f4d35).
      - met
    * - psrr, VDD to VINT at 100 kHz on 50 fF
      - 40 dB
-     - 19.5 dB (tt; OUT 19.0 dB)
-     - -20.5 dB
+     - 19.3 dB (tt; OUT 18.2 dB)
+     - -20.7 dB
      - missed, in signoff/pending
    * - pm_servo, VGL servo, integrating and in reset, VHV 3.3 and 9 V
      - 45 deg
-     - 55.6 deg (ff_hot, in reset)
-     - 10.6 deg
+     - 55.9 deg (ff_hot, in reset)
+     - 10.9 deg
      - met
 
 The start-level step is trimmed by dummies that track the reset switch's
-halves and a plate on DZ, which rises by VDD sampled at the release: 19.0
+halves and a plate on DZ, which rises by VDD sampled at the release: 22.3
 mV worst over ten mismatch samples a corner (ss_cold; 27.8 mV with the old
-fixed trim), and 23.7 mV nominal at worst over the eight crossings, where
-the old trim read -43.6 and 32.9 mV.
+fixed trim), and 23.7 mV nominal at worst over the eight crossings (make
+crossings on b745b58, before the bias and the buffer were drawn), where the
+old trim read -43.6 and 32.9 mV.
 
 Supply rejection. 10 mV peak of 100 kHz on VDD and on the controls' high
-levels, during a 1 nA ramp on 50 fF, reaches VINT at 19.5 dB at tt (psrr
+levels, during a 1 nA ramp on 50 fF, reaches VINT at 19.3 dB at tt (psrr
 bench). Ripple on one block at a time gives the shares at VINT (psrr_blocks
 bench, tt, before the bank was redrawn): amplifier -19.5 dB, bank -16.4 dB,
 limiter -50.6 dB, bias -74 dB, controls -64.5 dB, buffer -107 dB. The
 redrawn bank's share is -41.5 dB (AC about the integrating point, tt). The
 amplifier's share is its input-referred ripple of -46 dB times the noise
 gain of 21 on 50 fF; the row is not met (section 14 and signoff/pending).
-VGL carries 1.59% of the ripple.
+VGL carries 2.0% of the ripple at tt with the bias drawn (1.59% before).
 
 Servo. Steps of 2 mV on the servo's target give no overshoot while
-integrating; in reset, with the pull-up boost on, they read 63.3, 70.6 and
-55.6 deg at tt, ss_cold and ff_hot (servo bench, signoff sim), with RZ,
+integrating; in reset, with the pull-up boost on, they read 62.9, 69.5 and
+55.9 deg at tt, ss_cold and ff_hot (servo bench), with RZ,
 70 kohm in series with the hold capacitor, against 38.5 deg at ff_hot
 without it.
 
-The buffer's share of the 3 uA slope error is 1.28% at ff_hot, 0.60% at
-tt and 0.09% at ss_cold (CI run).
+The buffer's share of the 3 uA slope error is 1.09% at ff_hot, 0.46% at
+tt and 0.32% at ss_cold.
 
 7.3 Drawn cells
 ~~~~~~~~~~~~~~~
 
 Each drawn cell is signed off alone with DRC in the kit's KLayout deck and
 in Magic's full rules, LVS against its schematic, and one row on the block
-alone, extracted. The figures come from the cell runs (section 13).
+alone, extracted, and so is the channel assembled from the five cells. Its
+row is the specification's function row on the flat extraction of the
+whole drawn channel. The figures come from the cell runs (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -714,6 +719,18 @@ alone, extracted. The figures come from the cell runs (section 13).
      - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
      - 0.254, 0.255, 0.254 fF
+   * - ctia_bias
+     - 65.5 x 37.7 um
+     - start-up after the supply or EN, at most 10 us
+     - 1.55, 3.55, 0.81 us
+   * - ctia_buffer
+     - 48.1 x 62.8 um
+     - margin into 2 pF from a 10 mV step, at least 45 deg
+     - 59.7, 65.1, 54.6 deg
+   * - ctia_channel
+     - 87.7 x 581.2 um
+     - function on the drawn channel, at most 5%
+     - 2.59, 2.19, 3.80%
 
 8. Power
 --------
@@ -881,10 +898,42 @@ behind them and draws them again.
 11. Layout
 ----------
 
-The limiter, the amplifier and the feedback bank are drawn by Magic Tcl
-scripts and extracted by the sign-off, with zero DRC errors in both decks
-and an LVS match. The bias and the buffer are not drawn yet. The drawing
-is described in the layout notes.
+Every cell is drawn by a Magic Tcl script and extracted by the sign-off,
+with zero DRC errors in both decks and an LVS match, and the channel is
+assembled from the five drawn cells in one column. The channel is
+87.7 x 581.2 um, so the pitch of the later 8-channel array is 87.7 um. Its
+supplies and inputs leave on the bottom edge and OUT on the top edge. The
+drawing is described in the layout notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Cell
+     - Size
+     - Place in the channel, from the bottom
+   * - ctia_limiter
+     - 134.1 x 76.0 um
+     - first, turned upright
+   * - ctia_amp
+     - 69.5 x 84.9 um
+     - second
+   * - ctia_bank
+     - 229.6 x 47.1 um
+     - third, turned upright, array at the bottom
+   * - ctia_buffer
+     - 48.1 x 62.8 um
+     - fourth
+   * - ctia_bias
+     - 65.5 x 37.7 um
+     - top
+   * - ctia_channel
+     - 87.7 x 581.2 um
+     - pitch 87.7 um
+
+.. figure:: layout_ctia_channel.png
+
+   ctia_channel, 87.7 x 581.2 um.
 
 .. figure:: layout_ctia_limiter.png
 
@@ -897,6 +946,14 @@ is described in the layout notes.
 .. figure:: layout_ctia_bank.png
 
    ctia_bank, 229.6 x 47.1 um.
+
+.. figure:: layout_ctia_bias.png
+
+   ctia_bias, 65.5 x 37.7 um.
+
+.. figure:: layout_ctia_buffer.png
+
+   ctia_buffer, 48.1 x 62.8 um.
 
 12. Model
 ---------
@@ -985,14 +1042,28 @@ Every figure above comes from one of the runs in the table below, made on
    * - Run
      - Command
      - Netlist
+   * - sign-off run
+     - ``signoff run signoff/ctia.toml`` on commit 6d70f9a (2026-12-24,
+       05:42) with all five cells drawn: every row met but psrr, which
+       signoff/pending lists, and both planted faults caught. The run
+       ended in SIGNOFF FAIL only because signoff/pending still held a row
+       for reset_settle, which the run showed met and which was then
+       removed. Sections 7.1 and 7.2 come from it
+     - extracted cells, and the model rows from the model bench
+   * - drawn cells and channel
+     - ``signoff run`` on signoff/ctia_bias.toml (on 6addda8; the bias is
+       unchanged since), signoff/ctia_buffer.toml and
+       signoff/ctia_channel.toml (on 6d70f9a), all SIGNOFF PASS; ``make
+       wiring`` on 6d70f9a for the loads between the cells
+     - drawn cells and channel, extracted
    * - CI run
      - ``.ci/run`` in a fresh clone with an empty HOME on commit 71f4d35
        (2026-12-24, 01:38), which runs ``signoff run`` on
        ``signoff/ctia.toml`` (SIGNOFF OPEN: psrr and pm_integrate open)
-       and on the three cell configurations (SIGNOFF PASS). The tables of
-       section 7 come from it; sections 5, 6, 8 to 10 and 12 keep figures
-       of the CI run on 059aa8b, before the bank was redrawn, where they
-       name no other run
+       and on the three cell configurations (SIGNOFF PASS), before the
+       bias and the buffer were drawn. Sections 5, 6, 8 to 10 and 12 keep
+       figures of the CI run on 059aa8b, before the bank was redrawn,
+       where they name no other run
      - extracted core, and the model rows from the model bench
    * - issue 13 runs
      - ``signoff sim`` of single benches on 2026-12-24: psrr_blocks at tt,
@@ -1026,11 +1097,11 @@ buffer and the power-down.
 14. Limits of the design and open items
 ---------------------------------------
 
-The channel is delivered with these limits. The bias and the buffer are
-not drawn yet, so they are simulated from their schematics with estimated wire
-loads, and the nets between the cells carry estimated loads, since the
-level above the cells is not drawn. Antenna and density rules are not
-checked. The read noise is an estimate from .noise, since ngspice has no
+The channel is delivered with these limits. Most rows are simulated on
+the five extracted cells with the nets between them loaded to ground as the
+drawn channel's extraction gives, and only the row function is also run on
+the flat extraction of the whole drawn channel. Antenna and density rules
+are not checked. The read noise is an estimate from .noise, since ngspice has no
 periodic noise analysis. Mismatch is run on the range ratios and the
 start-level step only, with 10 fixed-seed samples a corner.
 

@@ -364,6 +364,22 @@ The table below lists each finding, its fix and the run that covers it.
        VGL carries 1.59% of the ripple against 0.5% (signoff/pending:
        ctia:spec:psrr, vgl_ripple).
      - psrr and psrr_blocks benches
+   * - F4
+     - The low-noise mode needs beta Cc near 200 fF (4.3 pF of Cc on 50
+       fF), and its costs break rows if it is on for them.
+     - medium
+     - Not built: the mode is left to a later issue of the plan, and the
+       read-noise stretch row stays missed (signoff/pending:
+       stretch_read_noise, low_noise_mode).
+     - none yet (noise bench gives today's 990 to 1080 e)
+   * - F5
+     - Figures of the plan were wrong as written (overshoot at 45 deg, the
+       buffer's share, the power budget, the buffer's current limit, the
+       6 uA window).
+     - low
+     - Corrected in the plan; the project's rows use the corrected figures
+       (pm_buffer_ramp at least 60 deg, slope_buffer, power).
+     - slope and buffer_block benches, power bench
    * - F1
      - A budget on OUT - VINT at the same instant fails any follower, since
        a 10 mV bar on a ramp whose slope builds from 6.5 to 8.6 V/us needs

@@ -594,3 +594,42 @@ cause and the fix.
        cathode at VHV. 100 Mohm instead of 1 Gohm across the bank settles
        VINT within 45 us. pm_integrate at ss_cold is 51.0 deg (51.0 with a
        1 ms transient), tt and ff_hot keep 51.5 and 49.8 deg.
+   * - ctia_bias, layout
+     - The IBLIM track had a single stub and stayed under metal 3's
+       minimum area (0.16 against 0.24 um2), so DRC failed.
+     - EN and the three mirror outputs run out to the left edge on their
+       tracks, and their pins sit there.
+   * - ctia_buffer, layout
+     - At L = 0.25 um the generator staggers the gate contacts of a
+       two-finger device, and the second contact landed on the gate bar
+       over the middle strip: LVS found OUT shorted to GN and GP.
+     - MN and MP are drawn as two single fingers each, which netgen merges.
+   * - ctia_buffer, floorplan
+     - The first floorplan put the capacitors at the bottom and every metal
+       4 column at the far right, which gave GN 33 fF and GP 26 fF of
+       wiring and pm_buffer_ramp 59.1 deg at ss_cold on the block bench
+       (67.75 on the schematic).
+     - The capacitor channel is shared with the sink row and GN and GP have
+       short columns inside the rows: GN 18.5 fF, GP 13.4 fF, 60.43 deg at
+       the same cell size.
+   * - ctia_channel, layout
+     - A point label's centre can sit 2.5 nm off the 5 nm grid, and via
+       squares placed on it shrank below the cut size when their edges
+       were rounded, so Magic kept the contacts but wrote no cuts and LVS
+       found the bank's nets open. Metal 2 to metal 4 stacks with 0.4 um
+       pads also broke metal 3's minimum area.
+     - The channel script snaps label centres to the grid, and pads the
+       middle layers of a stack to 0.5 um.
+   * - ctia_buffer, reset settling
+     - With the bias and the buffer drawn, reset_settle read 2.15 us at
+       ss_cold against 2 us (1.90 us with the buffer from its schematic,
+       1.92 us with the bias from its). VINT settles within 0.75 us; OUT
+       rises on the buffer's source side, whose gate GP starts 156 mV above
+       its reset level and must drag CC (0.38 pF) through RZ. Three changes
+       did not help: the bias resistor shortened to cancel the heads of its
+       16 segments (2.11 us), IBBUF 25% higher (2.52 us, GP then starts 201
+       mV high), and RZ a third shorter (2.15 us); MP at 8 um in place of
+       6 um read 2.16 us.
+     - CC at 10 um (0.21 pF): 1.77 us at ss_cold on the settle bench. The
+       block's margin into 2 pF falls from 59.8 to 54.6 deg at ff_hot and
+       pm_buffer_ramp keeps 60.4 deg.

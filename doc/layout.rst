@@ -1,28 +1,33 @@
 .. ===========================================================================
-.. layout.rst              drawn limiter, amplifier and feedback bank
+.. layout.rst              drawn cells and the assembled channel
 .. ===========================================================================
 
-Drawn core
-==========
+Layout
+======
 
 1. Cells
 --------
 
-The limiter, the integrator amplifier and the feedback bank are drawn by one
-Magic Tcl script each (``layout/CELL.tcl``), which places the kit's device
-generators and draws every wire itself. ``make layout`` runs the scripts
-into ``build/layout/``, and ``make pictures`` draws the pictures below from
-the GDS with ``layout/plot_layout.py``. Each cell has its own sign-off
-configuration (``signoff/CELL.toml``) with DRC in the kit's KLayout deck and
-in Magic's full rules, LVS against the xschem netlist, and one row on the
-block alone. In ``signoff/ctia.toml`` the three cells are simulated from
-Magic's extraction with every capacitance kept, and their estimated wire
-loads are dropped.
+Every cell of the channel is drawn by one Magic Tcl script
+(``layout/CELL.tcl``), which places the kit's device generators and draws
+every wire itself. The amplifier, the bias generator and the buffer share the
+row, channel, spine, capacitor and resistor procedures of
+``layout/rows.tcl``, and the limiter its resistor serpentine.
+``make layout`` runs the scripts into ``build/layout/``, ``make channel``
+assembles the channel from the five GDS files, and ``make pictures`` draws
+the pictures below with ``layout/plot_layout.py``. Each cell has its own
+sign-off configuration (``signoff/CELL.toml``) with DRC in the kit's KLayout
+deck and in Magic's full rules, LVS against the xschem netlist, and one row
+on the block alone. In ``signoff/ctia.toml`` all five cells are simulated
+from Magic's extraction with every capacitance kept, and the nets between
+them carry the loads that the drawn channel's extraction gives (section 7).
 
-The table below gives the size and the block row of each cell, from
-``signoff run signoff/CELL.toml`` in the CI run of 2026-12-24 on commit
-71f4d35 (DRC 0 errors in both decks
-and an LVS match for all three).
+The table below gives the size and the block row of each cell. The
+limiter, amplifier and bank figures come from ``signoff run
+signoff/CELL.toml`` in the CI run of 2026-12-24 on commit 71f4d35, and the
+bias and buffer figures from ``signoff run signoff/CELL.toml`` on the
+scripts of commit 6d70f9a (the bias on 6addda8, unchanged since). Every
+cell has 0 DRC errors in both decks and an LVS match.
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +49,14 @@ and an LVS match for all three).
      - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
      - 0.254, 0.255, 0.254 fF
+   * - ctia_bias
+     - 65.5 x 37.7 um
+     - start-up after the supply or EN, at most 10 us
+     - 1.55, 3.55, 0.81 us
+   * - ctia_buffer
+     - 48.1 x 62.8 um
+     - margin into 2 pF from a 10 mV step, at least 45 deg
+     - 59.7, 65.1, 54.6 deg
 
 2. Feedback bank
 ----------------
@@ -174,11 +187,142 @@ is binned by its total width on the schematic. The schematic also stops in
 an operating-point analysis alone at ss_cold ("Dsub is negative" in that
 bin), while the transient benches run.
 
-5. Pictures
+5. Bias generator
+-----------------
+
+The core pair is one NMOS row of a dummy, four fingers of M2, M1, four more
+fingers of M2 and a dummy, so that M1 sits at the centroid of the eight
+unit fingers of the K = 8 device. M3 and M4 share one six-finger diffusion
+in the order M3 M4 M4 M3 M3 M4 with a dummy at each end, and the output
+mirrors MA, MB and ML, at the mirror's 1 um finger and 4 um length, fill the
+next row in the same n-well and share PG on a metal 4 column. The core
+resistor stands right of the rows as 16 segments of 32.5 um (520 um, four
+segments for each schematic resistor) between two dummy segments tied to
+VSS. The start-up devices MSE, MS, MD and MPRE sit at the far left of the
+rows with the enable devices between them and the core, and the 7 um
+start-up capacitor sits above them. Every pin leaves on the left edge.
+
+The drawn block gives 2.3% less current than its schematic at tt: the 16
+segments carry 12 more resistor heads than the schematic's four resistors,
+about 11 kohm, and a run with the extraction's resistor replaced by four
+130 um segments gives the schematic's 195.1 nA. At ss_cold and ff_hot the
+model bins of the multi-finger devices add -5% and +4%. Start-up after EN
+is slower extracted (3.55 against 2.35 us at ss_cold), because PG carries
+about 45 fF of wiring, half of it to VDD, and falls more slowly from VDD.
+The output row has no dummies.
+
+6. Buffer
+---------
+
+A PMOS row in the VDD well holds MPD, MTOP, MREP, MP and the EN switches,
+and the mirror row above it MBOT, MCN, MREF and MOIB. The input device M1
+has an n-well of its own tied to OUT at the left of the sink row (MN, MOGN,
+MNR, MCR, MOBN, MEN, MFEED), some 20 um from the VDD well. The capacitor row
+holds RF, CF and CC (10 um, 0.21 pF; 13.5 um slowed the reset settling
+of the whole channel past 2 us at ss_cold, Design failures), and RZ stands
+at the right as 16 segments of 45 um (720 um). GN and GP have short metal 4 columns inside the rows, since every
+fF on GN costs about 0.3 deg of the ramp margin at ss_cold: the first
+floorplan, with the capacitors at the bottom and every column at the far
+right, put 33 fF on GN and gave 59.1 deg against 60; now GN carries 18.5 fF
+(pm_buffer_ramp reads 60.43 deg at ss_cold on the block, against 67.75 on
+its schematic). IN is a 2 um stub from M1's gate to the left edge and
+carries 3.95 fF, none of it to VDD or GP. MN and MP are drawn as two single
+fingers each, since at L = 0.25 um the generator staggers the gate contacts
+of a two-finger device onto the middle strip. RZ and RF are split into more
+pieces than the schematic's, so their contact resistance puts them about 2%
+high.
+
+7. Channel
+----------
+
+``layout/ctia_channel.tcl`` stacks the five cells in one column with their
+long sides vertical, from the bottom: the limiter (turned upright, so it
+sets the pitch), the amplifier, the bank (its array at the bottom), the
+buffer and the bias generator. The script reads each cell's GDS, takes the
+cells' ports from their LVS netlists and the nets from the channel netlist,
+finds every pin from its label, and draws straight metal 4 trunks beside the
+cells with metal 2 joins in the gaps between them. IN runs alone on the
+innermost trunk at the right, from the limiter to the gap between the
+amplifier and the bank, with VREF as its only neighbour; VINT and RSTS run on
+the left, on the far side of the cells. The supplies, VHV, DET, VREF, RST,
+G1, G2 and EN leave on the bottom edge and OUT on the top edge, as a column
+of the later array needs.
+
+The channel is 87.7 x 581.2 um, so the array's pitch is 87.7 um. Its
+configuration ``signoff/ctia_channel.toml`` checks DRC, LVS of the whole
+channel against ``build/lvs/ctia_channel.spice`` (the channel netlist
+without its wire loads), and the row function on the flat extraction of the
+whole channel (bench channel_function, the function bench without the
+channel netlist): the ramp gain at OUT against 1/C of the bank at the
+corner's own MIM parameters, worst of the four ranges. It reads 2.59,
+2.19 and 3.80% at tt, ss_cold and ff_hot (``signoff run
+signoff/ctia_channel.toml`` on commit 6d70f9a, SIGNOFF PASS), against
+1.67, 1.50 and 2.72% for the five extracted cells with the lumped loads of
+the sign-off run on the same commit.
+
+``make wiring`` prints the capacitance that the channel adds to each net
+between cells (the channel's extraction less the five cells' own flat
+extractions, ``layout/channel_wiring.py``). The table below gives it for
+the channel of commit 6d70f9a, the same to 0.01 fF as on 6addda8, before
+CC changed. Each net's capacitance to every other net is taken as its
+load, and ``netlist/channel_loads.spice`` carries these loads for the
+channel netlist and the benches that wire the cells themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - First estimate
+     - Drawn channel
+     - Where
+   * - IN
+     - 30 fF
+     - 30.1 fF
+     - 16.3 fF of it to VREF, its neighbouring trunk
+   * - VINT
+     - 20 fF
+     - 40.0 fF
+     - amplifier and bank to the buffer
+   * - DET
+     - 15 fF
+     - 11.5 fF
+     - limiter to the bottom edge
+   * - OUT
+     - 20 fF
+     - 5.2 fF
+     - buffer to the top edge
+   * - RSTS
+     - 5 fF
+     - 66.0 fF
+     - bank to the amplifier and down to the limiter
+   * - IBAMP
+     - 10 fF
+     - 58.5 fF
+     - bias at the top down to the amplifier
+   * - IBBUF
+     - 10 fF
+     - 8.0 fF
+     - bias to the buffer beside it
+   * - IBLIM
+     - 10 fF
+     - 75.2 fF
+     - bias at the top down to the limiter at the bottom
+
+IN's coupling to VINT is 1.751 fF in the channel and 1.711 fF inside the
+bank, so the channel adds 0.040 fF against the plan's 0.5 fF. The bias at
+the top gives IBLIM, IBAMP and RSTS their long trunks; placing it elsewhere
+was not tried.
+
+8. Pictures
 -----------
 
-The pictures are drawn from the GDS by ``make pictures``.
+The pictures are drawn from the GDS by ``make pictures``: the limiter, the
+amplifier, the bank, the bias generator, the buffer and the channel.
 
 .. image:: layout_ctia_limiter.png
 .. image:: layout_ctia_amp.png
 .. image:: layout_ctia_bank.png
+.. image:: layout_ctia_bias.png
+.. image:: layout_ctia_buffer.png
+.. image:: layout_ctia_channel.png

@@ -34,51 +34,51 @@ holds the summing node once the integrator has saturated.
 
 ## 1 Results
 
-The table below gives each row of the specification, and the project's own rows, with the limiter, amplifier and
-bank extracted, and from the model. The [datasheet](doc/datasheet.rst) gives the pins, operating conditions, timing,
+The table below gives each row of the specification, and the project's own rows, with every cell drawn and extracted,
+and from the model. The [datasheet](doc/datasheet.rst) gives the pins, operating conditions, timing,
 margins, power by block, noise, curves and open items.
 
-| Row | Limit | Extracted core, worst (corner) | Status |
+| Row | Limit | Extracted cells, worst (corner) | Status |
 |---|---|---|---|
-| function_tt, gain against 1/C nominal | at most 5% | 2.60% (tt only) | met |
-| function, gain against the corner's own 1/C | at most 5% | 3.77% (ff_hot) | met |
-| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.965 to 2.991 | met |
-| ratio_c3_c1 | 6.79 to 7.21 | 6.912 to 6.966 | met |
-| ratio_c4_c1 | 8.73 to 9.27 | 8.881 to 8.955 | met |
-| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.023% (ss_cold only) | met |
-| slope_3u, at OUT | at most 5% | 3.18% (ff_hot) | met |
-| slope_6u (stretch) | at most 5% | 22.2% (ss_cold) | missed |
-| clamp_vin | at most 1.95 V | 1.474 V (ff_hot) | met |
-| quench_time | at most 5 us | 4.27 us (ff_hot) | met |
-| reset_settle | at most 2 us | 1.72 us (tt) | met |
-| power, 1.8 V, 27 C | at most 13 uW | 11.74 uW (tt only) | met |
-| read_noise (stretch), estimated from .noise | at most 150 e | 1053 e (ff_hot) | missed |
-| pm_integrate, 450 fF | at least 45 deg | 49.8 deg (ff_hot); 51.0 (ss_cold) and 51.5 (tt) from the stability bench on b745b58 | met |
-| pm_reset, worst of four ranges | at least 45 deg | 66.8 deg (ff_hot) | met |
-| pm_buffer, estimated from step overshoot | at least 45 deg | 60.3 deg (ff_hot) | met |
-| bias_startup | at most 10 us | 2.36 us (ss_cold) | met |
-| ptc_gain, model | at most 3% | 0.76% (ff_hot) | met |
-| model_slope, model | at most 2% | 0.052% (ff_hot) | met |
-| pedestal (project), 10 samples a corner | at most 30 mV | 19.0 mV (ss_cold) | met |
-| pm_release (project), worst of four ranges | at least 45 deg | 61.3 deg (ff_hot) | met |
-| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.285% (ff_hot) | met |
-| slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.28% (ff_hot) | met |
-| pm_buffer_ramp (project), buffer margin on a 6.7 V/us fall | at least 60 deg | 66.3 deg (ss_cold) | met |
-| first_frame_after_enable (project) | at most 5% | 0.014% (ss_cold) | met |
-| frame_after_saturation (project) | at most 5% | 0.165% (ff_hot) | met |
+| function_tt, gain against 1/C nominal | at most 5% | 1.67% (tt only) | met |
+| function, gain against the corner's own 1/C | at most 5% | 2.72% (ff_hot) | met |
+| function on the drawn channel (whole-channel extraction) | at most 5% | 3.80% (ff_hot) | met |
+| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.969 to 3.000 | met |
+| ratio_c3_c1 | 6.79 to 7.21 | 6.937 to 7.004 | met |
+| ratio_c4_c1 | 8.73 to 9.27 | 8.918 to 9.004 | met |
+| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.025% (ss_cold only) | met |
+| slope_3u, at OUT | at most 5% | 3.16% (ff_hot) | met |
+| slope_6u (stretch) | at most 5% | 26.4% (ss_cold) | missed |
+| clamp_vin | at most 1.95 V | 1.473 V (ff_hot) | met |
+| quench_time | at most 5 us | 4.23 us (ff_hot) | met |
+| reset_settle | at most 2 us | 1.77 us (ss_cold) | met |
+| power, 1.8 V, 27 C | at most 13 uW | 11.48 uW (tt only) | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1080 e (ff_hot) | missed |
+| pm_integrate, 450 fF | at least 45 deg | 49.0 deg (ff_hot) | met |
+| pm_reset, worst of four ranges | at least 45 deg | 66.5 deg (ff_hot) | met |
+| pm_buffer, estimated from step overshoot | at least 45 deg | 54.2 deg (ff_hot) | met |
+| bias_startup | at most 10 us | 3.59 us (ss_cold) | met |
+| ptc_gain, model | at most 3% | 0.73% (ff_hot) | met |
+| model_slope, model | at most 2% | 0.051% (ff_hot) | met |
+| pedestal (project), 10 samples a corner | at most 30 mV | 22.3 mV (ss_cold) | met |
+| pm_release (project), worst of four ranges | at least 45 deg | 61.1 deg (ff_hot) | met |
+| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.279% (ff_hot) | met |
+| slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.09% (ff_hot) | met |
+| pm_buffer_ramp (project), buffer margin on a 6.7 V/us fall | at least 60 deg | 60.4 deg (ss_cold) | met |
+| first_frame_after_enable (project) | at most 5% | 0.010% (ff_hot) | met |
+| frame_after_saturation (project) | at most 5% | 0.061% (tt) | met |
 | standby (project), VDD current with EN low | at most 100 nA | 13.0 nA (ff_hot) | met |
-| psrr (project), VDD to VINT at 100 kHz on 50 fF | at least 40 dB | 19.5 dB (tt) | missed, in signoff/pending |
-| pm_servo (project), VGL servo, integrating and in reset | at least 45 deg | 55.6 deg (ff_hot) | met |
+| psrr (project), VDD to VINT at 100 kHz on 50 fF | at least 40 dB | 19.3 dB (tt) | missed, in signoff/pending |
+| pm_servo (project), VGL servo, integrating and in reset | at least 45 deg | 55.9 deg (ff_hot) | met |
 
-The figures come from the `.ci/run` of 2026-12-24, 01:38, in a fresh clone with an empty HOME, on commit 71f4d35,
-which ended in SIGNOFF OPEN on `signoff/ctia.toml` (psrr and pm_integrate open, both planted faults caught) and SIGNOFF
-PASS on the three cell configurations. ctia_limiter, ctia_amp and ctia_bank are simulated there from Magic's extraction
-(every capacitance kept), and the bias, the buffer and the nets between the cells with estimated wire loads. The model
-rows come from the model bench in the same run. In that run pm_integrate at ss_cold read 24.9 deg from a false
-operating point; the stability bench now takes every operating point from a transient that starts in the state after a
-reset, and its figures at the three corners come from `signoff sim` of that bench on commit b745b58. A run with every
-cell from its schematic was not repeated. Rows that are not met, and the plan's budgets that are
-not, stand with their reasons in `signoff/pending`.
+The figures come from `signoff run signoff/ctia.toml` of 2026-12-24, 05:42, on commit 6d70f9a, with all five cells
+simulated from Magic's extraction of their drawn layout (every capacitance kept) and the nets between them loaded as
+the drawn channel's extraction gives. Every row is met but psrr, which stands in `signoff/pending`, and both planted
+faults are caught; the run ended in SIGNOFF FAIL only because `signoff/pending` still held a row for reset_settle, which
+it showed met and which was then removed. The model rows come from the model bench in the same run. The drawn
+channel's row comes from `signoff run signoff/ctia_channel.toml` on the same commit, on the flat extraction of the whole
+channel. The CI run at the end of this work repeats both. A run with every cell from its schematic was not repeated.
+Rows that are not met, and the plan's budgets that are not, stand with their reasons in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
 switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
@@ -94,7 +94,8 @@ The plot is drawn by `benches/plot_ramp.py` from the function bench at tt with t
 
 ![ctia_bank as drawn](doc/layout_ctia_bank.png)
 
-The pictures of the three drawn cells are made by `make pictures` from their GDS (`layout/plot_layout.py`).
+The pictures of the five drawn cells and of the channel (87.7 x 581.2 um, the pitch of a later array) are made by
+`make pictures` from their GDS (`layout/plot_layout.py`).
 
 ## 2 Pins
 
@@ -109,14 +110,15 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make layout` runs the three Magic scripts into `build/layout/`. `make sim` runs the function bench at the typical
+`make layout` runs the five cells' Magic scripts into `build/layout/`, `make channel` assembles the channel from them,
+and `make wiring` prints the capacitance that the channel adds to each net between the cells. `make sim` runs the function bench at the typical
 corner and draws the ramps of the four ranges into `doc/ramp_tt.png`. `make crossings` runs each block's shortest
 bench at the crossings of the operating ranges, outside CI, and the figures are recorded in the [crossings
 notes](doc/crossings.rst). `make datasheet` runs the benches behind the datasheet's curves and tables (ramps,
 model, slope sweep, quench, power by block) and draws the curves, and `make records` writes the long model records
 at `CORNER`. `bash .ci/run` is what CI runs: it installs what it uses and calls `make test`, which builds the
-netlists and the layouts, runs the project's own tests (pytest), runs `signoff run` on `signoff/ctia.toml` and on
-the three cell configurations, and prints `signoff/pending`.
+netlists, the layouts and the channel, runs the project's own tests (pytest), runs `signoff run` on
+`signoff/ctia.toml`, on the five cell configurations and on `signoff/ctia_channel.toml`, and prints `signoff/pending`.
 
 ## 4 Sign-off
 
