@@ -57,14 +57,10 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && timeout 600 $(MAGIC) $(abspath $<) </dev/null >$*.log 2>&1 || true
 	@test -s $@ || { tail -30 $(@D)/$*.log; echo "magic wrote no layout for $<"; exit 1; }
 
-# The channel reads the five cells' layouts and their LVS ports, and draws
-# the nets between them.
-build/layout/ctia_channel.gds: layout/ctia_channel.tcl layout/rows.tcl netlist/ctia_channel.spice \
-		$(CELLS:%=build/layout/%.gds) $(LVS_NETLISTS)
-	@mkdir -p $(@D)
-	@rm -f $@
-	cd $(@D) && timeout 600 $(MAGIC) $(abspath $<) </dev/null >ctia_channel.log 2>&1 || true
-	@test -s $@ || { tail -30 $(@D)/ctia_channel.log; echo "magic wrote no layout for $<"; exit 1; }
+# Every script draws with layout/rows.tcl. The channel also reads the five
+# cells' layouts and their LVS ports, and draws the nets between them.
+$(LAYOUTS) build/layout/ctia_channel.gds: layout/rows.tcl
+build/layout/ctia_channel.gds: netlist/ctia_channel.spice $(LAYOUTS) $(LVS_NETLISTS)
 
 # The channel's LVS netlist: its blocks without the wire loads
 build/lvs/ctia_channel.spice: netlist/ctia_channel.spice $(LVS_NETLISTS)

@@ -9,7 +9,7 @@ load ctia_channel
 units internal
 snap internal
 
-# rect, square, via1 to via3
+# rect, square, centred wires, via1 to via3
 set here [file dirname [file normalize [info script]]]
 source [file join $here rows.tcl]
 set root [file dirname $here]
@@ -94,16 +94,6 @@ proc stack {x y from to} {
         via$index $x $y
         if {$index > $low && $index < 4} {square m$index $x $y 0.5}
     }
-}
-
-proc hwire {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # ---------------------------------------------------------------- orientations

@@ -6,7 +6,8 @@ load ctia_limiter
 drc off
 box values 0 0 0 0
 
-# the shared resistor serpentine; the primitives below replace rows.tcl's
+# the shared centred wires and resistor serpentine; the primitives below
+# replace rows.tcl's
 source [file join [file dirname [info script]] rows.tcl]
 
 # ---------------------------------------------------------------- drawing
@@ -21,19 +22,6 @@ proc rect {layer x1 y1 x2 y2} {
     set top    [grid [expr {max($y1, $y2)}]]
     box values ${left}um ${bottom}um ${right}um ${top}um
     paint $layer
-}
-
-# centred wires
-proc hwire {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 proc via1 {x y} {
