@@ -633,3 +633,28 @@ cause and the fix.
      - CC at 10 um (0.21 pF): 1.77 us at ss_cold on the settle bench. The
        block's margin into 2 pF falls from 59.8 to 54.6 deg at ff_hot and
        pm_buffer_ramp keeps 60.4 deg.
+   * - psrr bench
+     - With the bias and the buffer drawn, the trapezoidal method at the
+       bench's 10 ns step rang on the release edge and moved the start
+       level of the run with ripple by up to 80 mV against the run
+       without, so VINT left its range inside the window at ff_hot and the
+       bench stopped on its own check.
+     - The bench integrates with gear (19.3 dB at tt, 19.5 before).
+   * - startup bench
+     - The drawn bias's EN track runs beside its output tracks, and the EN
+       edge kicked IBAMP's current past 90% of its final value for a
+       moment. The measure took the absolute current and read that kick as
+       the start-up (0.0002 us).
+     - The measure reads the signed current and the time from which it
+       stays above 90% (3.59 us at ss_cold; the schematic runs read as
+       before).
+   * - planted faults, channel
+     - The bias-mirror and buffer-body faults patched only the schematics,
+       so once the bias and the buffer were simulated extracted neither
+       was caught.
+     - Each patch now changes the schematic and the layout together (LVS
+       still matches), and both are caught again.
+   * - model bench
+     - The model read the channel netlist's lines itself and stopped on
+       the new include of the loads file.
+     - It follows includes beside the netlist (test with a missing one).
