@@ -416,9 +416,12 @@ def bench_slope(folder):
         print(f"shift_change_{name}_mv = {shifts[name]:.3f}")
 
 
+CLAMP_CASES = ("frame", "lone", "reset", "early06_3u", "early10_3u", "early06_2u", "early10_2u", "dark")
+
+
 def bench_clamp(folder):
     highest, times = [], []
-    for case in ("frame", "reset", "dark"):
+    for case in CLAMP_CASES:
         table = read_table(folder / f"clamp_{case}.txt")
         time = column(table, "time")
         highest.append(float(column(table, "v(xdut.in)")[time > reset_fall(table)].max()))
