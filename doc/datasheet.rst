@@ -20,10 +20,10 @@ whose source is the integrator's summing node IN. The limiter's gate sits
 above VDD, held by a replica servo powered from the detector-bias pin VHV,
 so the limiter carries the same current at every corner. The integrator
 output VINT resets to VREF (1.1 V) and ramps down by up to 0.8 V. When it
-saturates, IN rises, the limiter turns off and the detector current charges
-the anode upwards, so an avalanche is quenched once the reverse bias falls
-below breakdown. A clamp input of the servo then holds IN at VREF plus
-0.15 V for as long as the channel stays saturated. The approach follows the
+saturates, IN rises, and once IN passes VREF plus 0.15 V a quench trip
+pulls the limiter's gate to VSS. The limiter is then off and the detector
+current charges the anode upwards, so an avalanche dies once the reverse
+bias falls below breakdown. The approach follows the
 high-voltage limiter of "A Hybrid Readout Solution for GaN-Based Detectors
 Using CMOS Technology" (Section 3.1.1), here with a servoed gate and a
 class-AB integrator and buffer that follow input currents far above their
@@ -80,9 +80,11 @@ The blocks are described in the table below.
      - MLIM, an nfet_g5v0d10v5 in common gate between DET and IN. Its gate
        VGL is set by a replica MREP whose source an error amplifier holds
        at VREF, pulling VGL down against a pfet_g5v0d10v5 source from VHV.
-       A clamp input pulls VGL down once IN rises 0.15 V above VREF, a
-       pull-down powered from VHV holds VGL at VSS without VDD or EN, and
-       a reset boost recharges VGL while the reset switch is closed.
+       A clamp input pulls VGL down once IN rises 0.15 V above VREF, and a
+       quench trip sharing its tail pulls VGL and its hold capacitor to VSS
+       there. A pull-down powered from VHV holds VGL at VSS without VDD or
+       EN, and a reset boost recharges VGL while the reset switch is
+       closed.
    * - ctia_amp
      - NMOS input pair with an lvt PMOS mirror load, a class-AB push-pull
        second stage with a floating translinear control, Miller

@@ -443,3 +443,9 @@ The table below lists each finding, its fix and the run that covers it.
      - The estimate is kept for pm_buffer, as the buffer's loop has no
        place for a probe, and the same estimate is taken on the ramp.
      - stability bench (pm_buffer); buffer_block bench (pm_buffer_ramp)
+   * - Q1
+     - An avalanche 0.6 to 1 us before a reset ran 6 to 20 us: the quench
+       stopped just under breakdown, and the reset restored the bias.
+     - high
+     - A trip pulls VGL to VSS once saturated.
+     - clamp bench (quench_time, quench_time_low_supply)

@@ -658,3 +658,55 @@ cause and the fix.
      - The model read the channel netlist's lines itself and stopped on
        the new include of the loads file.
      - It follows includes beside the netlist (test with a missing one).
+   * - ctia_limiter, quench before a reset
+     - The clamp input pulled VGL down with some 20 nA against the hold
+       capacitor, so VGL fell only from 2.30 to about 2.2 V in 10 us, the
+       limiter kept passing the avalanche's tail into IN, and the anode
+       stopped 6.92 to 6.96 V below the cathode, where the detector model
+       keeps its avalanche armed. A reset that came before the avalanche
+       had died tied IN to the saturated VINT and restored the bias. An
+       avalanche 0.6 or 1.0 us before a 3 or 2 us reset ran 5.9 to 20.6 us
+       at the three corners, and 10.8 us at ff, 1.7 V, 85 C.
+     - A quench trip: MTA shares the clamp's tail, an lvt mirror drives
+       TRIP against a 40 nA sink, and MTQ pulls VGL and its hold capacitor
+       to VSS through the cascode MTQC once IN passes VREF + 0.15 V. The
+       limiter is then off and the anode rises at the avalanche's own
+       current. In reset the boost needs about 1 us to lift VGL from VSS,
+       which keeps the detector off while a quench that the reset
+       interrupted ends.
+   * - ctia_limiter, trip released at the reset edge
+     - A first trip pulled VGL through a diode-connected cascode, so VGL
+       stopped at 0.6 to 0.7 V, and a switch on RST's inverse cut it at the
+       reset edge. With IN tied to the saturated VINT the limiter was on
+       again at once, and an avalanche 0.45 to 0.55 us before a 3 us reset
+       was re-biased with its branch still armed at a few percent: 8.5 us
+       and over 15 us at tt (probe decks on the extracted cells with the
+       trip added, outside the project).
+     - The cascode's gate is on VDD, so VGL goes to VSS, and the trip is not
+       gated by RST: TRIP decays for a few hundred ns after the edge and
+       the hold capacitor is discharged too.
+   * - ctia_limiter, trip at ss_cold
+     - Drawn with a standard-threshold PMOS mirror of gain 2 and a 20 nA
+       sink, the trip left MTA 0.1 V of drain-source voltage at ss_cold
+       and put only about 10 nA into TRIP, which took 0.5 us to turn MTQ
+       on. A trigger 0.6 us before a 3 us reset read 6.82 us there.
+     - lvt mirror of gain 4 against a 40 nA sink (0.56 us for the lone
+       avalanche at ss_cold, on the extracted cells).
+   * - ctia_limiter, reset boost
+     - With VGL at VSS after a saturation, the boost (MBP2 at L = 8) lifted
+       VGL to only 1.9 V in a 2 us reset at ss_cold, so the limiter
+       discharged the anode during the next frame, and
+       frame_after_saturation read 1358%.
+     - MBP2 at L = 4 doubled the boost and recovered VGL, but took the
+       servo's margin in reset to 44.2 deg at ff_hot (row pm_servo). At
+       L = 5 the boost is about 1.6 times the old one: pm_servo reads
+       47.8 deg at ff_hot and frame_after_saturation 0.027% at ss_cold
+       (servo and saturation benches on the extracted cells).
+   * - ctia_limiter, trip cleared at the reset edge
+     - A try that pulled the hold capacitor's node directly and cleared
+       TRIP with RST, so that VGL's recovery would start at the edge, cut
+       trips that were under way (probe decks, outside the project): an avalanche 0.50 to
+       0.54 us before a 3 us reset at ss_cold was re-biased half quenched
+       and read 5.0 to 5.6 us.
+     - Not kept. TRIP decays on its 40 nA sink after the edge, and the
+       stronger boost makes up the time.

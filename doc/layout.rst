@@ -181,6 +181,14 @@ takes the top track of its two channels, and VDD the last track of the
 middle channel. IN's wiring comes to 9.1 fF, and
 DET to IN is 0.57 fF, mostly between MLIM's own fingers.
 
+The quench trip sits at the ends of the existing rows: its input MTA beside
+MA at the right end of the low-voltage row, next to the IN column, the lvt
+mirror MTP1 and MTP2 and the pull-down MTQ before them, the 40 nA sink MTZ
+at the end of the mirror row, and the cascode MTQC beside MDC among the
+high-voltage NMOS. TA and TRIP take two tracks of the lower channel, and TQ
+a track in each channel with a column of its own at the left edge, so the
+cell grew from 134.1 x 76.0 um to 139.5 x 79.2 um.
+
 The capacity figures differ between schematic and layout by up to 20% at
 ss_cold for the same reason as the amplifier's gain: MNHB (W 5, nf 5, L 1)
 is binned by its total width on the schematic. The schematic also stops in

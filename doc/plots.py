@@ -195,7 +195,11 @@ def quench_case(folder, case):
 
 def figure_quench(arguments):
     folder = corner_folder(arguments.run, "clamp", arguments.corner)
-    cases = {"in a frame": quench_case(folder, "frame"), "at a reset": quench_case(folder, "reset")}
+    cases = {
+        "in a frame": quench_case(folder, "lone"),
+        "0.6 \u00b5s before a 3 \u00b5s reset": quench_case(folder, "early06_3u"),
+        "at the start of a 3 \u00b5s reset": quench_case(folder, "reset"),
+    }
     kind = netlist(folder)
     span = max(quench for *_, quench in cases.values()) * 1.4
 

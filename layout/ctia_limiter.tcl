@@ -281,6 +281,12 @@ array set terminals {
     M1     {D1 REPS TS VSS}
     M2     {VDD VREF TS VSS}
     MA     {D3 IN TC VSS}
+    MTA    {TA IN TC VSS}
+    MTP1   {TA TA VDD VDD}
+    MTP2   {TRIP TA VDD VDD}
+    MTZ    {TRIP IBLIM VSS VSS}
+    MTQ    {TQ TRIP VSS VSS}
+    MTQC   {VGL VDD TQ VSS}
     MB     {VDD VREF TC VSS}
     MRP    {RSTB RST VDD VDD}
     MRN    {RSTB RST VSS VSS}
@@ -329,6 +335,7 @@ set rows {
         {MOFF2 nfet_g5v0d10v5 1    0.5 1 1}
         {MDS   nfet_g5v0d10v5 2    0.5 1 1}
         {MDC   nfet_g5v0d10v5 1    0.5 1 1}
+        {MTQC  nfet_g5v0d10v5 1    0.5 1 1}
         {MNC2  nfet_g5v0d10v5 1    1   1 1}
         {MST   nfet_g5v0d10v5 0.42 1   1 1}
         {MNC1  nfet_g5v0d10v5 1    1   1 1}
@@ -346,8 +353,12 @@ set rows {
         {MRP  pfet_01v8 0.42 0.15 1 -1}
         {MRN  nfet_01v8 0.42 0.15 1 -1}
         {MBP1 pfet_01v8 0.42 0.15 1 -1}
-        {MBP2 pfet_01v8 0.42 8    1 -1}
+        {MBP2 pfet_01v8 0.42 5    1 -1}
+        {MTP1 pfet_01v8_lvt 0.42 1    1 -1}
+        {MTP2 pfet_01v8_lvt 0.42 1    4 -1}
+        {MTQ  nfet_01v8 0.42 0.15 1 -1}
         {MA   nfet_01v8 0.5  2    1 -1}
+        {MTA  nfet_01v8 0.5  2    1 -1}
     }
     R6 {
         {MNB    nfet_01v8 1    2   10 1}
@@ -358,6 +369,7 @@ set rows {
         {MNBB   nfet_01v8 1    1   8  1}
         {MBN    nfet_01v8 0.42 0.15 1 1}
         {MNHB   nfet_01v8 1    1   5  1}
+        {MTZ    nfet_01v8 1    2   4  1}
     }
 }
 
@@ -371,8 +383,8 @@ foreach {row devices} $rows {
 }
 
 # ---------------------------------------------------------------- channels
-set ch3_nets {VSS REPS IBLIM NBB X1 TC VDD TS D1 D3 VREF ENB EN RST RSTB BP TN GOFF IN}
-set ch2_nets {DET VSS IN GOFF REPS X1 X2 GC D1 D3 ENB VGL TN S6 S4 PT2 PT PTA PU2 PU PG VHV VDD}
+set ch3_nets {VSS REPS IBLIM NBB X1 TC VDD TS D1 D3 VREF ENB EN RST RSTB BP TN GOFF TA TRIP TQ IN}
+set ch2_nets {DET VSS IN GOFF REPS X1 X2 GC D1 D3 TQ ENB VGL TN S6 S4 PT2 PT PTA PU2 PU PG VHV VDD}
 set ch1_nets {GOFF S8 S7 S6 S5 S4 GC S2 S1 VHV}
 
 set y6 0.0
@@ -384,7 +396,7 @@ set y1 [channel ch1 $y2 $ch1_nets]
 
 # Extra room before a device moves its drops clear of those of the facing
 # row, or its n-well clear of the one before.
-array set nudge {M2 0.5 MB 1.0 MBP2 0.8 MREP 1.0 MNC1 0.8 MIN 0.8 MST 0.8}
+array set nudge {M2 0.5 MB 1.0 MBP2 0.8 MREP 1.0 MNC1 0.8 MIN 0.8 MST 0.8 MTP2 0.8 MTZ 0.6}
 
 set x0 0.0
 place_row $members(R6) $x0 $y6 1.2
@@ -410,7 +422,7 @@ foreach net {VHV GC S4 S6 GOFF} {
     column $net $x ch1 ch2
     set x [expr {$x - 0.9}]
 }
-foreach net {TN GOFF VSS ENB D1 D3 VDD REPS X1} {
+foreach net {TN GOFF VSS ENB D1 D3 TQ VDD REPS X1} {
     column $net $x ch2 ch3
     set x [expr {$x - 0.9}]
 }

@@ -72,7 +72,7 @@ C {lab_pin.sym} 430 -600 0 0 {name=l34 lab=IBLIM}
 C {lab_pin.sym} 470 -570 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 470 -600 0 1 {name=l36 lab=VSS}
 T {VHV reference 10 nA} 490 -560 0 0 0.15 0.15 {}
-T {pull-up reset boost, about 1 uA} -800 -350 0 0 0.3 0.3 {}
+T {pull-up reset boost, about 1.5 uA} -800 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=MRP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -820 -200 0 0 {name=l38 lab=RST}
@@ -90,12 +90,12 @@ C {lab_pin.sym} -570 -200 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} -530 -170 0 1 {name=l47 lab=BP}
 C {lab_pin.sym} -530 -200 0 1 {name=l48 lab=VDD}
 T {only with EN high} -510 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -550 50 0 0 {name=MBP2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -550 50 0 0 {name=MBP2 L=5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -530 20 0 1 {name=l49 lab=BP}
 C {lab_pin.sym} -570 50 0 0 {name=l50 lab=RSTB}
 C {lab_pin.sym} -530 80 0 1 {name=l51 lab=NBB}
 C {lab_pin.sym} -530 50 0 1 {name=l52 lab=VDD}
-T {full Vsg, 0.5 to 2 uA} -510 90 0 0 0.15 0.15 {}
+T {full Vsg, 0.8 to 3 uA, lifts VGL from VSS within a 2 us reset} -510 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=MNBB L=1 W=8 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 1 {name=l53 lab=NBB}
 C {lab_pin.sym} -320 -200 0 0 {name=l54 lab=NBB}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 220 -230 0 1 {name=l65 lab=X1}
 C {lab_pin.sym} 180 -200 0 0 {name=l66 lab=NBB}
 C {lab_pin.sym} 220 -170 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 -200 0 1 {name=l68 lab=VSS}
-T {5 units, 0.3 to 1.2 uA pull-up} 240 -160 0 0 0.15 0.15 {}
+T {5 units, 0.5 to 1.8 uA pull-up} 240 -160 0 0 0.15 0.15 {}
 T {replica servo} -800 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -800 350 0 0 {name=MREP L=8 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -780 320 0 1 {name=l69 lab=VDD}
@@ -159,6 +159,43 @@ C {lab_pin.sym} -280 620 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} -320 650 0 0 {name=l96 lab=VREF}
 C {lab_pin.sym} -280 680 0 1 {name=l97 lab=TC}
 C {lab_pin.sym} -280 650 0 1 {name=l98 lab=VSS}
+T {quench trip} -800 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 950 0 0 {name=MTA L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 920 0 1 {name=l443 lab=TA}
+C {lab_pin.sym} -820 950 0 0 {name=l444 lab=IN}
+C {lab_pin.sym} -780 980 0 1 {name=l445 lab=TC}
+C {lab_pin.sym} -780 950 0 1 {name=l446 lab=VSS}
+T {as MA, shares the clamp tail} -760 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -550 950 0 0 {name=MTP1 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -530 920 0 1 {name=l447 lab=VDD}
+C {lab_pin.sym} -570 950 0 0 {name=l448 lab=TA}
+C {lab_pin.sym} -530 980 0 1 {name=l449 lab=TA}
+C {lab_pin.sym} -530 950 0 1 {name=l450 lab=VDD}
+T {lvt, keeps MTA in saturation at ss_cold} -510 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 950 0 0 {name=MTP2 L=1 W=1.68 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -280 920 0 1 {name=l451 lab=VDD}
+C {lab_pin.sym} -320 950 0 0 {name=l452 lab=TA}
+C {lab_pin.sym} -280 980 0 1 {name=l453 lab=TRIP}
+C {lab_pin.sym} -280 950 0 1 {name=l454 lab=VDD}
+T {4x, trips with MA near VREF + 0.15 V} -260 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -50 950 0 0 {name=MTZ L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -30 920 0 1 {name=l455 lab=TRIP}
+C {lab_pin.sym} -70 950 0 0 {name=l456 lab=IBLIM}
+C {lab_pin.sym} -30 980 0 1 {name=l457 lab=VSS}
+C {lab_pin.sym} -30 950 0 1 {name=l458 lab=VSS}
+T {40 nA, holds TRIP low} -10 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 1200 0 0 {name=MTQ L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -780 1170 0 1 {name=l459 lab=TQ}
+C {lab_pin.sym} -820 1200 0 0 {name=l460 lab=TRIP}
+C {lab_pin.sym} -780 1230 0 1 {name=l461 lab=VSS}
+C {lab_pin.sym} -780 1200 0 1 {name=l462 lab=VSS}
+T {pulls VGL to VSS; the reset boost then needs about 1 us to lift it, which holds the detector off while a quench ends} -760 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -550 1200 0 0 {name=MTQC L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -530 1170 0 1 {name=l463 lab=VGL}
+C {lab_pin.sym} -570 1200 0 0 {name=l464 lab=VDD}
+C {lab_pin.sym} -530 1230 0 1 {name=l465 lab=TQ}
+C {lab_pin.sym} -530 1200 0 1 {name=l466 lab=VSS}
+T {keeps TQ below 1.8 V} -510 1240 0 0 0.15 0.15 {}
 T {VHV pull-up} 800 -750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -600 0 0 {name=MPD L=8 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l99 lab=VHV}

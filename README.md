@@ -7,11 +7,12 @@ current on one of four feedback capacitances (50, 150, 350 and 450 fF), and a cl
 drives the 2 pF ADC load. The channel runs from 1.7 to 1.95 V over -40 to 85 C on 11.7 uW at 1.8 V, and EN low
 powers it down to 13 nA or less.
 
-The integrator output resets to 1.1 V (VREF) and ramps down by up to 0.8 V. When it saturates, the summing node
-rises, the limiter turns off and the detector current charges the anode upwards, so the reverse bias falls below
-breakdown and an avalanche is quenched. The limiter gate is held above VDD by a replica servo powered from the
-detector-bias pin VHV, so the limiter carries the same current at every corner, and a clamp input of that servo
-holds the summing node once the integrator has saturated.
+The integrator output resets to 1.1 V (VREF) and ramps down by up to 0.8 V. The limiter gate is held above VDD by a
+replica servo powered from the detector-bias pin VHV, so the limiter carries the same current at every corner. When
+the integrator saturates, the summing node rises, and once it passes VREF + 0.15 V a quench trip pulls the limiter
+gate to VSS. The limiter is then off, the detector current charges the anode upwards, and the avalanche dies as the
+reverse bias falls below breakdown. The next reset lifts the gate again in about 1 us, which keeps the detector off
+while a quench that the reset interrupted ends.
 
 ```
           VHV (detector bias, up to 9 V)
@@ -84,7 +85,8 @@ The project adds rows of its own to the specification's: `pedestal` (the step of
 switch opens, at most 30 mV, 10 mismatch samples at every corner), `pm_release` (phase margin in the release state,
 RST low with the reset switch still closed), `ramp_inl_out` (INL at OUT), `slope_buffer` and `pm_buffer_ramp` (the
 buffer on the fast ramp), `first_frame_after_enable`, `frame_after_saturation`, `standby`, `psrr` (VDD ripple of
-100 kHz to VINT on 50 fF, at least 40 dB) and `pm_servo` (the VGL servo's margin). Each drawn cell also
+100 kHz to VINT on 50 fF, at least 40 dB), `pm_servo` (the VGL servo's margin) and `quench_time_low_supply` (the
+quench row at ff, 1.7 V, 85 C with the low passives). Each drawn cell also
 has a row on the block alone in its own configuration, described in the [layout notes](doc/layout.rst).
 
 ![1 nA ramps at OUT on the four ranges, typical corner](doc/ramp_tt.png)
@@ -94,7 +96,7 @@ The plot is drawn by `benches/plot_ramp.py` from the function bench at tt with t
 
 ![ctia_bank as drawn](doc/layout_ctia_bank.png)
 
-The pictures of the five drawn cells and of the channel (87.7 x 581.2 um, the pitch of a later array) are made by
+The pictures of the five drawn cells and of the channel (90.9 x 587.6 um, the pitch of a later array) are made by
 `make pictures` from their GDS (`layout/plot_layout.py`).
 
 ## 2 Pins
