@@ -283,13 +283,22 @@ it would run for the whole reset, so the reset is pulsed.
 5.3 Saturation and quench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When VINT reaches its bottom rail, IN rises until the servo's clamp input holds
-it. The detector current then charges the anode upwards until the reverse bias
-falls below breakdown, and the current falls below 10 nA. An avalanche that
-starts during a reset flows through the reset switch until the switch opens,
-which is why a reset is at most 3 us long while the detector is above
-breakdown. The next reset pulls IN back to VREF and recharges VGL, so the frame
-after a saturation has its normal gain.
+When VINT reaches its bottom rail, IN rises. Once IN passes VREF + 0.15 V
+while RST is low, the quench trip pulls VGL and its hold capacitor to VSS,
+so the limiter is off and the detector current charges the anode upwards
+until the reverse bias falls below breakdown and the avalanche dies. IN
+then stays where the trip left it, 1.32 to 1.40 V. When RST rises, TRIP
+decays on its sink and the reset boost lifts VGL from VSS in about 1 us,
+so a quench that was still running at the reset edge ends before the
+detector is biased again. The limiter then discharges the anode through
+the reset switch, and the frame after a saturation has its normal gain.
+An avalanche that starts during a reset, or too shortly before one for the
+trip to act, flows through the reset switch until the switch opens and is
+quenched in the next frame, which is why a reset is at most 3 us long while
+the detector is above breakdown.
+
+The table gives the quench from the avalanche's onset until the detector
+current stays below 10 nA, with a 5 uA avalanche at 9 V on 450 fF.
 
 .. list-table::
    :header-rows: 1
@@ -299,22 +308,30 @@ after a saturation has its normal gain.
      - Value
      - Corner
    * - Quench, avalanche in a frame
-     - 0.72 to 0.78 us
-     - every corner
+     - 0.43 to 0.60 us
+     - ss_cold worst
+   * - Quench, avalanche 0.6 or 1.0 us before a 2 or 3 us reset
+     - 0.44 to 0.58 us
+     - ss_cold worst
    * - Quench, avalanche at the start of a 3 us reset
-     - 3.97 to 4.09 us
-     - every corner
+     - 3.68 to 4.00 us
+     - ss_cold worst
+   * - Quench at ff, 1.7 V, 85 C, low passives, every case
+     - 3.74 us at worst
+     - row quench_time_low_supply
    * - IN while saturated, held 2.5 ms
-     - 1.39 to 1.51 V
+     - 1.32 to 1.38 V
      - ss_cold to ff_hot
    * - Detector current at the end of 2.5 ms
-     - below 0.002 nA
+     - below 0.001 nA
      - every corner
    * - Gain of the frame after a saturation
-     - within 0.071%
-     - ff_hot worst
+     - within 0.088%
+     - ss_cold worst
 
-These come from the clamp and saturation benches with the core extracted.
+These come from the clamp and saturation benches of the sign-off run on
+commit fe8c6b8 with all five cells extracted (section 13). An onset
+sweep near the reset edge is described in section 14.
 
 6. Transfer
 -----------
@@ -481,7 +498,7 @@ the amplifier slews, so VINT itself is 14 to 20% off (stretch row slope_6u).
 
 Every row of the specification is listed below with its worst corner and
 its margin, with all five cells extracted, from ``signoff run
-signoff/ctia.toml`` on commit 6d70f9a (section 13). Margin is the distance of
+signoff/ctia.toml`` on commit fe8c6b8 (section 13). Margin is the distance of
 the worst figure from the limit, negative where the row is missed.
 
 .. list-table::
@@ -495,48 +512,48 @@ the worst figure from the limit, negative where the row is missed.
      - Status
    * - function_tt, 1 nA gain against nominal 1/C, four ranges
      - 5%
-     - 1.67% (tt)
-     - 3.33%
+     - 1.64% (tt)
+     - 3.36%
      - met
    * - function, against the corner's own 1/C
      - 5%
-     - 2.72% (ff_hot)
-     - 2.28%
+     - 2.69% (ff_hot)
+     - 2.31%
      - met
    * - ratio_c2_c1, 10 mismatch samples a corner
      - 2.91 to 3.09
-     - 2.969 to 3.000 (ff_hot, ss_cold)
-     - 0.059
+     - 2.979 to 3.005 (tt worst)
+     - 0.069
      - met
    * - ratio_c3_c1
      - 6.79 to 7.21
-     - 6.937 to 7.004 (ff_hot, ss_cold)
-     - 0.147
+     - 6.948 to 7.036 (tt worst)
+     - 0.158
      - met
    * - ratio_c4_c1
      - 8.73 to 9.27
-     - 8.918 to 9.004 (ff_hot, ss_cold)
-     - 0.188
+     - 8.933 to 9.046 (tt worst)
+     - 0.203
      - met
    * - ramp_inl, 450 fF over 0.8 V at VINT, 1.7 V, slow and cold
      - 0.5%
-     - 0.025% (ss_cold)
-     - 0.475%
+     - 0.034% (ss_cold)
+     - 0.466%
      - met
    * - slope_3u, 450 fF, central 0.5 V at OUT
      - 5%
-     - 3.16% (ff_hot)
-     - 1.84%
+     - 2.73% (ss_cold)
+     - 2.27%
      - met
    * - clamp_vin, 5 uA avalanche at 9 V
      - 1.95 V
-     - 1.473 V (ff_hot)
-     - 0.477 V
+     - 1.396 V (ff_hot)
+     - 0.554 V
      - met
    * - quench_time, detector below 10 nA
      - 5 us
-     - 4.23 us (ff_hot)
-     - 0.77 us
+     - 4.00 us (ss_cold)
+     - 1.00 us
      - met
    * - reset_settle, within 2 mV after 0.8 V
      - 2 us
@@ -545,13 +562,13 @@ the worst figure from the limit, negative where the row is missed.
      - met
    * - power, 1.8 V, 27 C, tt
      - 13 uW
-     - 11.48 uW (tt)
-     - 1.52 uW
+     - 11.51 uW (tt)
+     - 1.49 uW
      - met
    * - ptc_gain, model against transistor ramp gain
      - 3%
-     - 0.73% (ff_hot)
-     - 2.27%
+     - 0.69% (ff_hot)
+     - 2.31%
      - met (model)
    * - model_slope, model against transistors, 1 nA on 450 fF
      - 2%
@@ -560,13 +577,13 @@ the worst figure from the limit, negative where the row is missed.
      - met (model)
    * - pm_integrate, 450 fF
      - 45 deg
-     - 49.0 deg (ff_hot)
-     - 4.0 deg
+     - 49.1 deg (ff_hot)
+     - 4.1 deg
      - met
    * - pm_reset, worst of four ranges
      - 45 deg
-     - 66.5 deg (ff_hot)
-     - 21.5 deg
+     - 66.4 deg (ff_hot)
+     - 21.4 deg
      - met
    * - pm_buffer, into 2 pF
      - 45 deg
@@ -575,8 +592,8 @@ the worst figure from the limit, negative where the row is missed.
      - met
    * - bias_startup, to 90% of final current
      - 10 us
-     - 3.59 us (ss_cold)
-     - 6.41 us
+     - 3.57 us (ss_cold)
+     - 6.43 us
      - met
 
 The two stretch rows of the specification are printed and gate nothing.
@@ -591,20 +608,21 @@ The two stretch rows of the specification are printed and gate nothing.
      - Status
    * - read_noise, 50 fF, CDS pair, estimated from .noise
      - 150 e
-     - 1080 e (ff_hot)
+     - 1085 e (ff_hot)
      - missed
    * - slope_6u, 450 fF
      - 5%
-     - 26.4% (ss_cold)
+     - 30.8% (ss_cold)
      - missed
 
 7.2 Rows of the project
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The project holds the channel to ten rows of its own, which guard the
+The project holds the channel to eleven rows of its own, which guard the
 reset release, the buffer on the fast ramp, the enable and saturation
-sequences, the standby current, the supply rejection and the servo's
-margin. The figures are from the same run on commit 6d70f9a (section 13).
+sequences, the standby current, the supply rejection, the servo's margin
+and the quench at the lowest supply. The figures are from the same run on
+commit fe8c6b8 (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -617,23 +635,23 @@ margin. The figures are from the same run on commit 6d70f9a (section 13).
      - Status
    * - pedestal, start-level step at the release, 10 samples a corner
      - 30 mV
-     - 22.3 mV (ss_cold)
-     - 7.7 mV
+     - 22.9 mV (ss_cold)
+     - 7.1 mV
      - met
    * - pm_release, RST low with the switch closed
      - 45 deg
-     - 61.1 deg (ff_hot)
-     - 16.1 deg
+     - 61.0 deg (ff_hot)
+     - 16.0 deg
      - met
    * - ramp_inl_out, INL at OUT over VINT's 0.8 V
      - 0.5%
-     - 0.279% (ff_hot)
-     - 0.221%
+     - 0.288% (ff_hot)
+     - 0.212%
      - met
    * - slope_buffer, buffer's share of the 3 uA slope error
      - 2%
-     - 1.09% (ff_hot)
-     - 0.91%
+     - 1.42% (ff_hot)
+     - 0.58%
      - met
    * - pm_buffer_ramp, 5 mV steps on a 6.7 V/us fall into 2 pF
      - 60 deg
@@ -642,13 +660,13 @@ margin. The figures are from the same run on commit 6d70f9a (section 13).
      - met
    * - first_frame_after_enable
      - 5%
-     - 0.010% (ff_hot)
+     - 0.014% (ff_hot)
      - 4.99%
      - met
    * - frame_after_saturation
      - 5%
-     - 0.061% (tt)
-     - 4.94%
+     - 0.088% (ss_cold)
+     - 4.91%
      - met
    * - standby, VDD current with EN low
      - 100 nA
@@ -657,40 +675,46 @@ margin. The figures are from the same run on commit 6d70f9a (section 13).
      - met
    * - psrr, VDD to VINT at 100 kHz on 50 fF
      - 40 dB
-     - 19.3 dB (tt; OUT 18.2 dB)
-     - -20.7 dB
+     - 19.1 dB (tt; OUT 18.1 dB)
+     - -20.9 dB
      - missed, in signoff/pending
    * - pm_servo, VGL servo, integrating and in reset, VHV 3.3 and 9 V
      - 45 deg
-     - 55.9 deg (ff_hot, in reset)
-     - 10.9 deg
+     - 47.8 deg (ff_hot, in reset)
+     - 2.8 deg
+     - met
+   * - quench_time_low_supply, quench at ff, 1.7 V, 85 C, low passives
+     - 5 us
+     - 3.74 us (ff, 1.7 V)
+     - 1.26 us
      - met
 
 The start-level step is trimmed by dummies that track the reset switch's
-halves and a plate on DZ, which rises by VDD sampled at the release: 22.3
+halves and a plate on DZ, which rises by VDD sampled at the release: 22.9
 mV worst over ten mismatch samples a corner (ss_cold; 27.8 mV with the old
 fixed trim), and 23.7 mV nominal at worst over the eight crossings (make
 crossings on b745b58, before the bias and the buffer were drawn), where the
 old trim read -43.6 and 32.9 mV.
 
 Supply rejection. 10 mV peak of 100 kHz on VDD and on the controls' high
-levels, during a 1 nA ramp on 50 fF, reaches VINT at 19.3 dB at tt (psrr
+levels, during a 1 nA ramp on 50 fF, reaches VINT at 19.1 dB at tt (psrr
 bench). Ripple on one block at a time gives the shares at VINT (psrr_blocks
 bench, tt, before the bank was redrawn): amplifier -19.5 dB, bank -16.4 dB,
 limiter -50.6 dB, bias -74 dB, controls -64.5 dB, buffer -107 dB. The
 redrawn bank's share is -41.5 dB (AC about the integrating point, tt). The
 amplifier's share is its input-referred ripple of -46 dB times the noise
 gain of 21 on 50 fF; the row is not met (section 14 and signoff/pending).
-VGL carries 2.0% of the ripple at tt with the bias drawn (1.59% before).
+VGL carries 2.2% of the ripple at tt with the bias drawn (1.59% before).
 
 Servo. Steps of 2 mV on the servo's target give no overshoot while
-integrating; in reset, with the pull-up boost on, they read 62.9, 69.5 and
-55.9 deg at tt, ss_cold and ff_hot (servo bench), with RZ,
-70 kohm in series with the hold capacitor, against 38.5 deg at ff_hot
-without it.
+integrating; in reset, with the pull-up boost on, they read 55.3, 63.0 and
+47.8 deg at tt, ss_cold and ff_hot (servo bench), with RZ, 70 kohm in
+series with the hold capacitor. The boost is strong enough to lift VGL from
+VSS within a 2 us reset at ss_cold, and it costs the loop 8 deg of margin
+at ff_hot against the weaker boost before the quench trip.
 
-The buffer's share of the 3 uA slope error is 1.09% at ff_hot, 0.46% at
-tt and 0.32% at ss_cold.
+The buffer's share of the 3 uA slope error is 1.42% at ff_hot, 0.89% at
+tt and 0.73% at ss_cold.
 
 7.3 Drawn cells
 ~~~~~~~~~~~~~~~
@@ -710,9 +734,9 @@ whole drawn channel. The figures come from the cell runs (section 13).
      - Block row
      - Extracted (tt, ss_cold, ff_hot)
    * - ctia_limiter
-     - 134.1 x 76.0 um
+     - 140.5 x 79.2 um
      - capacity at IN = VREF, at least 20 uA
-     - 48.7, 52.3, 46.9 uA
+     - 48.8, 52.3, 47.0 uA
    * - ctia_amp
      - 69.5 x 84.9 um
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
@@ -730,9 +754,9 @@ whole drawn channel. The figures come from the cell runs (section 13).
      - margin into 2 pF from a 10 mV step, at least 45 deg
      - 59.7, 65.1, 54.6 deg
    * - ctia_channel
-     - 87.7 x 581.2 um
+     - 90.9 x 587.6 um
      - function on the drawn channel, at most 5%
-     - 2.59, 2.19, 3.80%
+     - 2.36, 2.07, 3.48%
 
 8. Power
 --------
@@ -893,9 +917,10 @@ behind them and draws them again.
 
 .. figure:: quench_tt.png
 
-   Quench of a 5 uA avalanche at 9 V at tt, extracted core, triggered in a
-   frame and at the start of a 3 us reset: the avalanche current and IN
-   (clamp bench in the datasheet run).
+   Quench of a 5 uA avalanche at 9 V at tt, all five cells extracted,
+   triggered in a frame, 0.6 us before a 3 us reset and at the start of a
+   3 us reset: the avalanche current and IN (clamp bench of the sign-off
+   run on fe8c6b8, drawn by ``doc/plots.py quench``).
 
 11. Layout
 ----------
@@ -903,7 +928,7 @@ behind them and draws them again.
 Every cell is drawn by a Magic Tcl script and extracted by the sign-off,
 with zero DRC errors in both decks and an LVS match, and the channel is
 assembled from the five drawn cells in one column. The channel is
-87.7 x 581.2 um, so the pitch of the later 8-channel array is 87.7 um. Its
+90.9 x 587.6 um, so the pitch of the later 8-channel array is 90.9 um. Its
 supplies and inputs leave on the bottom edge and OUT on the top edge. The
 drawing is described in the layout notes.
 
@@ -915,7 +940,7 @@ drawing is described in the layout notes.
      - Size
      - Place in the channel, from the bottom
    * - ctia_limiter
-     - 134.1 x 76.0 um
+     - 140.5 x 79.2 um
      - first, turned upright
    * - ctia_amp
      - 69.5 x 84.9 um
@@ -930,16 +955,16 @@ drawing is described in the layout notes.
      - 65.5 x 37.7 um
      - top
    * - ctia_channel
-     - 87.7 x 581.2 um
-     - pitch 87.7 um
+     - 90.9 x 587.6 um
+     - pitch 90.9 um
 
 .. figure:: layout_ctia_channel.png
 
-   ctia_channel, 87.7 x 581.2 um.
+   ctia_channel, 90.9 x 587.6 um.
 
 .. figure:: layout_ctia_limiter.png
 
-   ctia_limiter, 134.1 x 76.0 um.
+   ctia_limiter, 140.5 x 79.2 um.
 
 .. figure:: layout_ctia_amp.png
 
@@ -1045,18 +1070,24 @@ Every figure above comes from one of the runs in the table below, made on
      - Command
      - Netlist
    * - sign-off run
-     - ``signoff run signoff/ctia.toml`` on commit 6d70f9a (2026-12-24,
-       05:42) with all five cells drawn: every row met but psrr, which
-       signoff/pending lists, and both planted faults caught. The run
-       ended in SIGNOFF FAIL only because signoff/pending still held a row
-       for reset_settle, which the run showed met and which was then
-       removed. Sections 7.1 and 7.2 come from it
+     - ``signoff run signoff/ctia.toml`` on commit fe8c6b8 (2026-12-24,
+       19:16) with all five cells drawn and the quench trip in the
+       limiter: SIGNOFF OPEN, every row met but psrr, which
+       signoff/pending lists, and both planted faults caught. Sections
+       5.3, 7.1 and 7.2 come from it
      - extracted cells, and the model rows from the model bench
+   * - quench runs
+     - ``signoff sim`` of the clamp bench on dd27886, before the quench
+       trip, for the figures of the design it replaced (Design failures),
+       and onset sweeps of the clamp bench's timing on fe8c6b8 (section
+       14)
+     - extracted cells
    * - drawn cells and channel
      - ``signoff run`` on signoff/ctia_bias.toml (on 6addda8; the bias is
-       unchanged since), signoff/ctia_buffer.toml and
-       signoff/ctia_channel.toml (on 6d70f9a), all SIGNOFF PASS; ``make
-       wiring`` on 6d70f9a for the loads between the cells
+       unchanged since), signoff/ctia_buffer.toml (on 6d70f9a),
+       signoff/ctia_limiter.toml and signoff/ctia_channel.toml (on
+       fe8c6b8), all SIGNOFF PASS; ``make wiring`` on 6d70f9a for the
+       loads between the cells, before the limiter grew
      - drawn cells and channel, extracted
    * - CI run
      - ``.ci/run`` in a fresh clone with an empty HOME on commit 71f4d35
@@ -1159,17 +1190,23 @@ figure and reason.
        the tracking trim. The channel's integrating margin is 40.4 deg at
        ss, -40 C, 1.7 V with low passives (47.5 deg or more elsewhere), the
        limiter's peak current is 19.3 uA at ss, 85 C, 1.95 V against its
-       20 uA budget, the clamp holds IN at 1.46 to 1.52 V against the
-       plan's 1.45 V budget (the specification's limit is 1.95 V), and the
+       20 uA budget, the clamp held IN at 1.46 to 1.52 V before the quench
+       trip against the plan's 1.45 V budget (the specification's limit is
+       1.95 V), and the
        buffer's block bench settles in 2.05 us at ff, 85 C, 1.95 V with
        high passives.
+   * - quench near a reset edge
+     - Avalanches in 20 ns steps from 0.6 us before a 3 us reset to its edge
+       are quenched within 4.40 us at every corner tried, but a band of
+       onsets a few ns wide, where the trip acts at the edge itself, stays
+       over 5 us (12.3 us at tt, 11.7 us at ss_cold).
    * - supply rejection (psrr)
-     - 19.5 dB at tt against 40 dB: the amplifier's input-referred ripple
+     - 19.1 dB at tt against 40 dB: the amplifier's input-referred ripple
        of -46 dB times the noise gain of 21 on 50 fF. Cascode compensation
        reached 34.9 dB with every margin met but halved the slew rate and
        broke slope_buffer; four attempts are in Design failures.
    * - VGL ripple
-     - VGL carries 1.59% of VDD's ripple against the plan's 0.5%.
+     - VGL carries 2.2% of VDD's ripple at tt against the plan's 0.5%.
    * - leakage at IN
      - The drawn bank leaks 3.24 pA from IN at 85 C against the plan's
        2 pA.

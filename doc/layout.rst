@@ -23,9 +23,10 @@ from Magic's extraction with every capacitance kept, and the nets between
 them carry the loads that the drawn channel's extraction gives (section 7).
 
 The table below gives the size and the block row of each cell. The
-limiter, amplifier and bank figures come from ``signoff run
-signoff/CELL.toml`` in the CI run of 2026-12-24 on commit 71f4d35, and the
-bias and buffer figures from ``signoff run signoff/CELL.toml`` on the
+amplifier and bank figures come from ``signoff run signoff/CELL.toml`` in
+the CI run of 2026-12-24 on commit 71f4d35, the limiter's from ``signoff
+run signoff/ctia_limiter.toml`` on commit fe8c6b8, and the bias and buffer
+figures from ``signoff run signoff/CELL.toml`` on the
 scripts of commit 6d70f9a (the bias on 6addda8, unchanged since). Every
 cell has 0 DRC errors in both decks and an LVS match.
 
@@ -38,9 +39,9 @@ cell has 0 DRC errors in both decks and an LVS match.
      - Block row
      - Extracted figure (tt, ss_cold, ff_hot)
    * - ctia_limiter
-     - 134.1 x 76.0 um
+     - 140.5 x 79.2 um
      - capacity at IN = VREF, at least 20 uA
-     - 48.7, 52.3, 46.9 uA
+     - 48.8, 52.3, 47.0 uA
    * - ctia_amp
      - 69.5 x 84.9 um
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
@@ -187,7 +188,7 @@ mirror MTP1 and MTP2 and the pull-down MTQ before them, the 40 nA sink MTZ
 at the end of the mirror row, and the cascode MTQC beside MDC among the
 high-voltage NMOS. TA and TRIP take two tracks of the lower channel, and TQ
 a track in each channel with a column of its own at the left edge, so the
-cell grew from 134.1 x 76.0 um to 139.5 x 79.2 um.
+cell grew from 134.1 x 76.0 um to 140.5 x 79.2 um.
 
 The capacity figures differ between schematic and layout by up to 20% at
 ss_cold for the same reason as the amplifier's gain: MNHB (W 5, nf 5, L 1)
@@ -256,23 +257,24 @@ the left, on the far side of the cells. The supplies, VHV, DET, VREF, RST,
 G1, G2 and EN leave on the bottom edge and OUT on the top edge, as a column
 of the later array needs.
 
-The channel is 87.7 x 581.2 um, so the array's pitch is 87.7 um. Its
+The channel is 90.9 x 587.6 um, so the array's pitch is 90.9 um. Its
 configuration ``signoff/ctia_channel.toml`` checks DRC, LVS of the whole
 channel against ``build/lvs/ctia_channel.spice`` (the channel netlist
 without its wire loads), and the row function on the flat extraction of the
 whole channel (bench channel_function, the function bench without the
 channel netlist): the ramp gain at OUT against 1/C of the bank at the
-corner's own MIM parameters, worst of the four ranges. It reads 2.59,
-2.19 and 3.80% at tt, ss_cold and ff_hot (``signoff run
-signoff/ctia_channel.toml`` on commit 6d70f9a, SIGNOFF PASS), against
-1.67, 1.50 and 2.72% for the five extracted cells with the lumped loads of
+corner's own MIM parameters, worst of the four ranges. It reads 2.36,
+2.07 and 3.48% at tt, ss_cold and ff_hot (``signoff run
+signoff/ctia_channel.toml`` on commit fe8c6b8, SIGNOFF PASS), against
+1.64, 1.40 and 2.69% for the five extracted cells with the lumped loads of
 the sign-off run on the same commit.
 
 ``make wiring`` prints the capacitance that the channel adds to each net
 between cells (the channel's extraction less the five cells' own flat
 extractions, ``layout/channel_wiring.py``). The table below gives it for
 the channel of commit 6d70f9a, the same to 0.01 fF as on 6addda8, before
-CC changed. Each net's capacitance to every other net is taken as its
+CC changed. It was not run again after the limiter grew by its quench trip
+(fe8c6b8), which lengthens the trunks by 6.4 um in a column of 588 um. Each net's capacitance to every other net is taken as its
 load, and ``netlist/channel_loads.spice`` carries these loads for the
 channel netlist and the benches that wire the cells themselves.
 

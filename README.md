@@ -41,44 +41,45 @@ margins, power by block, noise, curves and open items.
 
 | Row | Limit | Extracted cells, worst (corner) | Status |
 |---|---|---|---|
-| function_tt, gain against 1/C nominal | at most 5% | 1.67% (tt only) | met |
-| function, gain against the corner's own 1/C | at most 5% | 2.72% (ff_hot) | met |
-| function on the drawn channel (whole-channel extraction) | at most 5% | 3.80% (ff_hot) | met |
-| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.969 to 3.000 | met |
-| ratio_c3_c1 | 6.79 to 7.21 | 6.937 to 7.004 | met |
-| ratio_c4_c1 | 8.73 to 9.27 | 8.918 to 9.004 | met |
-| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.025% (ss_cold only) | met |
-| slope_3u, at OUT | at most 5% | 3.16% (ff_hot) | met |
-| slope_6u (stretch) | at most 5% | 26.4% (ss_cold) | missed |
-| clamp_vin | at most 1.95 V | 1.473 V (ff_hot) | met |
-| quench_time | at most 5 us | 4.23 us (ff_hot) | met |
+| function_tt, gain against 1/C nominal | at most 5% | 1.64% (tt only) | met |
+| function, gain against the corner's own 1/C | at most 5% | 2.69% (ff_hot) | met |
+| function on the drawn channel (whole-channel extraction) | at most 5% | 3.48% (ff_hot) | met |
+| ratio_c2_c1, 10 mismatch samples a corner | 2.91 to 3.09 | 2.979 to 3.005 | met |
+| ratio_c3_c1 | 6.79 to 7.21 | 6.948 to 7.036 | met |
+| ratio_c4_c1 | 8.73 to 9.27 | 8.933 to 9.046 | met |
+| ramp_inl, 450 fF over 0.8 V at VINT | at most 0.5% | 0.034% (ss_cold only) | met |
+| slope_3u, at OUT | at most 5% | 2.73% (ss_cold) | met |
+| slope_6u (stretch) | at most 5% | 30.8% (ss_cold) | missed |
+| clamp_vin | at most 1.95 V | 1.396 V (ff_hot) | met |
+| quench_time | at most 5 us | 4.00 us (ss_cold) | met |
 | reset_settle | at most 2 us | 1.77 us (ss_cold) | met |
-| power, 1.8 V, 27 C | at most 13 uW | 11.48 uW (tt only) | met |
-| read_noise (stretch), estimated from .noise | at most 150 e | 1080 e (ff_hot) | missed |
-| pm_integrate, 450 fF | at least 45 deg | 49.0 deg (ff_hot) | met |
-| pm_reset, worst of four ranges | at least 45 deg | 66.5 deg (ff_hot) | met |
+| power, 1.8 V, 27 C | at most 13 uW | 11.51 uW (tt only) | met |
+| read_noise (stretch), estimated from .noise | at most 150 e | 1085 e (ff_hot) | missed |
+| pm_integrate, 450 fF | at least 45 deg | 49.1 deg (ff_hot) | met |
+| pm_reset, worst of four ranges | at least 45 deg | 66.4 deg (ff_hot) | met |
 | pm_buffer, estimated from step overshoot | at least 45 deg | 54.2 deg (ff_hot) | met |
-| bias_startup | at most 10 us | 3.59 us (ss_cold) | met |
-| ptc_gain, model | at most 3% | 0.73% (ff_hot) | met |
+| bias_startup | at most 10 us | 3.57 us (ss_cold) | met |
+| ptc_gain, model | at most 3% | 0.69% (ff_hot) | met |
 | model_slope, model | at most 2% | 0.051% (ff_hot) | met |
-| pedestal (project), 10 samples a corner | at most 30 mV | 22.3 mV (ss_cold) | met |
-| pm_release (project), worst of four ranges | at least 45 deg | 61.1 deg (ff_hot) | met |
-| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.279% (ff_hot) | met |
-| slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.09% (ff_hot) | met |
+| pedestal (project), 10 samples a corner | at most 30 mV | 22.9 mV (ss_cold) | met |
+| pm_release (project), worst of four ranges | at least 45 deg | 61.0 deg (ff_hot) | met |
+| ramp_inl_out (project), INL at OUT | at most 0.5% | 0.288% (ff_hot) | met |
+| slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.42% (ff_hot) | met |
 | pm_buffer_ramp (project), buffer margin on a 6.7 V/us fall | at least 60 deg | 60.4 deg (ss_cold) | met |
-| first_frame_after_enable (project) | at most 5% | 0.010% (ff_hot) | met |
-| frame_after_saturation (project) | at most 5% | 0.061% (tt) | met |
+| first_frame_after_enable (project) | at most 5% | 0.014% (ff_hot) | met |
+| frame_after_saturation (project) | at most 5% | 0.088% (ss_cold) | met |
 | standby (project), VDD current with EN low | at most 100 nA | 13.0 nA (ff_hot) | met |
-| psrr (project), VDD to VINT at 100 kHz on 50 fF | at least 40 dB | 19.3 dB (tt) | missed, in signoff/pending |
-| pm_servo (project), VGL servo, integrating and in reset | at least 45 deg | 55.9 deg (ff_hot) | met |
+| psrr (project), VDD to VINT at 100 kHz on 50 fF | at least 40 dB | 19.1 dB (tt) | missed, in signoff/pending |
+| pm_servo (project), VGL servo, integrating and in reset | at least 45 deg | 47.8 deg (ff_hot) | met |
+| quench_time_low_supply (project), ff, 1.7 V, 85 C, low passives | at most 5 us | 3.74 us | met |
 
-The figures come from `signoff run signoff/ctia.toml` of 2026-12-24, 05:42, on commit 6d70f9a, with all five cells
+The figures come from `signoff run signoff/ctia.toml` of 2026-12-24, 19:16, on commit fe8c6b8, with all five cells
 simulated from Magic's extraction of their drawn layout (every capacitance kept) and the nets between them loaded as
-the drawn channel's extraction gives. Every row is met but psrr, which stands in `signoff/pending`, and both planted
-faults are caught; the run ended in SIGNOFF FAIL only because `signoff/pending` still held a row for reset_settle, which
-it showed met and which was then removed. The model rows come from the model bench in the same run. The drawn
-channel's row comes from `signoff run signoff/ctia_channel.toml` on the same commit, on the flat extraction of the whole
-channel. The CI run at the end of this work repeats both. A run with every cell from its schematic was not repeated.
+the drawn channel's extraction gives. It ended in SIGNOFF OPEN: every row is met but psrr, which stands in
+`signoff/pending`, and both planted faults are caught. The model rows come from the model bench in the same run. The
+drawn channel's row comes from `signoff run signoff/ctia_channel.toml` on the same commit, on the flat extraction of
+the whole channel (SIGNOFF PASS). The CI run at the end of this work repeats both. A run with every cell from its
+schematic was not repeated.
 Rows that are not met, and the plan's budgets that are not, stand with their reasons in `signoff/pending`.
 
 The project adds rows of its own to the specification's: `pedestal` (the step of VINT's start level when the reset
