@@ -1151,7 +1151,7 @@ figure and reason.
      - 954 to 1033 e against 150 e, set by the amplifier, with about half of
        the noise power in flicker noise (section 9).
    * - slope_6u (stretch)
-     - 9.1 to 18.5% against 5%, since the amplifier slews.
+     - 14.5 to 30.8% against 5%, since the amplifier slews.
    * - buffer gain
      - 0.976 to 0.979 against the budget of 0.99, since the buffer's input
        device is at L = 1 to keep VINT's load light. It lowers every range's
