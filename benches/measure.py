@@ -416,6 +416,37 @@ def bench_slope(folder):
         print(f"shift_change_{name}_mv = {shifts[name]:.3f}")
 
 
+def reset_falls(table):
+    """Times at which v(rst) falls, in order."""
+    time, reset = column(table, "time"), column(table, "v(rst)")
+    level = reset.max() / 2
+    falls = [crossing(time, reset, level, after=time[index - 1])
+             for index in range(1, len(time)) if reset[index - 1] > level >= reset[index]]
+    if not falls:
+        raise MeasureError("v(rst) never falls")
+    return falls
+
+
+def bench_channel_slope(folder):
+    """The slope row on the drawn channel: the 3 uA frame after the power-up reset and after a 3 us reset."""
+    reference = read_table(folder / "channel_slope_1n.txt")
+    table = read_table(folder / "channel_slope_3u.txt")
+    falls = reset_falls(table)
+    if len(falls) < 2:
+        raise MeasureError("the 3 uA run holds no frame after a second reset")
+    for node, column_name, suffix in (("vint", "v(xdut.vint)", "_vint"), ("out", "v(out)", "")):
+        time, value, level = ramp_after_reset(reference, column_name)
+        slow = ramp_slope(time, value, level, 0.15, 0.65, after=reset_fall(reference))
+        time, value = column(table, "time"), column(table, column_name)
+        errors = []
+        for frame, fall in (("first", falls[0]), ("next", falls[1])):
+            level = sample(time, value, fall - 20e-9)
+            fast = ramp_slope(time, value, level, 0.15, 0.65, after=fall)
+            errors.append(abs((fast / slow / 3000 - 1) * 100))
+            print(f"error_3u_{frame}{suffix}_pct = {errors[-1]:.4f}")
+        print(f"error_3u{suffix}_pct = {max(errors):.4f}")
+
+
 CLAMP_CASES = ("frame", "lone", "reset", "early06_3u", "early10_3u", "early06_2u", "early10_2u", "dark")
 
 

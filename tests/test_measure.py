@@ -440,6 +440,37 @@ def test_slope_bench_skips_the_power_up(tmp_path, capsys):
     assert float(printed["error_6u_pct"]) == pytest.approx(10.0, abs=0.01)
 
 
+
+def test_channel_slope_bench_takes_the_worse_frame(tmp_path, capsys):
+    # 1 nA reference; 3 uA frames 4% fast after power-up and 2% slow after the next reset
+    base = 1e-9 / 450e-15
+    time, out, reset = frame(slope=base, stop=1.2 / base + 3e-6, points=200001)
+    write_table(tmp_path / "channel_slope_1n.txt", {"time": time, "v(out)": out, "v(xdut.vint)": out - 0.37, "v(rst)": reset})
+    time = np.linspace(0, 16e-6, 160001)
+    first, second = 10e-6, 14.5e-6
+    reset = np.where((time < first) | ((time >= 11.5e-6) & (time < second)), 1.8, 0.0)
+    out = np.full_like(time, 1.1)
+    after = (time >= first) & (time < 11.5e-6)
+    out[after] = 1.1 - base * 3000 * 1.04 * (time[after] - first)
+    after = time >= second
+    out[after] = 1.1 - base * 3000 * 0.98 * (time[after] - second)
+    write_table(tmp_path / "channel_slope_3u.txt", {"time": time, "v(out)": out, "v(xdut.vint)": out - 0.37, "v(rst)": reset})
+    measure.bench_channel_slope(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_3u_first_pct"]) == pytest.approx(4.0, abs=0.01)
+    assert float(printed["error_3u_next_pct"]) == pytest.approx(2.0, abs=0.01)
+    assert float(printed["error_3u_pct"]) == pytest.approx(4.0, abs=0.01)
+    assert float(printed["error_3u_vint_pct"]) == pytest.approx(4.0, abs=0.01)
+
+
+def test_channel_slope_bench_needs_a_second_frame(tmp_path):
+    base = 1e-9 / 450e-15
+    time, out, reset = frame(slope=base * 3000, stop=12e-6, points=20001)
+    for name in ("1n", "3u"):
+        write_table(tmp_path / f"channel_slope_{name}.txt", {"time": time, "v(out)": out, "v(xdut.vint)": out, "v(rst)": reset})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_channel_slope(tmp_path)
+
 def step_on_ramp(tmp_path, overshoot_up, overshoot_down, start=3.05e-6):
     """Ramp runs with 5 mV steps either way whose responses overshoot by the given fractions."""
     time = np.linspace(2.9e-6, 3.1e-6, 4001)
