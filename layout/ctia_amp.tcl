@@ -35,7 +35,7 @@ set cascode_row {
     {xm22  nfet_01v8 2    0.5  4  VCN   {D2 PG D2 PG D2}}
     {xm27  nfet_01v8 0.8  2    3  BOOST {VSS TAIL VSS TAIL}}
     {xm26  nfet_01v8 1    2    1  BOOST {VSS BOOST}}
-    {xm17  nfet_01v8 1    0.5  12 NG    {VSS OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS}}
+    {xm17  nfet_01v8 0.6  0.5  12 NG    {VSS OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS OUT VSS}}
     {xm13  nfet_01v8 0.5  0.5  1  NB1   {VSS NB1}}
     {xm12  nfet_01v8 0.5  0.5  1  NB2   {NB1 NB2}}
     {xm15  nfet_01v8 0.5  0.5  1  NB2   {NG PG}}
@@ -60,10 +60,8 @@ set mirror_row {
     {xm33  pfet_01v8 0.42 0.35 1 EN {VDD PB2}}
     {xm28  pfet_01v8 0.84 0.35 1 EN {VDD ENB}}
 }
-# M16 is drawn as 9 fingers of 0.83 um (7.47 um against 7.5 um), since the
-# generator keeps a finger width on the 10 nm grid.
 set output_row {
-    {xm16  pfet_01v8_lvt 0.83  2    9 PG   {VDD OUT VDD OUT VDD OUT VDD OUT VDD OUT}}
+    {xm16  pfet_01v8_lvt 0.42  1    9 PG   {VDD OUT VDD OUT VDD OUT VDD OUT VDD OUT}}
     {xm18  pfet_01v8_lvt 2     0.35 1 RSTB {ZQ ZR}}
     {xm19  pfet_01v8     0.84  0.15 1 RST  {VDD RSTB}}
     {xm24  pfet_01v8_lvt 0.84  2    1 PB1  {VDD VCN}}
@@ -140,9 +138,9 @@ set x [mim xc2 20 $x ZR OUT]
 set x [mim xc1 8.5 [expr {$x + 1.5}] ZP OUT]
 set x [mim xc3 14 [expr {$x + 1.5}] PG NG]
 
-# R1 as eight segments of 16.25 um, and R2, the reset capacitor's own
+# R1 as eight segments of 18.75 um, and R2, the reset capacitor's own
 # 40 kohm, as four of 10.75 um
-set rx_last [serpentine xr1 [expr {$x + 2.3}] 8 16.25 ZP PG]
+set rx_last [serpentine xr1 [expr {$x + 2.3}] 8 18.75 ZP PG]
 serpentine xr2 [expr {$rx_last + 2.0}] 4 10.75 ZQ PG
 
 # ---------------------------------------------------------------- capacitor channel

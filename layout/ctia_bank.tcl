@@ -63,7 +63,7 @@ set pitch_y  6.6
 set unit     4.76
 set track0   32.2
 set pitch_t  0.6
-set trim_length 17.5
+set trim_length 18.7
 set trim_height 3.0
 set row_x0   47.0
 set gap      0.5

@@ -384,7 +384,7 @@ foreach {row devices} $rows {
 
 # ---------------------------------------------------------------- channels
 set ch3_nets {VSS REPS IBLIM NBB X1 TC VDD TS D1 D3 VREF ENB EN RST RSTB BP TN GOFF TA TRIP TQ IN}
-set ch2_nets {DET VSS IN GOFF REPS X1 X2 GC D1 D3 TQ ENB VGL TN S6 S4 PT2 PT PTA PU2 PU PG VHV VDD}
+set ch2_nets {DET VSS IN GOFF REPS VDD X1 X2 GC D1 D3 TQ ENB VGL TN S6 S4 PT2 PT PTA PU2 PU PG VHV}
 set ch1_nets {GOFF S8 S7 S6 S5 S4 GC S2 S1 VHV}
 
 set y6 0.0
@@ -422,7 +422,7 @@ foreach net {VHV GC S4 S6 GOFF} {
     column $net $x ch1 ch2
     set x [expr {$x - 0.9}]
 }
-foreach net {TN GOFF VSS ENB D1 D3 TQ VDD REPS X1} {
+foreach net {TN GOFF VSS ENB D1 D3 TQ REPS VDD X1} {
     column $net $x ch2 ch3
     set x [expr {$x - 0.9}]
 }

@@ -147,28 +147,28 @@ C {lab_pin.sym} 1450 20 0 0 {name=l89 lab=PG}
 C {lab_pin.sym} 1450 80 0 0 {name=l90 lab=NG}
 T {400 fF, ties NG to PG at high frequency} 1490 -10 0 0 0.2 0.2 {}
 T {push-pull output} 1810 -670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1850 -500 0 0 {name=M16 L=2 W=7.5 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1850 -500 0 0 {name=M16 L=1 W=3.78 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1870 -530 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1830 -500 0 0 {name=l92 lab=PG}
 C {lab_pin.sym} 1870 -470 0 1 {name=l93 lab=OUT}
 C {lab_pin.sym} 1870 -500 0 1 {name=l94 lab=VDD}
-T {18 units of M9, gm for the 11 MHz loop} 1890 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1850 0 0 0 {name=M17 L=0.5 W=12 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+T {L 1: a quarter of the gate on PG, margin at ff, -40 C} 1890 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 0 0 0 {name=M17 L=0.5 W=7.2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1870 -30 0 1 {name=l95 lab=OUT}
 C {lab_pin.sym} 1830 0 0 0 {name=l96 lab=NG}
 C {lab_pin.sym} 1870 30 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1870 0 0 1 {name=l98 lab=VSS}
-T {24 units of M13, class-AB sink} 1890 -60 0 0 0.2 0.2 {}
+T {14 units of M13: light on NG, gain at 85 C and low OUT} 1890 -60 0 0 0.2 0.2 {}
 T {Miller compensation} 2110 -670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 -500 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2150 -530 0 0 {name=l99 lab=ZP}
 C {lab_pin.sym} 2150 -470 0 0 {name=l100 lab=OUT}
 T {150 fF, 7 MHz crossover with the drawn parasitics} 2190 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2350 -500 0 0 {name=R1 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2350 -500 0 0 {name=R1 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2350 -530 0 0 {name=l101 lab=PG}
 C {lab_pin.sym} 2350 -470 0 0 {name=l102 lab=ZP}
 C {lab_pin.sym} 2330 -500 0 0 {name=l103 lab=VSS}
-T {120 kohm, zero near the output pole} 2390 -560 0 0 0.2 0.2 {}
+T {138 kohm, zero near the output pole} 2390 -560 0 0 0.2 0.2 {}
 T {reset compensation} 2610 -670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 -500 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2650 -530 0 0 {name=l104 lab=ZR}
