@@ -12,7 +12,7 @@ gomflamectia is a capacitive transimpedance amplifier (CTIA) readout channel
 in SKY130 for a solar-blind UV photodiode or avalanche photodiode in a
 burner-safety chip. It integrates the detector current on one of four
 feedback capacitances (50, 150, 350 and 450 fF) and drives a 2 pF ADC load,
-on 11.7 uW from 1.8 V. It runs from 1.7 to 1.95 V over -40 to 85 C with the
+on 11.4 uW from 1.8 V. It runs from 1.7 to 1.95 V over -40 to 85 C with the
 detector biased at up to 9 V.
 
 The detector anode drives a drain-extended NMOS limiter in common gate,
@@ -126,7 +126,7 @@ The channel has the following pins.
    * - VHV
      - supply
      - 3.3 to 9 V
-     - limiter gate servo, 33 nA at 9 V while integrating (tt)
+     - limiter gate servo, 32 nA at 9 V while integrating (tt)
    * - DET
      - analog input
      - 0 to VHV
@@ -259,7 +259,7 @@ runs until the next reset or until VINT reaches its bottom rail.
      - while RST is high
      - settled before RST falls
    * - Start-level step at the release
-     - 2.1 to 27.8 mV
+     - -20.2 to 25.9 mV
      - pedestal bench, 10 samples a corner, extracted core
 
 The frame window used by the benches opens 50 mV below the reset level, so
@@ -276,7 +276,7 @@ about 4 pC on 0.5 pF, so RST must be high from before EN rises, and after
 EN rises four reset pulses of 2.5 us with 0.5 us gaps discharge the anode.
 The frame that follows them is the first one that counts, and its gain is
 within 0.009% of a steady frame's (enable bench, extracted core). With EN
-low the channel draws 13 nA or less from VDD (section 8). A single
+low the channel draws 20.4 nA or less from VDD (section 8). A single
 long reset would also discharge the anode, but an avalanche that starts in
 it would run for the whole reset, so the reset is pulsed.
 
@@ -287,7 +287,7 @@ When VINT reaches its bottom rail, IN rises. Once IN passes VREF + 0.15 V
 while RST is low, the quench trip pulls VGL and its hold capacitor to VSS,
 so the limiter is off and the detector current charges the anode upwards
 until the reverse bias falls below breakdown and the avalanche dies. IN
-then stays where the trip left it, 1.32 to 1.40 V. When RST rises, TRIP
+then stays where the trip left it, 1.34 to 1.40 V. When RST rises, TRIP
 decays on its sink and the reset boost lifts VGL from VSS in about 1 us,
 so a quench that was still running at the reset edge ends before the
 detector is biased again. The limiter then discharges the anode through
@@ -308,29 +308,29 @@ current stays below 10 nA, with a 5 uA avalanche at 9 V on 450 fF.
      - Value
      - Corner
    * - Quench, avalanche in a frame
-     - 0.43 to 0.60 us
+     - 0.43 to 0.61 us
      - ss_cold worst
    * - Quench, avalanche 0.6 or 1.0 us before a 2 or 3 us reset
-     - 0.44 to 0.58 us
+     - 0.43 to 0.58 us
      - ss_cold worst
    * - Quench, avalanche at the start of a 3 us reset
-     - 3.68 to 4.00 us
+     - 3.68 to 3.98 us
      - ss_cold worst
    * - Quench at ff, 1.7 V, 85 C, low passives, every case
      - 3.74 us at worst
      - row quench_time_low_supply
    * - IN while saturated, held 2.5 ms
-     - 1.32 to 1.38 V
+     - 1.34 to 1.38 V
      - ss_cold to ff_hot
    * - Detector current at the end of 2.5 ms
      - below 0.001 nA
      - every corner
    * - Gain of the frame after a saturation
-     - within 0.088%
-     - ss_cold worst
+     - within 0.035%
+     - ff_hot worst
 
 These come from the clamp and saturation benches of the sign-off run on
-commit fe8c6b8 with all five cells extracted (section 13). An onset
+commit 3a5e715 with all five cells extracted (section 13). An onset
 sweep near the reset edge is described in section 14.
 
 6. Transfer
@@ -427,7 +427,8 @@ of the INL at OUT is the buffer's.
 
 The slope of the ramp at OUT on 450 fF, over the central 0.5 V, is compared
 with the 1 nA slope from 100 pA to 6 uA with the light held through reset
-(slope_sweep bench, section 13). The table gives the difference in percent.
+(slope_sweep bench, datasheet run, section 13). The table gives the
+difference in percent.
 
 .. list-table::
    :header-rows: 1
@@ -438,57 +439,61 @@ with the 1 nA slope from 100 pA to 6 uA with the light held through reset
      - ss_cold
      - ff_hot
    * - 100 pA*
-     - -0.003
-     - -0.004
-     - -0.741
+     - -0.013
+     - -0.042
+     - -3.62
    * - 300 pA*
-     - -0.004
-     - -0.005
-     - -0.192
+     - -0.014
+     - -0.029
+     - -0.942
    * - 1 nA
      - 0 (reference)
      - 0 (reference)
      - 0 (reference)
    * - 3 nA
-     - -0.000
-     - -0.002
-     - 0.059
+     - 0.002
+     - -0.004
+     - 0.265
    * - 10 nA
-     - 0.035
-     - 0.011
-     - 0.124
+     - 0.037
+     - 0.021
+     - 0.401
    * - 30 nA
-     - 0.078
-     - 0.029
-     - 0.209
+     - 0.077
+     - 0.032
+     - 0.497
    * - 100 nA
-     - 0.513
-     - 0.417
-     - 0.650
+     - 0.317
+     - 0.309
+     - 0.638
    * - 300 nA
-     - -0.460
-     - -0.541
-     - -0.606
+     - -0.527
+     - -0.543
+     - -0.198
    * - 1 uA
-     - -0.16
-     - -0.90
-     - 0.28
+     - -0.01
+     - -0.91
+     - 0.66
    * - 3 uA
-     - 0.73
-     - -2.42
-     - 2.09
+     - -0.80
+     - -3.40
+     - 0.48
    * - 6 uA
-     - -9.85
-     - -18.5
-     - -9.09
+     - -14.8
+     - -26.4
+     - -11.6
 
 The two lowest currents (marked \*) are taken over 0.05 to 0.25 V below the
 reset level, since a full 0.5 V window would take milliseconds, and are
 compared with 1 nA over the same window.
 
-Up to 1 uA the slope holds within 1% at every corner, and at 3 uA within
-2.5% (row slope_3u), of which the buffer's share is 0.13 to 1.74%. At 6 uA
-the amplifier slews, so VINT itself is 14 to 20% off (stretch row slope_6u).
+From 1 nA to 1 uA the slope holds within 1% at every corner, and at 3 uA
+within 3.40% (row slope_3u), of which the buffer's share is 0.80 to 1.88%.
+At 100 pA and 85 C the few pA that leak from IN (section 14) lower the
+slope. On the flat extraction of the drawn channel, at ff, 1.7 V, -40 C
+with the low passives, where the integrator has the least margin, the
+3 uA slope is 3.01% off at OUT (row slope_3u_drawn). At 6 uA the amplifier
+slews, so VINT itself is 15 to 28% off (stretch row slope_6u).
 
 7. Electrical characteristics
 -----------------------------
@@ -498,7 +503,7 @@ the amplifier slews, so VINT itself is 14 to 20% off (stretch row slope_6u).
 
 Every row of the specification is listed below with its worst corner and
 its margin, with all five cells extracted, from ``signoff run
-signoff/ctia.toml`` on commit fe8c6b8 (section 13). Margin is the distance of
+signoff/ctia.toml`` on the circuit and layout of commit 3a5e715 (section 13). Margin is the distance of
 the worst figure from the limit, negative where the row is missed.
 
 .. list-table::
@@ -512,13 +517,13 @@ the worst figure from the limit, negative where the row is missed.
      - Status
    * - function_tt, 1 nA gain against nominal 1/C, four ranges
      - 5%
-     - 1.64% (tt)
-     - 3.36%
+     - 1.66% (tt)
+     - 3.34%
      - met
    * - function, against the corner's own 1/C
      - 5%
-     - 2.69% (ff_hot)
-     - 2.31%
+     - 2.72% (ff_hot)
+     - 2.28%
      - met
    * - ratio_c2_c1, 10 mismatch samples a corner
      - 2.91 to 3.09
@@ -537,23 +542,23 @@ the worst figure from the limit, negative where the row is missed.
      - met
    * - ramp_inl, 450 fF over 0.8 V at VINT, 1.7 V, slow and cold
      - 0.5%
-     - 0.034% (ss_cold)
-     - 0.466%
+     - 0.028% (ss_cold)
+     - 0.472%
      - met
    * - slope_3u, 450 fF, central 0.5 V at OUT
      - 5%
-     - 2.73% (ss_cold)
-     - 2.27%
+     - 3.40% (ss_cold)
+     - 1.60%
      - met
    * - clamp_vin, 5 uA avalanche at 9 V
      - 1.95 V
-     - 1.396 V (ff_hot)
-     - 0.554 V
+     - 1.400 V (ff_hot)
+     - 0.550 V
      - met
    * - quench_time, detector below 10 nA
      - 5 us
-     - 4.00 us (ss_cold)
-     - 1.00 us
+     - 3.98 us (ss_cold)
+     - 1.02 us
      - met
    * - reset_settle, within 2 mV after 0.8 V
      - 2 us
@@ -562,28 +567,28 @@ the worst figure from the limit, negative where the row is missed.
      - met
    * - power, 1.8 V, 27 C, tt
      - 13 uW
-     - 11.51 uW (tt)
-     - 1.49 uW
+     - 11.42 uW (tt)
+     - 1.58 uW
      - met
    * - ptc_gain, model against transistor ramp gain
      - 3%
-     - 0.69% (ff_hot)
-     - 2.31%
+     - 0.50% (tt)
+     - 2.50%
      - met (model)
    * - model_slope, model against transistors, 1 nA on 450 fF
      - 2%
-     - 0.051% (ff_hot)
+     - 0.049% (ff_hot)
      - 1.95%
      - met (model)
    * - pm_integrate, 450 fF
      - 45 deg
-     - 49.1 deg (ff_hot)
-     - 4.1 deg
+     - 50.3 deg (ss_cold)
+     - 5.3 deg
      - met
    * - pm_reset, worst of four ranges
      - 45 deg
-     - 66.4 deg (ff_hot)
-     - 21.4 deg
+     - 64.9 deg (ss_cold)
+     - 19.9 deg
      - met
    * - pm_buffer, into 2 pF
      - 45 deg
@@ -592,8 +597,8 @@ the worst figure from the limit, negative where the row is missed.
      - met
    * - bias_startup, to 90% of final current
      - 10 us
-     - 3.57 us (ss_cold)
-     - 6.43 us
+     - 3.56 us (ss_cold)
+     - 6.44 us
      - met
 
 The two stretch rows of the specification are printed and gate nothing.
@@ -608,11 +613,11 @@ The two stretch rows of the specification are printed and gate nothing.
      - Status
    * - read_noise, 50 fF, CDS pair, estimated from .noise
      - 150 e
-     - 1085 e (ff_hot)
+     - 1067 e (ff_hot)
      - missed
    * - slope_6u, 450 fF
      - 5%
-     - 30.8% (ss_cold)
+     - 26.4% (ss_cold)
      - missed
 
 7.2 Rows of the project
@@ -622,7 +627,8 @@ The project holds the channel to eleven rows of its own, which guard the
 reset release, the buffer on the fast ramp, the enable and saturation
 sequences, the standby current, the supply rejection, the servo's margin
 and the quench at the lowest supply. The figures are from the same run on
-commit fe8c6b8 (section 13).
+commit 3a5e715 (section 13); slope_3u_drawn comes from ``signoff run
+signoff/ctia_channel.toml`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -635,23 +641,23 @@ commit fe8c6b8 (section 13).
      - Status
    * - pedestal, start-level step at the release, 10 samples a corner
      - 30 mV
-     - 22.9 mV (ss_cold)
-     - 7.1 mV
+     - 25.9 mV (ss_cold)
+     - 4.1 mV
      - met
    * - pm_release, RST low with the switch closed
      - 45 deg
-     - 61.0 deg (ff_hot)
-     - 16.0 deg
+     - 57.3 deg (ss_cold)
+     - 12.3 deg
      - met
    * - ramp_inl_out, INL at OUT over VINT's 0.8 V
      - 0.5%
-     - 0.288% (ff_hot)
-     - 0.212%
+     - 0.279% (ff_hot)
+     - 0.221%
      - met
    * - slope_buffer, buffer's share of the 3 uA slope error
      - 2%
-     - 1.42% (ff_hot)
-     - 0.58%
+     - 1.88% (ff_hot)
+     - 0.12%
      - met
    * - pm_buffer_ramp, 5 mV steps on a 6.7 V/us fall into 2 pF
      - 60 deg
@@ -660,61 +666,68 @@ commit fe8c6b8 (section 13).
      - met
    * - first_frame_after_enable
      - 5%
-     - 0.014% (ff_hot)
+     - 0.005% (tt)
      - 4.99%
      - met
    * - frame_after_saturation
      - 5%
-     - 0.088% (ss_cold)
-     - 4.91%
+     - 0.035% (ff_hot)
+     - 4.96%
      - met
    * - standby, VDD current with EN low
      - 100 nA
-     - 13.0 nA (ff_hot)
-     - 87 nA
+     - 20.4 nA (ff_hot)
+     - 79.6 nA
      - met
    * - psrr, VDD to VINT at 100 kHz on 50 fF
      - 40 dB
-     - 19.1 dB (tt; OUT 18.1 dB)
-     - -20.9 dB
+     - 18.9 dB (tt; OUT 17.8 dB)
+     - -21.1 dB
      - missed, in signoff/pending
    * - pm_servo, VGL servo, integrating and in reset, VHV 3.3 and 9 V
      - 45 deg
-     - 47.8 deg (ff_hot, in reset)
-     - 2.8 deg
+     - 49.8 deg (ff_hot, in reset)
+     - 4.8 deg
      - met
    * - quench_time_low_supply, quench at ff, 1.7 V, 85 C, low passives
      - 5 us
      - 3.74 us (ff, 1.7 V)
      - 1.26 us
      - met
+   * - slope_3u_drawn, slope_3u on the drawn channel, ff, 1.7 V, -40 C, low passives
+     - 5%
+     - 3.01%
+     - 1.99%
+     - met
 
 The start-level step is trimmed by dummies that track the reset switch's
-halves and a plate on DZ, which rises by VDD sampled at the release: 22.9
-mV worst over ten mismatch samples a corner (ss_cold; 27.8 mV with the old
-fixed trim), and 23.7 mV nominal at worst over the eight crossings (make
-crossings on b745b58, before the bias and the buffer were drawn), where the
-old trim read -43.6 and 32.9 mV.
+halves and a plate on DZ, which rises by VDD sampled at the release: 25.9
+mV worst over ten mismatch samples a corner (ss_cold; -20.2 mV at ff_hot).
+The eight crossings read 23.7 mV nominal at worst with the plate of
+b745b58 (make crossings, before the bias and the buffer were drawn); they
+were not run with the present plate.
 
 Supply rejection. 10 mV peak of 100 kHz on VDD and on the controls' high
-levels, during a 1 nA ramp on 50 fF, reaches VINT at 19.1 dB at tt (psrr
+levels, during a 1 nA ramp on 50 fF, reaches VINT at 18.9 dB at tt (psrr
 bench). Ripple on one block at a time gives the shares at VINT (psrr_blocks
 bench, tt, before the bank was redrawn): amplifier -19.5 dB, bank -16.4 dB,
 limiter -50.6 dB, bias -74 dB, controls -64.5 dB, buffer -107 dB. The
 redrawn bank's share is -41.5 dB (AC about the integrating point, tt). The
 amplifier's share is its input-referred ripple of -46 dB times the noise
 gain of 21 on 50 fF; the row is not met (section 14 and signoff/pending).
-VGL carries 2.2% of the ripple at tt with the bias drawn (1.59% before).
+VGL carries 1.97% of the ripple at tt with the bias drawn.
 
 Servo. Steps of 2 mV on the servo's target give no overshoot while
-integrating; in reset, with the pull-up boost on, they read 55.3, 63.0 and
-47.8 deg at tt, ss_cold and ff_hot (servo bench), with RZ, 70 kohm in
+integrating; in reset, with the pull-up boost on, they read 56.9, 64.2 and
+49.8 deg at tt, ss_cold and ff_hot (servo bench), with RZ, 70 kohm in
 series with the hold capacitor. The boost is strong enough to lift VGL from
-VSS within a 2 us reset at ss_cold, and it costs the loop 8 deg of margin
-at ff_hot against the weaker boost before the quench trip.
+VSS within a 2 us reset at ss_cold.
 
-The buffer's share of the 3 uA slope error is 1.42% at ff_hot, 0.89% at
-tt and 0.73% at ss_cold.
+The buffer's share of the 3 uA slope error is 1.88% at ff_hot, 1.37% at
+tt and 0.80% at ss_cold. VINT itself is 1.4 to 4.2% slow at 3 uA on the
+five cells with lumped loads, and OUT within 0.48 to 3.40%. On the flat
+extraction of the drawn channel at ff, 1.7 V, -40 C the row reads 3.01%
+at OUT.
 
 7.3 Drawn cells
 ~~~~~~~~~~~~~~~
@@ -722,8 +735,9 @@ tt and 0.73% at ss_cold.
 Each drawn cell is signed off alone with DRC in the kit's KLayout deck and
 in Magic's full rules, LVS against its schematic, and one row on the block
 alone, extracted, and so is the channel assembled from the five cells. Its
-row is the specification's function row on the flat extraction of the
-whole drawn channel. The figures come from the cell runs (section 13).
+rows are the specification's function row, and the slope_3u row at ff,
+1.7 V, -40 C with the low passives, on the flat extraction of the whole
+drawn channel. The figures come from the cell runs (section 13).
 
 .. list-table::
    :header-rows: 1
@@ -738,13 +752,13 @@ whole drawn channel. The figures come from the cell runs (section 13).
      - capacity at IN = VREF, at least 20 uA
      - 48.8, 52.3, 47.0 uA
    * - ctia_amp
-     - 69.5 x 84.9 um
+     - 69.5 x 87.4 um
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
-     - 80.9, 82.4, 75.2 dB
+     - 82.6, 83.3, 76.1 dB
    * - ctia_bank
      - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
-     - 0.254, 0.255, 0.254 fF
+     - 0.254, 0.256, 0.255 fF
    * - ctia_bias
      - 65.5 x 37.7 um
      - start-up after the supply or EN, at most 10 us
@@ -754,16 +768,18 @@ whole drawn channel. The figures come from the cell runs (section 13).
      - margin into 2 pF from a 10 mV step, at least 45 deg
      - 59.7, 65.1, 54.6 deg
    * - ctia_channel
-     - 90.9 x 587.6 um
-     - function on the drawn channel, at most 5%
-     - 2.36, 2.07, 3.48%
+     - 90.9 x 590.1 um
+     - function on the drawn channel, at most 5%; slope_3u at ff, 1.7 V,
+       -40 C, at most 5%
+     - 2.48, 2.14, 3.67%; 3.01%
 
 8. Power
 --------
 
-The quiescent power at 1.8 V, 27 C and tt is 11.74 uW, of which 0.30 uW is
-drawn from VHV at 9 V (33 nA). The table below splits it by block, from the
-power_blocks bench with the core extracted (make datasheet, section 13),
+The quiescent power at 1.8 V, 27 C and tt is 11.42 uW (power row), of which
+0.29 uW is drawn from VHV at 9 V (32 nA). The table below splits it by
+block, from the power_blocks bench with the core extracted (datasheet run,
+section 13),
 which puts a 0 V source in each block's VDD and averages over the same 20 us
 of idle integration as the power row. The bias block's share is its own
 branches, and the current that it mirrors into a block is counted in that
@@ -777,34 +793,34 @@ block.
      - Power at tt
      - Note
    * - ctia_amp
-     - 7.94 uW
-     - 68%, the input pair's tail, the class-AB loop and output stage
+     - 7.67 uW
+     - 67%, the input pair's tail, the class-AB loop and output stage
    * - ctia_buffer
-     - 2.00 uW
+     - 1.95 uW
      - 17%, the class-AB follower and its level shift
    * - ctia_bias
-     - 1.40 uW
+     - 1.37 uW
      - 12%, the beta multiplier and its reference branches
    * - ctia_limiter, from VDD
-     - 0.11 uW
+     - 0.12 uW
      - the servo's error amplifiers
    * - ctia_limiter, from VHV at 9 V
-     - 0.30 uW
-     - 33 nA, the servo's current source and divider
+     - 0.29 uW
+     - 32 nA, the servo's current source and divider
    * - ctia_bank
-     - 0.0001 uW
+     - below 0.0001 uW
      - leakage of the switches and their logic
    * - channel
-     - 11.75 uW
-     - the power row's 11.74 uW within 0.01 uW
+     - 11.40 uW
+     - the power row's 11.42 uW within 0.02 uW
 
 With EN low every block is powered down: the bias stops, the amplifier's and
 the buffer's output devices and self-biased loops are switched off, the
 amplifier parks VINT at VREF and OUT is left at high impedance. The table
 gives the currents with the supplies on, EN low and RST low, averaged over
 the last 50 us of 200 us (standby bench, row standby, and standby_blocks for
-the split, core extracted). With RST held high the amplifier's RST inverter
-adds about 43 nA at ff_hot.
+the split, core extracted; standby runs, section 13). With RST held high
+the amplifier's RST inverter adds about 47 nA at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -815,17 +831,17 @@ adds about 43 nA at ff_hot.
      - ss_cold
      - ff_hot
    * - VDD, whole channel
-     - 0.16 nA
-     - 0.08 nA
-     - 13.0 nA
+     - 0.17 nA
+     - 0.09 nA
+     - 20.4 nA
    * - VHV at 9 V
      - 2.0 nA
      - 0.23 nA
      - 10.1 nA
    * - of VDD: ctia_amp
-     - 0.03 nA
+     - 0.04 nA
      - 0.00 nA
-     - 10.8 nA
+     - 18.1 nA
    * - of VDD: ctia_bank
      - 0.01 nA
      - 0.00 nA
@@ -833,14 +849,14 @@ adds about 43 nA at ff_hot.
    * - of VDD: ctia_limiter
      - 0.12 nA
      - 0.08 nA
-     - 0.37 nA
+     - 0.35 nA
    * - of VDD: ctia_buffer and ctia_bias
-     - 0.004 nA
+     - 0.005 nA
      - 0.002 nA
      - 0.08 nA
 
-Most of the amplifier's 10.8 nA at ff_hot is the off-state leakage of its lvt
-output PMOS.
+Most of the amplifier's 18.1 nA at ff_hot is the off-state leakage of its lvt
+output PMOS at L = 1.
 
 9. Noise
 --------
@@ -851,7 +867,8 @@ has no periodic noise analysis and its devices are silent in transient, so the
 figure is an estimate from .noise in the integrating state: the output spectrum
 is weighted by the CDS pair's transfer ``|2 sin(pi f T)|^2`` and integrated
 cell by cell over the grid. The table gives the noise bench's figure on 50 fF
-with the 0.5 pF detector, and the limiter's own share.
+with the 0.5 pF detector, and the limiter's own share (sign-off run on
+3a5e715).
 
 .. list-table::
    :header-rows: 1
@@ -862,20 +879,20 @@ with the 0.5 pF detector, and the limiter's own share.
      - At OUT
      - Limiter's share
    * - tt
-     - 1019 e
-     - 3.2 mV rms
+     - 1047 e
+     - 3.3 mV rms
      - 50 e
    * - ss_cold
-     - 954 e
-     - 2.6 mV rms
+     - 992 e
+     - 2.7 mV rms
      - 41 e
    * - ff_hot
-     - 1033 e
-     - 3.8 mV rms
-     - 57 e
+     - 1067 e
+     - 3.9 mV rms
+     - 58 e
 
-The amplifier gives 925 to 1000 e of the read noise and flicker noise
-695 to 742 e (noise bench, which sums the output spectra of each block's
+The amplifier gives 966 to 1036 e of the read noise and flicker noise
+720 to 771 e (noise bench of the sign-off run on 3a5e715, which sums the output spectra of each block's
 devices and of every flicker source), so about half of the pair's noise
 power is flicker noise that a 100 us interval does not remove. The
 amplifier's noise reaches OUT with the noise gain (Cin + C)/C, about 21 on
@@ -919,8 +936,8 @@ behind them and draws them again.
 
    Quench of a 5 uA avalanche at 9 V at tt, all five cells extracted,
    triggered in a frame, 0.6 us before a 3 us reset and at the start of a
-   3 us reset: the avalanche current and IN (clamp bench of the sign-off
-   run on fe8c6b8, drawn by ``doc/plots.py quench``).
+   3 us reset: the avalanche current and IN (clamp bench in the datasheet
+   run, drawn by ``doc/plots.py quench``).
 
 11. Layout
 ----------
@@ -928,7 +945,7 @@ behind them and draws them again.
 Every cell is drawn by a Magic Tcl script and extracted by the sign-off,
 with zero DRC errors in both decks and an LVS match, and the channel is
 assembled from the five drawn cells in one column. The channel is
-90.9 x 587.6 um, so the pitch of the later 8-channel array is 90.9 um. Its
+90.9 x 590.1 um, so the pitch of the later 8-channel array is 90.9 um. Its
 supplies and inputs leave on the bottom edge and OUT on the top edge. The
 drawing is described in the layout notes.
 
@@ -943,7 +960,7 @@ drawing is described in the layout notes.
      - 140.5 x 79.2 um
      - first, turned upright
    * - ctia_amp
-     - 69.5 x 84.9 um
+     - 69.5 x 87.4 um
      - second
    * - ctia_bank
      - 229.6 x 47.1 um
@@ -955,12 +972,12 @@ drawing is described in the layout notes.
      - 65.5 x 37.7 um
      - top
    * - ctia_channel
-     - 90.9 x 587.6 um
+     - 90.9 x 590.1 um
      - pitch 90.9 um
 
 .. figure:: layout_ctia_channel.png
 
-   ctia_channel, 90.9 x 587.6 um.
+   ctia_channel, 90.9 x 590.1 um.
 
 .. figure:: layout_ctia_limiter.png
 
@@ -968,7 +985,7 @@ drawing is described in the layout notes.
 
 .. figure:: layout_ctia_amp.png
 
-   ctia_amp, 69.5 x 84.9 um.
+   ctia_amp, 69.5 x 87.4 um.
 
 .. figure:: layout_ctia_bank.png
 
@@ -1060,7 +1077,7 @@ two small ranges is an open item (section 14).
 --------
 
 Every figure above comes from one of the runs in the table below, made on
-2026-12-23 and 2026-12-24 on this repository.
+2026-12-23 to 2026-12-25 on this repository.
 
 .. list-table::
    :header-rows: 1
@@ -1070,11 +1087,11 @@ Every figure above comes from one of the runs in the table below, made on
      - Command
      - Netlist
    * - sign-off run
-     - ``signoff run signoff/ctia.toml`` on commit fe8c6b8 (2026-12-24,
-       19:16) with all five cells drawn and the quench trip in the
-       limiter: SIGNOFF OPEN, every row met but psrr, which
-       signoff/pending lists, and both planted faults caught. Sections
-       5.3, 7.1 and 7.2 come from it
+     - ``signoff run signoff/ctia.toml`` on the circuit and layout of
+       commit 3a5e715 (2026-12-25, 00:08), with all five cells drawn:
+       SIGNOFF OPEN, every row met but psrr, which signoff/pending lists,
+       and both planted faults caught. Sections 5.3, 7.1, 7.2 and 9 come
+       from it, and the start-level step of 5.1
      - extracted cells, and the model rows from the model bench
    * - quench runs
      - ``signoff sim`` of the clamp bench on dd27886, before the quench
@@ -1083,12 +1100,17 @@ Every figure above comes from one of the runs in the table below, made on
        14)
      - extracted cells
    * - drawn cells and channel
-     - ``signoff run`` on signoff/ctia_bias.toml (on 6addda8; the bias is
-       unchanged since), signoff/ctia_buffer.toml (on 6d70f9a),
-       signoff/ctia_limiter.toml and signoff/ctia_channel.toml (on
-       fe8c6b8), all SIGNOFF PASS; ``make wiring`` on 6d70f9a for the
-       loads between the cells, before the limiter grew
+     - ``signoff run`` on the five cell configurations and on
+       signoff/ctia_channel.toml on 3a5e715, all SIGNOFF PASS; ``make
+       wiring`` on 6d70f9a for the loads between the cells, before the
+       limiter grew
      - drawn cells and channel, extracted
+   * - issue 22 runs
+     - probe decks on the flat extraction of the drawn channel and on the
+       extracted cells, outside the project, for the attempts in Design
+       failures; ``signoff sim`` of the stability bench at ff, 1.7 V,
+       -40 C on ef9cea7 (43.6 deg)
+     - drawn channel and cells, extracted
    * - CI run
      - ``.ci/run`` in a fresh clone with an empty HOME on commit 71f4d35
        (2026-12-24, 01:38), which runs ``signoff run`` on
@@ -1110,13 +1132,16 @@ Every figure above comes from one of the runs in the table below, made on
        amplifier's power-down was drawn
      - drawn cells, extracted
    * - datasheet run
-     - ``make datasheet`` on commit 9d99bec: function, model, slope_sweep,
-       clamp and power_blocks benches at their corners, the model's
-       records at tt, and the curves
+     - the ``signoff sim`` and plot commands of ``make datasheet``, run
+       one by one on the circuit and layout of 3a5e715 (2026-12-25):
+       function, model, slope_sweep, clamp and power_blocks benches at
+       their corners, the model's records at tt, and the curves. Sections
+       6.3, 8 and 10 come from it
      - extracted core
    * - standby runs
      - ``signoff sim signoff/ctia.toml standby_blocks`` at the three corners
-       on commit 9d99bec
+       on 3a5e715, and the standby bench's deck of that sign-off run at
+       ff_hot with RST held high (66.9 nA), outside CI
      - extracted core
    * - crossing runs
      - ``make crossings`` on b745b58 (2026-12-24): each block's shortest
@@ -1132,8 +1157,9 @@ buffer and the power-down.
 
 The channel is delivered with these limits. Most rows are simulated on
 the five extracted cells with the nets between them loaded to ground as the
-drawn channel's extraction gives, and only the row function is also run on
-the flat extraction of the whole drawn channel. Antenna and density rules
+drawn channel's extraction gives, and only the row function, and slope_3u
+at ff, 1.7 V, -40 C, are also run on the flat extraction of the whole drawn
+channel. Antenna and density rules
 are not checked. The read noise is an estimate from .noise, since ngspice has no
 periodic noise analysis. Mismatch is run on the range ratios and the
 start-level step only, with 10 fixed-seed samples a corner.
@@ -1148,10 +1174,10 @@ figure and reason.
    * - Item
      - Figure and reason
    * - read_noise (stretch)
-     - 954 to 1033 e against 150 e, set by the amplifier, with about half of
+     - 992 to 1067 e against 150 e, set by the amplifier, with about half of
        the noise power in flicker noise (section 9).
    * - slope_6u (stretch)
-     - 14.5 to 30.8% against 5%, since the amplifier slews.
+     - 11.6 to 26.4% against 5%, since the amplifier slews.
    * - buffer gain
      - 0.976 to 0.979 against the budget of 0.99, since the buffer's input
        device is at L = 1 to keep VINT's load light. It lowers every range's
@@ -1167,7 +1193,7 @@ figure and reason.
        a frame.
    * - standby in reset
      - The standby row is taken with RST low. With RST high the amplifier's
-       RST inverter adds about 43 nA at ff_hot (56 nA in all).
+       RST inverter adds about 47 nA at ff_hot (66.9 nA in all).
    * - class-AB headroom
      - At ss_cold the amplifier's PMOS bias stack PB2 sits at 63 mV, so the
        sink of M7 is in triode and the floating class-AB control runs off its
@@ -1186,9 +1212,11 @@ figure and reason.
    * - crossings
      - Run once outside CI at eight crossings of process, supply,
        temperature, passives and VHV. The 50 fF start-level step, which
-       missed there with the old fixed trim, reads 19.4 mV at worst with
-       the tracking trim. The channel's integrating margin is 40.4 deg at
-       ss, -40 C, 1.7 V with low passives (47.5 deg or more elsewhere), the
+       missed there with the old fixed trim, read 19.4 mV at worst with
+       the tracking trim of b745b58. The channel's integrating margin was 40.4 deg at
+       ss, -40 C, 1.7 V with low passives (47.5 deg or more elsewhere) with
+       the amplifier's output stage of b745b58, and the crossings were not
+       run with the present one; the
        limiter's peak current is 19.3 uA at ss, 85 C, 1.95 V against its
        20 uA budget, the clamp held IN at 1.46 to 1.52 V before the quench
        trip against the plan's 1.45 V budget (the specification's limit is
@@ -1201,12 +1229,12 @@ figure and reason.
        onsets a few ns wide, where the trip acts at the edge itself, stays
        over 5 us (12.3 us at tt, 11.7 us at ss_cold).
    * - supply rejection (psrr)
-     - 19.1 dB at tt against 40 dB: the amplifier's input-referred ripple
+     - 18.9 dB at tt against 40 dB: the amplifier's input-referred ripple
        of -46 dB times the noise gain of 21 on 50 fF. Cascode compensation
        reached 34.9 dB with every margin met but halved the slew rate and
        broke slope_buffer; four attempts are in Design failures.
    * - VGL ripple
-     - VGL carries 2.2% of VDD's ripple at tt against the plan's 0.5%.
+     - VGL carries 1.97% of VDD's ripple at tt against the plan's 0.5%.
    * - leakage at IN
      - The drawn bank leaks 3.24 pA from IN at 85 C against the plan's
        2 pA.

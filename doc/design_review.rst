@@ -449,3 +449,9 @@ The table below lists each finding, its fix and the run that covers it.
      - high
      - A trip pulls VGL to VSS once saturated.
      - clamp bench (quench_time, quench_time_low_supply)
+   * - T1
+     - The 3 uA slope read 5.96% at ff, -40 C, 1.7 V on the drawn channel:
+       IN was still settling as the window passed.
+     - high
+     - M16 at L = 1, M17 in 0.6 um fingers, R1 138 kohm; REPS apart from X1.
+     - channel_slope bench (slope_3u_drawn)

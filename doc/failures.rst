@@ -710,3 +710,44 @@ cause and the fix.
        and read 5.0 to 5.6 us.
      - Not kept. TRIP decays on its 40 nA sink after the edge, and the
        stronger boost makes up the time.
+   * - ctia_amp, 3 uA slope at ff, -40 C, 1.7 V
+     - On the flat extraction of the drawn channel the 3 uA slope read
+       5.96% at OUT against 5% (row slope_3u_drawn). When the reset switch
+       opens IN rises by about 55 mV while the amplifier takes up the
+       Miller current, and it was still falling back by 12 mV while the
+       central 0.5 V passed, 39 to 100 ns after the release: the
+       integrating loop had 43.6 deg there (stability bench at that case),
+       with M16's gate, 7.5/2 um, loading PG.
+     - M16 at L = 1 (9 fingers of 0.42 um) and R1 at 138 kohm give the
+       loop 50 to 59 deg at the sign-off corners. At L = 1 alone the DC
+       gain at ff_hot fell to 74.65 dB against the 75 dB of the block row,
+       so M17 is drawn with 0.6 um fingers (7.2/0.5): the gain reads 76.1
+       dB at ff_hot, and the channel draws the same supply current at tt.
+       The row reads 3.01% (signoff run of the channel on 3a5e715).
+   * - ctia_amp, attempts on the 3 uA slope
+     - A larger Miller capacitor damps IN at ff, -40 C (3.99% at 1.25
+       times C1, 2.07% at 1.5 times) but the amplifier then slews at
+       ss_cold: -4.75% and -7.98% there. The adaptive tail at L = 1 raised
+       the tail at rest by 2.4 uA and cut the margin to 42.6 deg. The
+       mirror at L = 3, to win back gain, put the slope at 8.26%. M17 at
+       L = 0.6 gave only 75.03 dB. A smaller C1 with a larger R1 put
+       pm_integrate at 42.3 to 44.3 deg at ss_cold (probe decks on the
+       flat extraction of the drawn channel and on the extracted cells,
+       outside the project).
+     - Not kept.
+   * - ctia_limiter, REPS beside X1
+     - With the amplifier mended, slope_buffer read 2.01% at ff_hot
+       against 2% (signoff run on the five extracted cells). The REPS
+       track and column ran beside X1 of the reset boost (5.5 fF): X1's
+       edge at the release kicked REPS up by 18 mV, the servo pulled VGL
+       75 mV down within 50 ns, and DET rose by 7 mV across the window,
+       so VINT ran 1.5% slow while OUT did not.
+     - A VDD track and column between REPS and X1 (0.6 fF left).
+       slope_buffer reads 1.88% at ff_hot with R1 at 138 kohm (sign-off
+       run on 3a5e715).
+   * - ctia_bank, start-level step without the VGL kick
+     - The kick of VGL at each release had also put charge on IN through
+       MLIM, and the DZ trim plate had been set with it: without it the
+       step on 50 fF read 33.1 mV at ss_cold (sample 9) against 30 mV.
+     - The DZ plate from 17.5 to 18.7 um: -20.2 to 25.9 mV over the thirty
+       samples (sign-off run on 3a5e715).

@@ -22,12 +22,8 @@ on the block alone. In ``signoff/ctia.toml`` all five cells are simulated
 from Magic's extraction with every capacitance kept, and the nets between
 them carry the loads that the drawn channel's extraction gives (section 7).
 
-The table below gives the size and the block row of each cell. The
-amplifier and bank figures come from ``signoff run signoff/CELL.toml`` in
-the CI run of 2026-12-24 on commit 71f4d35, the limiter's from ``signoff
-run signoff/ctia_limiter.toml`` on commit fe8c6b8, and the bias and buffer
-figures from ``signoff run signoff/CELL.toml`` on the
-scripts of commit 6d70f9a (the bias on 6addda8, unchanged since). Every
+The table below gives the size and the block row of each cell, from
+``signoff run signoff/CELL.toml`` on the scripts of commit 3a5e715. Every
 cell has 0 DRC errors in both decks and an LVS match.
 
 .. list-table::
@@ -43,13 +39,13 @@ cell has 0 DRC errors in both decks and an LVS match.
      - capacity at IN = VREF, at least 20 uA
      - 48.8, 52.3, 47.0 uA
    * - ctia_amp
-     - 69.5 x 84.9 um
+     - 69.5 x 87.4 um
      - DC gain over OUT 0.3 to 1.1 V, at least 75 dB
-     - 80.9, 82.4, 75.2 dB
+     - 82.6, 83.3, 76.1 dB
    * - ctia_bank
      - 229.6 x 47.1 um
      - IN to VINT beyond one unit, at most 0.5 fF
-     - 0.254, 0.255, 0.254 fF
+     - 0.254, 0.256, 0.255 fF
    * - ctia_bias
      - 65.5 x 37.7 um
      - start-up after the supply or EN, at most 10 us
@@ -143,14 +139,13 @@ resistor R1 is one generator instance of eight 16.25 um segments in series,
 and the reset capacitor's own resistor R2 one of four 10.75 um segments
 beside it. INP and INN stay in the bottom channel, at least one row and one
 channel away from OUT and the Miller capacitor, and the extraction shows no
-capacitance from OUT to either input. M16 is drawn as 9 fingers of
-0.83 um (7.47 um against 7.5 um), since the generator rounds finger widths
-to 10 nm.
+capacitance from OUT to either input.
 
 The power-down switches are single small devices at the ends of the existing
 rows, with the EN inverter beside them. The pull-downs of NG and BOOST sit in
 the cascode row, and INP has a column of its own, away from D1. The cell
-grew from 67.5 x 77.2 um to 69.5 x 84.9 um with them. The bank's logic PMOS
+grew from 67.5 x 77.2 um to 69.5 x 84.9 um with them, and to 69.5 x 87.4 um
+with R1's longer segments (18.75 um). The bank's logic PMOS
 are drawn at L = 0.2 um, which cuts their leakage at ff_hot.
 
 The extracted gain at ff_hot is 0.56 dB below the schematic's. The cause is
@@ -167,10 +162,12 @@ eight high-voltage PMOS a third, the high-voltage NMOS a fourth, and the
 low-voltage devices two more. MLIM and its replica MREP sit in one row
 with the same diffusion orientation, MREP now at the row's left end, and
 the error pair M1, M2 heads its row, so that REPS, the replica's source,
-runs short tracks to the columns. REPS no longer lies beside VDD in either
-channel: the first drawing gave it 28 fF of wiring, 11.5 fF of it to VDD,
-which put the replica's source pole inside the servo's loop in reset (38.5
-deg at ff_hot) and VDD's ripple on VGL; now 24 fF, 2.8 fF to VDD. RZ, the
+runs short tracks to the columns. REPS has 25 fF of wiring, 5.2 fF of it
+to VDD, whose track and column stand between REPS and X1 of the reset
+boost: beside X1 (5.5 fF) the boost's edge at each release kicked REPS and
+so VGL. The first drawing gave REPS 28 fF, 11.5 fF of it to VDD, which put
+the replica's source pole inside the servo's loop in reset (38.5 deg at
+ff_hot). RZ, the
 servo's 70 kohm zero resistor, is one res_high_po instance of six 12.5 um
 segments joined on metal 1, between the rows and the hold capacitor (15 um,
 0.46 pF): one end drops to VGL's track, the other reaches the top plate on
@@ -178,8 +175,7 @@ metal 3 and 4. Every high-voltage device keeps
 the generator's guard ring, each high-voltage PMOS has an n-well of its own
 on its body net, and every low-voltage PMOS has its own VDD n-well. DET has
 one short track next to MLIM with the VSS track between it and IN, and VHV
-takes the top track of its two channels, and VDD the last track of the
-middle channel. IN's wiring comes to 9.1 fF, and
+takes the top track of its two channels. IN's wiring comes to 9.1 fF, and
 DET to IN is 0.57 fF, mostly between MLIM's own fingers.
 
 The quench trip sits at the ends of the existing rows: its input MTA beside
@@ -257,17 +253,21 @@ the left, on the far side of the cells. The supplies, VHV, DET, VREF, RST,
 G1, G2 and EN leave on the bottom edge and OUT on the top edge, as a column
 of the later array needs.
 
-The channel is 90.9 x 587.6 um, so the array's pitch is 90.9 um. Its
+The channel is 90.9 x 590.1 um, so the array's pitch is 90.9 um. Its
 configuration ``signoff/ctia_channel.toml`` checks DRC, LVS of the whole
 channel against ``build/lvs/ctia_channel.spice`` (the channel netlist
-without its wire loads), and the row function on the flat extraction of the
-whole channel (bench channel_function, the function bench without the
-channel netlist): the ramp gain at OUT against 1/C of the bank at the
-corner's own MIM parameters, worst of the four ranges. It reads 2.36,
-2.07 and 3.48% at tt, ss_cold and ff_hot (``signoff run
-signoff/ctia_channel.toml`` on commit fe8c6b8, SIGNOFF PASS), against
-1.64, 1.40 and 2.69% for the five extracted cells with the lumped loads of
-the sign-off run on the same commit.
+without its wire loads), and two rows on the flat extraction of the whole
+channel. The row function (bench channel_function, the function bench
+without the channel netlist) takes the ramp gain at OUT against 1/C of the
+bank at the corner's own MIM parameters, worst of the four ranges: 2.48,
+2.14 and 3.67% at tt, ss_cold and ff_hot, against 1.66, 1.46 and 2.72% for
+the five extracted cells with the lumped loads. The row slope_3u_drawn
+(bench channel_slope) takes the specification's 3 uA slope at OUT at ff,
+1.7 V, -40 C with the low passives, where the integrator has the least
+margin, worse of the frame after power-up and the frame after a 3 us
+reset: 3.01%. Both from ``signoff run signoff/ctia_channel.toml`` on
+commit 3a5e715 (SIGNOFF PASS), and the lumped figures from the sign-off
+run on the same commit.
 
 ``make wiring`` prints the capacitance that the channel adds to each net
 between cells (the channel's extraction less the five cells' own flat
