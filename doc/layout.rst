@@ -274,7 +274,9 @@ between cells (the channel's extraction less the five cells' own flat
 extractions, ``layout/channel_wiring.py``). The table below gives it for
 the channel of commit 6d70f9a, the same to 0.01 fF as on 6addda8, before
 CC changed. It was not run again after the limiter grew by its quench trip
-(fe8c6b8), which lengthens the trunks by 6.4 um in a column of 588 um. Each net's capacitance to every other net is taken as its
+(fe8c6b8) and the amplifier by 2.5 um in height (3a5e715), which lengthen
+the trunks by up to 8.9 um in a column of 590 um. Each net's capacitance
+to every other net is taken as its
 load, and ``netlist/channel_loads.spice`` carries these loads for the
 channel netlist and the benches that wire the cells themselves.
 
