@@ -642,11 +642,28 @@ def power_window(table, names):
     return [np.trapezoid(column(table, name)[window], time[window]) / 20e-6 for name in names]
 
 
+def reset_window(table, names, length=2e-6, margin=50e-9):
+    """Averages of these columns over the last `length` of the first reset, ending `margin` before v(rst) falls."""
+    time, fall = column(table, "time"), reset_fall(table)
+    start, stop = fall - margin - length, fall - margin
+    if start < time[0]:
+        raise MeasureError("the first reset is shorter than the reset window")
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise MeasureError("too few points in the reset window")
+    return [np.trapezoid(column(table, name)[window], time[window]) / (time[window][-1] - time[window][0]) for name in names]
+
+
 def bench_power(folder):
-    supply, high, current = power_window(read_table(folder / "power.txt"), ("pvdd", "phv", "i(vhvpin)"))
+    table = read_table(folder / "power.txt")
+    supply, high, current = power_window(table, ("pvdd", "phv", "i(vhvpin)"))
     print(f"vdd_uw = {supply * 1e6:.4f}")
     print(f"ihv_na = {current * 1e9:.4f}")
     print(f"power_uw = {(supply + high) * 1e6:.4f}")
+    # the same channel in reset: the servo's reset boost draws from VHV
+    supply, high, current = reset_window(table, ("pvdd", "phv", "i(vhvpin)"))
+    print(f"ihv_reset_na = {current * 1e9:.4f}")
+    print(f"power_reset_uw = {(supply + high) * 1e6:.4f}")
 
 
 def bench_power_blocks(folder):

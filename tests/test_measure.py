@@ -650,3 +650,29 @@ def test_servo_bench_fails_on_a_missing_run(tmp_path):
     (tmp_path / "servo_3.3_1_2m.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_servo(tmp_path)
+
+
+def test_power_bench_reads_the_reset_and_the_integration(tmp_path, capsys):
+    # reset until 10 us: 15 uW from VDD and 2.2 uA from VHV at 9 V; then 11 uW and 33 nA
+    time = np.linspace(0, 38e-6, 3801)
+    resetting = time < 10e-6
+    write_table(tmp_path / "power.txt", {
+        "time": time,
+        "pvdd": np.where(resetting, 15e-6, 11e-6),
+        "phv": np.where(resetting, 9 * 2.2e-6, 9 * 33e-9),
+        "i(vhvpin)": np.where(resetting, 2.2e-6, 33e-9),
+        "v(rst)": np.where(resetting, 1.8, 0.0)})
+    measure.bench_power(tmp_path)
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["power_uw"] == pytest.approx(11 + 9 * 0.033, rel=1e-3)
+    assert printed["ihv_na"] == pytest.approx(33, rel=1e-3)
+    assert printed["ihv_reset_na"] == pytest.approx(2200, rel=1e-3)
+    assert printed["power_reset_uw"] == pytest.approx(15 + 9 * 2.2, rel=1e-3)
+
+
+def test_power_bench_needs_a_reset_long_enough(tmp_path):
+    time = np.linspace(0, 38e-6, 3801)
+    write_table(tmp_path / "power.txt", {"time": time, "pvdd": np.full_like(time, 11e-6), "phv": np.zeros_like(time),
+                                         "i(vhvpin)": np.zeros_like(time), "v(rst)": np.where(time < 1e-6, 1.8, 0.0)})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_power(tmp_path)
