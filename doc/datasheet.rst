@@ -126,7 +126,9 @@ The channel has the following pins.
    * - VHV
      - supply
      - 3.3 to 9 V
-     - limiter gate servo, 32 nA at 9 V while integrating (tt)
+     - limiter gate servo, 32 nA at 9 V while integrating (tt); 3.4 uA at
+       tt and 5.2 uA at ff_hot while RST is high, from the servo's reset
+       boost (power bench)
    * - DET
      - analog input
      - 0 to VHV
@@ -249,9 +251,9 @@ runs until the next reset or until VINT reaches its bottom rail.
    * - RST high (reset length)
      - 2 to 3 us
      - 3 us at most while the detector is biased above breakdown
-   * - Reset settling, VINT within 2 mV after 0.8 V of integration
-     - 1.53 to 1.72 us
-     - settle bench, extracted core
+   * - Reset settling, OUT within 2 mV after 0.8 V of integration
+     - 1.21 to 1.77 us
+     - settle bench, row reset_settle, extracted core
    * - Release delay, RST falling to the switch opening
      - 270 to 385 ns
      - bank_block bench at the crossings, extracted bank
@@ -260,7 +262,9 @@ runs until the next reset or until VINT reaches its bottom rail.
      - settled before RST falls
    * - Start-level step at the release
      - -20.2 to 25.9 mV
-     - pedestal bench, 10 samples a corner, extracted core
+     - pedestal bench, 10 samples a corner, extracted cells with lumped
+       loads; on the flat extraction of the drawn channel the step is
+       about 12 mV higher and reaches 29.9 mV at ss_cold on 50 fF
 
 The frame window used by the benches opens 50 mV below the reset level, so
 the start-level step and the release transient are kept out of the slope.
@@ -270,13 +274,14 @@ the start-level step and the release transient are kept out of the slope.
 
 EN low powers every block down, and a pull-down powered from VHV holds the
 limiter's gate at VSS, so the detector is isolated whatever the order in
-which VDD, VHV and VREF come up. The bias starts within 0.59 to 2.35 us of
-VDD or EN (startup bench). While EN is low the anode charges towards VHV,
+which VDD, VHV and VREF come up. The bias starts within 3.56 us of VDD or
+EN at the sign-off corners (row bias_startup). While EN is low the anode charges towards VHV,
 about 4 pC on 0.5 pF, so RST must be high from before EN rises, and after
 EN rises four reset pulses of 2.5 us with 0.5 us gaps discharge the anode.
 The frame that follows them is the first one that counts, and its gain is
 within 0.009% of a steady frame's (enable bench, extracted core). With EN
-low the channel draws 20.4 nA or less from VDD (section 8). A single
+low and RST low the channel draws 20.4 nA or less from VDD; with RST high,
+about 67 nA at ff_hot (section 8). A single
 long reset would also discharge the anode, but an avalanche that starts in
 it would run for the whole reset, so the reset is pulsed.
 
@@ -377,8 +382,10 @@ extracted (model bench in the CI run, section 13).
      - 2.24 Me (358 fC)
      - -5.8 mV
 
-The offset is VINT's start level at the release, from the fit of the ramp,
-against VREF. It holds the amplifier's offset, the drop of the input current
+The offsets are of the extracted cells with lumped loads; on the flat
+extraction of the drawn channel the start-level step, and so the offset,
+is about 12 mV higher on 50 fF. The offset is VINT's start level at the
+release, from the fit of the ramp, against VREF. It holds the amplifier's offset, the drop of the input current
 across the reset switch and the start-level step. The range ratios under
 mismatch are given in section 7. Against the capacitance that the kit gives the
 drawn bank at each corner, the 1 nA ramp gain at OUT is within 3.11% on every
@@ -441,11 +448,11 @@ difference in percent.
    * - 100 pA*
      - -0.013
      - -0.042
-     - -3.62
+     - see below
    * - 300 pA*
      - -0.014
      - -0.029
-     - -0.942
+     - see below
    * - 1 nA
      - 0 (reference)
      - 0 (reference)
@@ -487,10 +494,10 @@ The two lowest currents (marked \*) are taken over 0.05 to 0.25 V below the
 reset level, since a full 0.5 V window would take milliseconds, and are
 compared with 1 nA over the same window.
 
-From 1 nA to 1 uA the slope holds within 1% at every corner, and at 3 uA
-within 3.40% (row slope_3u), of which the buffer's share is 0.80 to 1.88%.
-At 100 pA and 85 C the few pA that leak from IN (section 14) lower the
-slope. On the flat extraction of the drawn channel, at ff, 1.7 V, -40 C
+From 1 nA to 1 uA the slope holds within 1% at every corner. Below 1 nA at
+85 C the few pA that leak from IN (section 14) lower the slope, by about 4%
+at 100 pA. At 3 uA the slope holds within 3.40% (row slope_3u), of which
+the buffer's share is 0.80 to 1.88%. On the flat extraction of the drawn channel, at ff, 1.7 V, -40 C
 with the low passives, where the integrator has the least margin, the
 3 uA slope is 3.01% off at OUT (row slope_3u_drawn). At 6 uA the amplifier
 slews, so VINT itself is 15 to 28% off (stretch row slope_6u).
@@ -641,7 +648,7 @@ signoff/ctia_channel.toml`` on the same commit.
      - Status
    * - pedestal, start-level step at the release, 10 samples a corner
      - 30 mV
-     - 25.9 mV (ss_cold)
+     - 25.9 mV (ss_cold; 29.9 mV on the drawn channel, below)
      - 4.1 mV
      - met
    * - pm_release, RST low with the switch closed
@@ -702,7 +709,13 @@ signoff/ctia_channel.toml`` on the same commit.
 
 The start-level step is trimmed by dummies that track the reset switch's
 halves and a plate on DZ, which rises by VDD sampled at the release: 25.9
-mV worst over ten mismatch samples a corner (ss_cold; -20.2 mV at ff_hot).
+mV worst over ten mismatch samples a corner (ss_cold; -20.2 mV at ff_hot),
+on the extracted cells with lumped loads. On the flat extraction of the
+drawn channel the step is larger: -6.9 to 29.9 mV over the same samples,
+29.9 mV at ss_cold on 50 fF, 0.1 mV inside the row, since the couplings
+between the channel's nets, which the lumped loads put to ground, add
+about 12 mV (pedestal deck on the drawn channel, outside CI;
+signoff/pending).
 The eight crossings read 23.7 mV nominal at worst with the plate of
 b745b58 (make crossings, before the bias and the buffer were drawn); they
 were not run with the present plate.
@@ -777,7 +790,13 @@ drawn channel. The figures come from the cell runs (section 13).
 --------
 
 The quiescent power at 1.8 V, 27 C and tt is 11.42 uW (power row), of which
-0.29 uW is drawn from VHV at 9 V (32 nA). The table below splits it by
+0.29 uW is drawn from VHV at 9 V (32 nA). The power row is taken while
+integrating. While RST is high the servo's reset boost draws 3.4 uA from
+VHV at tt (2.3 uA at ss_cold, 5.2 uA at ff_hot), and the channel takes
+47.9 uW at tt (31.4 uW at ss_cold, 73.5 uW at ff_hot), averaged over the
+last 2 us of the power bench's first reset. A frame's average power rises
+with the reset's share: at tt, frames with a 3 us reset reach 13 uW once
+they are shorter than about 69 us. The table below splits it by
 block, from the power_blocks bench with the core extracted (datasheet run,
 section 13),
 which puts a 0 V source in each block's VDD and averages over the same 20 us
@@ -1138,6 +1157,14 @@ Every figure above comes from one of the runs in the table below, made on
        their corners, the model's records at tt, and the curves. Sections
        6.3, 8 and 10 come from it
      - extracted core
+   * - reset and drawn-channel runs
+     - ``signoff sim signoff/ctia.toml power`` at the three corners on
+       a086038 with the reset figures that the power bench now prints
+       (pin VHV and section 8), and the pedestal deck without the channel
+       netlist on the flat extraction of the drawn channel, 10 samples a
+       corner, from a scratch configuration outside the project (sections
+       5.1, 6.1 and 7.2)
+     - extracted cells; drawn channel
    * - standby runs
      - ``signoff sim signoff/ctia.toml standby_blocks`` at the three corners
        on 3a5e715, and the standby bench's deck of that sign-off run at

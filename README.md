@@ -4,8 +4,8 @@ gomflamectia is a microwatt capacitive transimpedance amplifier (CTIA) readout c
 photodiode or avalanche photodiode in an industrial burner-safety chip. The detector anode feeds a drain-extended
 NMOS limiter in common gate, whose source is the integrator's summing node. The integrator integrates the detector
 current on one of four feedback capacitances (50, 150, 350 and 450 fF), and a class-AB flipped voltage follower
-drives the 2 pF ADC load. The channel runs from 1.7 to 1.95 V over -40 to 85 C on 11.4 uW at 1.8 V, and EN low
-powers it down to 20.4 nA or less.
+drives the 2 pF ADC load. The channel runs from 1.7 to 1.95 V over -40 to 85 C on 11.4 uW at 1.8 V while
+integrating. EN low powers it down: with EN low and RST low, 20.4 nA or less; with RST high, about 67 nA at ff_hot.
 
 The integrator output resets to 1.1 V (VREF) and ramps down by up to 0.8 V. The limiter gate is held above VDD by a
 replica servo powered from the detector-bias pin VHV, so the limiter carries the same current at every corner. When
@@ -62,7 +62,7 @@ margins, power by block, noise, curves and open items.
 | bias_startup | at most 10 us | 3.56 us (ss_cold) | met |
 | ptc_gain, model | at most 3% | 0.50% (tt) | met |
 | model_slope, model | at most 2% | 0.049% (ff_hot) | met |
-| pedestal (project), 10 samples a corner | at most 30 mV | 25.9 mV (ss_cold) | met |
+| pedestal (project), 10 samples a corner; extracted cells with lumped loads, on the drawn channel the step is larger (29.9 mV at ss_cold on 50 fF, outside CI) | at most 30 mV | 25.9 mV (ss_cold) | met |
 | pm_release (project), worst of four ranges | at least 45 deg | 57.3 deg (ss_cold) | met |
 | ramp_inl_out (project), INL at OUT | at most 0.5% | 0.279% (ff_hot) | met |
 | slope_buffer (project), buffer's share of slope_3u | at most 2% | 1.88% (ff_hot) | met |
