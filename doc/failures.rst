@@ -528,7 +528,7 @@ cause and the fix.
      - Attempt 2's margin at ss_cold came from the compensation's own
        crossover: with 150 fF into D2 the loop crossed near 11 MHz, where
        D2's and the output's poles sit together (-151 deg at 10 MHz).
-     - C1 at 12 um (300 fF) into D2, R1 removed, drawn (spine columns 4 um
+       C1 at 12 um (300 fF) into D2, R1 removed, drawn (spine columns 4 um
        further right to clear C1's stubs) and extracted: pm_integrate 73.1,
        48.0 and 69.8 deg at tt, ss_cold and ff_hot (stability bench,
        signoff sim), and the amplifier's share of VDD's ripple at VINT
